@@ -1,0 +1,1 @@
+"""Measurements and post scripts for the AMBEF benches."""

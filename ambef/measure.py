@@ -1,0 +1,291 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+FS_VOLTS = 0.6
+BOX_TAPS = 43
+WINDOW_TAPS = 3 * BOX_TAPS - 2
+DISCARD_BITS = 16
+WINDOW_CENTRE = (WINDOW_TAPS - 1) // 2
+DC_BITS = DISCARD_BITS + WINDOW_TAPS
+HELD_SAMPLES = 128
+SWING_GAIN_DB = 66.0
+
+_META_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# input files
+
+def read_table(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = lines[0].split()
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name in header")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}: line {number} has {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric") from None
+
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than 2 data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data contain NaN or infinity")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name, source="data"):
+    if name not in table:
+        raise MeasureError(f"{source}: no column '{name}'")
+    return table[name]
+
+
+def read_meta(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    meta = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = _META_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}: line {number} is not 'key = number'")
+        key, value = match.groups()
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: line {number}: '{value}' is not a number") from None
+        if not math.isfinite(number_value):
+            raise MeasureError(f"{path}: line {number}: {key} is not finite")
+        if key in meta:
+            raise MeasureError(f"{path}: key '{key}' given twice")
+        meta[key] = number_value
+
+    if not meta:
+        raise MeasureError(f"{path}: no entries")
+    return meta
+
+
+def meta_value(meta, key, source="meta"):
+    if key not in meta:
+        raise MeasureError(f"{source}: missing key '{key}'")
+    return meta[key]
+
+
+def meta_count(meta, key, source="meta"):
+    value = meta_value(meta, key, source)
+    if value != int(value) or value < 0:
+        raise MeasureError(f"{source}: {key} = {value} is not a whole count")
+    return int(value)
+
+
+def meta_intervals(meta, source="meta"):
+    starts = {int(key[6:]): value for key, value in meta.items()
+              if re.fullmatch(r"start_[0-9]+", key)}
+    ends = {int(key[4:]): value for key, value in meta.items()
+            if re.fullmatch(r"end_[0-9]+", key)}
+    if not starts and not ends:
+        raise MeasureError(f"{source}: missing key 'start_1'")
+    expected = set(range(1, max(list(starts) + list(ends)) + 1))
+    for index in sorted(expected):
+        if index not in starts:
+            raise MeasureError(f"{source}: missing key 'start_{index}'")
+        if index not in ends:
+            raise MeasureError(f"{source}: missing key 'end_{index}'")
+    return [(starts[index], ends[index]) for index in sorted(expected)]
+
+
+# sampling
+
+def _check_time(time):
+    if len(time) < 2:
+        raise MeasureError("fewer than 2 time points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not in increasing order")
+
+
+def sample(time, values, times):
+    time = np.asarray(time, dtype=float)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    _check_time(time)
+
+    # allow rounding in first + k*period at the last point, nothing more
+    slack = 1e-9 * (time[-1] - time[0])
+    outside = (times < time[0] - slack) | (times > time[-1] + slack)
+    if np.any(outside):
+        first = times[outside][0]
+        raise MeasureError(
+            f"sample time {first:.6g} s is outside the data ({time[0]:.6g} to {time[-1]:.6g} s)")
+    return np.interp(times, time, values)
+
+
+def cycle_times(first, period, count):
+    if not period > 0:
+        raise MeasureError(f"period {period} is not positive")
+    return first + period * np.arange(count)
+
+
+def bits_from_voltage(voltage, vdd):
+    return np.where(np.asarray(voltage) > vdd / 2, 1.0, -1.0)
+
+
+# sinc3 means
+
+def sinc3_window():
+    box = np.ones(BOX_TAPS)
+    window = np.convolve(np.convolve(box, box), box)
+    return window / window.sum()
+
+
+def _window_means(bits):
+    bits = np.asarray(bits, dtype=float)
+    return np.convolve(bits, sinc3_window()[::-1], mode="valid")
+
+
+def weighted_mean(bits):
+    bits = np.asarray(bits, dtype=float)
+    if len(bits) < DC_BITS:
+        raise MeasureError(f"{len(bits)} bits, the weighted mean needs {DC_BITS}")
+    return float(np.dot(sinc3_window(), bits[DISCARD_BITS:DC_BITS]))
+
+
+def mean_error_pct(mean, u_fs):
+    return 100.0 * abs(mean - u_fs)
+
+
+def track_error_pct(bits, u):
+    bits = np.asarray(bits, dtype=float)
+    u = np.asarray(u, dtype=float)
+    if len(u) != len(bits):
+        raise MeasureError(f"{len(bits)} bits against {len(u)} input samples")
+    if len(bits) < DC_BITS:
+        raise MeasureError(f"{len(bits)} bits, ramp tracking needs at least {DC_BITS}")
+
+    means = _window_means(bits)[DISCARD_BITS:]
+    starts = np.arange(DISCARD_BITS, len(bits) - WINDOW_TAPS + 1)
+    delayed = u[starts + WINDOW_CENTRE]
+    return 100.0 * float(np.max(np.abs(means - delayed)))
+
+
+# held error
+
+def largest_held(time, held, first, period, count=HELD_SAMPLES):
+    values = sample(time, held, cycle_times(first, period, count))
+    return float(np.max(np.abs(values)))
+
+
+# settling
+
+def settling_time(time, values, start, end, tol):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not end > start:
+        raise MeasureError(f"settling interval {start:.6g} to {end:.6g} s is empty")
+    edge_values = sample(time, values, [start, end])
+
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([edge_values[0]], values[inside], [edge_values[1]]))
+
+    final = v[-1]
+    if final == 0:
+        raise MeasureError("final value is exactly zero, a relative tolerance is undefined")
+    band = tol * abs(final)
+    outside = np.abs(v - final) > band
+    if not np.any(outside):
+        return 0.0
+
+    last = int(np.flatnonzero(outside)[-1])
+    # the record ends at the final value, so a later point lies inside the band;
+    # find where the line between the two samples enters it
+    edge = final + math.copysign(band, v[last] - final)
+    fraction = (edge - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def worst_settling_time(time, values, intervals, tol):
+    return max(settling_time(time, values, start, end, tol) for start, end in intervals)
+
+
+# power
+
+def average_power(time, voltage, current, start, end):
+    time = np.asarray(time, dtype=float)
+    if not end > start:
+        raise MeasureError(f"power interval {start:.6g} to {end:.6g} s is empty")
+    edge_voltage = sample(time, voltage, [start, end])
+    edge_current = sample(time, current, [start, end])
+
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([edge_voltage[0]], np.asarray(voltage)[inside], [edge_voltage[1]]))
+    i = np.concatenate(([edge_current[0]], np.asarray(current)[inside], [edge_current[1]]))
+
+    p = v * i
+    energy = np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(t))
+    return float(energy / (end - start))
+
+
+# linear swing
+
+def incremental_gain_db(vid, vod):
+    vid = np.asarray(vid, dtype=float)
+    vod = np.asarray(vod, dtype=float)
+    if len(vid) < 3:
+        raise MeasureError(f"{len(vid)} sweep points, the gain needs at least 3")
+    if np.any(np.diff(vid) <= 0):
+        raise MeasureError("vid is not strictly increasing along the sweep")
+    slope = np.abs(np.gradient(vod, vid))
+    with np.errstate(divide="ignore"):
+        return 20.0 * np.log10(slope)
+
+
+def linear_swing(vid, vod, min_gain_db=SWING_GAIN_DB):
+    vid = np.asarray(vid, dtype=float)
+    vod = np.asarray(vod, dtype=float)
+    if len(vid) != len(vod):
+        raise MeasureError("vid and vod differ in length")
+    if len(vid) >= 2 and vid[0] > vid[-1]:
+        vid, vod = vid[::-1], vod[::-1]
+    gain = incremental_gain_db(vid, vod)
+
+    centre = int(np.argmin(np.abs(vod)))
+    if gain[centre] < min_gain_db:
+        return 0.0
+
+    low = centre
+    while low > 0 and gain[low - 1] >= min_gain_db:
+        low -= 1
+    high = centre
+    while high < len(gain) - 1 and gain[high + 1] >= min_gain_db:
+        high += 1
+
+    # a region that does not reach both sides of zero has no swing on one of them
+    if vod[low] * vod[high] > 0:
+        return 0.0
+    return float(min(abs(vod[low]), abs(vod[high])))

@@ -1,0 +1,187 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from ambef import measure
+from ambef.measure import MeasureError
+
+
+def _table(folder, name):
+    return measure.read_table(folder / name), name
+
+
+def _meta(folder):
+    return measure.read_meta(folder / "meta.txt"), "meta.txt"
+
+
+def _fs_volts(meta):
+    fs_volts = meta.get("fs_volts", measure.FS_VOLTS)
+    if not fs_volts > 0:
+        raise MeasureError(f"meta.txt: fs_volts = {fs_volts} is not positive")
+    return fs_volts
+
+
+def _bits(table, source, meta, count):
+    time = measure.column(table, "time", source)
+    voltage = measure.column(table, "bit", source)
+    times = measure.cycle_times(
+        measure.meta_value(meta, "bit_first", "meta.txt"),
+        measure.meta_value(meta, "period", "meta.txt"),
+        count)
+    return measure.bits_from_voltage(
+        measure.sample(time, voltage, times), measure.meta_value(meta, "vdd", "meta.txt"))
+
+
+def _dc_mean(folder):
+    meta, _ = _meta(folder)
+    u_fs = measure.meta_value(meta, "u_fs", "meta.txt")
+    table, source = _table(folder, "run.dat")
+    mean = measure.weighted_mean(_bits(table, source, meta, measure.DC_BITS))
+    return meta, table, source, mean, u_fs
+
+
+def _swing(folder):
+    table, source = _table(folder, "swing.dat")
+    return measure.linear_swing(
+        measure.column(table, "vid", source), measure.column(table, "vod", source))
+
+
+# post kinds
+
+def post_dc(folder):
+    _, _, _, mean, u_fs = _dc_mean(folder)
+    return [("mean_error_pct", measure.mean_error_pct(mean, u_fs)), ("mean_fs", mean)]
+
+
+def post_ramp(folder):
+    meta, _ = _meta(folder)
+    count = measure.meta_count(meta, "bit_count", "meta.txt")
+    table, source = _table(folder, "run.dat")
+    bits = _bits(table, source, meta, count)
+
+    time = measure.column(table, "time", source)
+    input_times = measure.cycle_times(
+        measure.meta_value(meta, "input_first", "meta.txt"),
+        measure.meta_value(meta, "period", "meta.txt"),
+        count)
+    differential = (measure.sample(time, measure.column(table, "srcp", source), input_times)
+                    - measure.sample(time, measure.column(table, "srcn", source), input_times))
+    u = differential / _fs_volts(meta)
+    return [("track_error_pct", measure.track_error_pct(bits, u))]
+
+
+def post_mismatch(folder):
+    meta, table, source, mean, u_fs = _dc_mean(folder)
+    held_max = measure.largest_held(
+        measure.column(table, "time", source),
+        measure.column(table, "held", source),
+        measure.meta_value(meta, "held_first", "meta.txt"),
+        measure.meta_value(meta, "period", "meta.txt"))
+    swing = _swing(folder)
+    if swing <= 0:
+        raise MeasureError("swing.dat: linear swing is zero, the swing ratio is undefined")
+    return [
+        ("mean_error_pct", measure.mean_error_pct(mean, u_fs)),
+        ("mean_fs", mean),
+        ("held_max_v", held_max),
+        ("swing_v", swing),
+        ("swing_ratio", held_max / swing),
+    ]
+
+
+def post_power(folder):
+    meta, _ = _meta(folder)
+    start = measure.meta_value(meta, "start", "meta.txt")
+    end = measure.meta_value(meta, "end", "meta.txt")
+    table, source = _table(folder, "power.dat")
+    time = measure.column(table, "time", source)
+
+    names = [name[2:] for name in table if name.startswith("v_")]
+    for name in table:
+        if name.startswith("i_") and name[2:] not in names:
+            raise MeasureError(f"{source}: current '{name}' has no voltage 'v_{name[2:]}'")
+    if not names:
+        raise MeasureError(f"{source}: no v_NAME and i_NAME columns")
+
+    powers = []
+    for name in names:
+        current = measure.column(table, "i_" + name, source)
+        watts = measure.average_power(time, table["v_" + name], current, start, end)
+        powers.append((name + "_uw", 1e6 * watts))
+    return [("total_uw", sum(value for _, value in powers))] + powers
+
+
+def post_settling(folder):
+    meta, _ = _meta(folder)
+    table, source = _table(folder, "settle.dat")
+    seconds = measure.worst_settling_time(
+        measure.column(table, "time", source),
+        measure.column(table, "vod", source),
+        measure.meta_intervals(meta, "meta.txt"),
+        5e-4)
+    return [("t_settle_ns", 1e9 * seconds)]
+
+
+def post_startup(folder):
+    meta, _ = _meta(folder)
+    table, source = _table(folder, "startup.dat")
+    seconds = measure.worst_settling_time(
+        measure.column(table, "time", source),
+        measure.column(table, "itail", source),
+        measure.meta_intervals(meta, "meta.txt"),
+        0.02)
+    return [("settle_us", 1e6 * seconds)]
+
+
+def post_ota_ac(folder):
+    return [("swing_v", _swing(folder))]
+
+
+KINDS = {
+    "dc": post_dc,
+    "ramp": post_ramp,
+    "mismatch": post_mismatch,
+    "power": post_power,
+    "settling": post_settling,
+    "startup": post_startup,
+    "ota_ac": post_ota_ac,
+}
+
+
+def _complain(kind, message):
+    print(f"{kind}: {' '.join(message.split())}", file=sys.stderr)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in KINDS:
+        print(f"usage: python3 -m ambef.post {{{','.join(KINDS)}}}", file=sys.stderr)
+        return 2
+    kind = argv[0]
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{kind}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    # every figure is computed before any is printed, so a failure prints none
+    try:
+        figures = KINDS[kind](Path(folder))
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except MeasureError as error:
+        _complain(kind, str(error))
+        return 1
+    except Exception as error:
+        _complain(kind, f"{type(error).__name__}: {error}")
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,147 @@
+* ambef_errnet: error sample-and-hold and summing network
+.subckt ambef_errnet vdd vss vcm inp inn vrefp vrefn sump sumn outp outn
++ p1 p1_b p1e p1e_b p2 p2_b gap gap_b insp insp_b insn insn_b dacp dacp_b dacn dacn_b
++ fb0 fb0_b fb1 fb1_b fb2 fb2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b
++ rs0 rs0_b rs1 rs1_b rs2 rs2_b yv0 yv0_b yv1 yv1_b yv2 yv2_b
+
+* capacitor units are cap_mim_m3_1 19.2 x 19.2 um (0.749 pF), top plate (c0) on the summing side
+* because the bottom plate carries the substrate parasitic
+
+* input cap cu, 1 unit, chopped at the input side
+xcup  cubp cuap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcun  cubn cuan sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+* 8 um switches: 1.3 kohm at ss against 0.75 pF is 1 ns
+xsuip  cuap inp  insp insp_b vdd vss ambef_tgate wn=8 wp=8
+xsuxp  cuap inn  insn insn_b vdd vss ambef_tgate wn=8 wp=8
+xsuvp  cuap vcm  p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
+xsubp  cubp vcm  p1e  p1e_b  vdd vss ambef_tgate wn=8 wp=8
+xsusp  cubp sump p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
+xsuin  cuan inn  insp insp_b vdd vss ambef_tgate wn=8 wp=8
+xsuxn  cuan inp  insn insn_b vdd vss ambef_tgate wn=8 wp=8
+xsuvn  cuan vcm  p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
+xsubn  cubn vcm  p1e  p1e_b  vdd vss ambef_tgate wn=8 wp=8
+xsusn  cubn sumn p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
+
+* dac cap cr, 1 unit; its far plate floats until dacp or dacn closes
+xcrp  crbp crap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcrn  crbn cran sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsrvp  crap vcm   p1   p1_b   vdd vss ambef_tgate wn=8 wp=8
+xsrpp  crap vrefp dacp dacp_b vdd vss ambef_tgate wn=8 wp=8
+xsrnp  crap vrefn dacn dacn_b vdd vss ambef_tgate wn=8 wp=8
+xsrbp  crbp vcm   p1   p1_b   vdd vss ambef_tgate wn=8 wp=8
+xsrsp  crbp sump  p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
+xsrvn  cran vcm   p1   p1_b   vdd vss ambef_tgate wn=8 wp=8
+xsrpn  cran vrefn dacp dacp_b vdd vss ambef_tgate wn=8 wp=8
+xsrnn  cran vrefp dacn dacn_b vdd vss ambef_tgate wn=8 wp=8
+xsrbn  crbn vcm   p1   p1_b   vdd vss ambef_tgate wn=8 wp=8
+xsrsn  crbn sumn  p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
+
+* history cap cb = 2 cf, 8 units a side; injects into the opposite summing node for -2 s[n-1]
+xcb0p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb1p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb2p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb3p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb4p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb5p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb6p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb7p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb0n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb1n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb2n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb3n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb4n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb5n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb6n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb7n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsbop  cbap outp p1   p1_b   vdd vss ambef_tgate
+xsbvp  cbap vcm  p2   p2_b   vdd vss ambef_tgate
+xsbbp  cbbp vcm  p1e  p1e_b  vdd vss ambef_tgate
+xsbsp  cbbp sumn p2   p2_b   vdd vss ambef_tgate
+xsbon  cban outn p1   p1_b   vdd vss ambef_tgate
+xsbvn  cban vcm  p2   p2_b   vdd vss ambef_tgate
+xsbbn  cbbn vcm  p1e  p1e_b  vdd vss ambef_tgate
+xsbsn  cbbn sump p2   p2_b   vdd vss ambef_tgate
+
+* three rotating feedback caps, 4 units a side: feedback, idle, then inject and reset
+xcf00p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf01p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf02p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf03p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf00n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf01n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf02n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf03n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf10p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf11p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf12p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf13p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf10n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf11n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf12n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf13n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf20p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf21p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf22p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf23p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf20n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf21n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf22n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf23n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+
+* cf0 switches
+xsf0sp cfx0p sump fb0  fb0_b  vdd vss ambef_tgate
+xsf0op cfy0p outp fb0  fb0_b  vdd vss ambef_tgate
+xsf0ip cfx0p sumn inj0 inj0_b vdd vss ambef_tgate
+xsf0yp cfy0p vcm  yv0  yv0_b  vdd vss ambef_tgate
+xsf0xp cfx0p vcm  rs0  rs0_b  vdd vss ambef_tgate
+xsf0sn cfx0n sumn fb0  fb0_b  vdd vss ambef_tgate
+xsf0on cfy0n outn fb0  fb0_b  vdd vss ambef_tgate
+xsf0in cfx0n sump inj0 inj0_b vdd vss ambef_tgate
+xsf0yn cfy0n vcm  yv0  yv0_b  vdd vss ambef_tgate
+xsf0xn cfx0n vcm  rs0  rs0_b  vdd vss ambef_tgate
+
+* cf1 switches
+xsf1sp cfx1p sump fb1  fb1_b  vdd vss ambef_tgate
+xsf1op cfy1p outp fb1  fb1_b  vdd vss ambef_tgate
+xsf1ip cfx1p sumn inj1 inj1_b vdd vss ambef_tgate
+xsf1yp cfy1p vcm  yv1  yv1_b  vdd vss ambef_tgate
+xsf1xp cfx1p vcm  rs1  rs1_b  vdd vss ambef_tgate
+xsf1sn cfx1n sumn fb1  fb1_b  vdd vss ambef_tgate
+xsf1on cfy1n outn fb1  fb1_b  vdd vss ambef_tgate
+xsf1in cfx1n sump inj1 inj1_b vdd vss ambef_tgate
+xsf1yn cfy1n vcm  yv1  yv1_b  vdd vss ambef_tgate
+xsf1xn cfx1n vcm  rs1  rs1_b  vdd vss ambef_tgate
+
+* cf2 switches
+xsf2sp cfx2p sump fb2  fb2_b  vdd vss ambef_tgate
+xsf2op cfy2p outp fb2  fb2_b  vdd vss ambef_tgate
+xsf2ip cfx2p sumn inj2 inj2_b vdd vss ambef_tgate
+xsf2yp cfy2p vcm  yv2  yv2_b  vdd vss ambef_tgate
+xsf2xp cfx2p vcm  rs2  rs2_b  vdd vss ambef_tgate
+xsf2sn cfx2n sumn fb2  fb2_b  vdd vss ambef_tgate
+xsf2on cfy2n outn fb2  fb2_b  vdd vss ambef_tgate
+xsf2in cfx2n sump inj2 inj2_b vdd vss ambef_tgate
+xsf2yn cfy2n vcm  yv2  yv2_b  vdd vss ambef_tgate
+xsf2xn cfx2n vcm  rs2  rs2_b  vdd vss ambef_tgate
+
+* output short in the gap before each compute
+xsshort outp outn gap gap_b vdd vss ambef_tgate
+
+* wire estimates: m3 bottom plates at about 0.03 fF/um2 plus routing, summing and output buses
+cwcuap cuap vss 15f
+cwcuan cuan vss 15f
+cwcrap crap vss 15f
+cwcran cran vss 15f
+cwcbap cbap vss 100f
+cwcban cban vss 100f
+cwcfy0p cfy0p vss 50f
+cwcfy0n cfy0n vss 50f
+cwcfy1p cfy1p vss 50f
+cwcfy1n cfy1n vss 50f
+cwcfy2p cfy2p vss 50f
+cwcfy2n cfy2n vss 50f
+cwsump sump vss 40f
+cwsumn sumn vss 40f
+cwoutp outp vss 100f
+cwoutn outn vss 100f
+.ends ambef_errnet

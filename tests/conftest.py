@@ -1,0 +1,130 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+PERIOD = 3.90625e-07
+VDD = 1.8
+COMMON_MODE = 0.9
+
+
+def first_order_bits(inputs):
+    # error feedback, v[n] = u[n] + e[n] - e[n-1], so the bits carry no delay
+    error = 0.0
+    bits = []
+    for u in inputs:
+        wanted = u - error
+        bit = 1.0 if wanted >= 0 else -1.0
+        bits.append(bit)
+        error = bit - wanted
+    return np.array(bits)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" " + "".join(f"{name:<15}" for name in names)]
+    for row in data:
+        lines.append(" ".join(f"{value: .7e}" for value in row) + " ")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_record(bits, first, held=None, differential=None, fs_volts=0.6, spike=3.0):
+    # every signal is flat around the cycle centres first + k*PERIOD and held
+    # swings to spike between them, so only reads at the centres see the values
+    count = len(bits)
+    held = np.zeros(count) if held is None else np.asarray(held, dtype=float)
+    offsets = [(-0.3, 0), (-0.11, 0), (0.07, 0), (0.3, 0), (0.5, "spike"), (0.52, 1)]
+
+    time = [0.0]
+    bit_level = [bits[0]]
+    held_level = [held[0]]
+    for k in range(count):
+        centre = first + k * PERIOD
+        for offset, which in offsets:
+            if k == count - 1 and which != 0:
+                continue
+            time.append(centre + offset * PERIOD)
+            if which == "spike":
+                bit_level.append(bits[k])
+                held_level.append(spike)
+            else:
+                bit_level.append(bits[k + which])
+                held_level.append(0.9 * spike if which else held[k])
+
+    time = np.array(time)
+    u = np.zeros_like(time) if differential is None else differential(time)
+    return {
+        "time": time,
+        "bit": np.where(np.array(bit_level) > 0, VDD, 0.0),
+        "srcp": COMMON_MODE + 0.5 * u * fs_volts,
+        "srcn": COMMON_MODE - 0.5 * u * fs_volts,
+        "held": np.array(held_level),
+    }
+
+
+def tanh_sweep(gain, high_limit, low_limit, points=10001, span=1e-3, offset=0.0, sign=1.0):
+    vid = np.linspace(-span, span, points)
+    x = vid - offset
+    vod = np.where(x >= 0,
+                   high_limit * np.tanh(gain * x / high_limit),
+                   low_limit * np.tanh(gain * x / low_limit))
+    return vid, sign * vod
+
+
+def tanh_swing(gain, limit, min_gain_db=66.0):
+    return limit * np.sqrt(1.0 - 10 ** (min_gain_db / 20) / gain)
+
+
+def write_meta(path, entries):
+    Path(path).write_text("".join(f"{key} = {value:.6E}\n" for key, value in entries.items()))
+
+
+def run_post(kind, folder):
+    return subprocess.run(
+        [sys.executable, "-m", "ambef.post", kind],
+        cwd=ROOT,
+        env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+
+
+def figures(result):
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.split()
+        assert equals == "="
+        values[name] = float(number)
+    return values
+
+
+def copy_case(name, folder, as_name=None):
+    shutil.copy(CASES / name, Path(folder) / (as_name or name))
+
+
+@pytest.fixture
+def bench():
+    return SimpleNamespace(
+        period=PERIOD,
+        vdd=VDD,
+        cases=CASES,
+        first_order_bits=first_order_bits,
+        write_wrdata=write_wrdata,
+        run_record=run_record,
+        tanh_sweep=tanh_sweep,
+        tanh_swing=tanh_swing,
+        write_meta=write_meta,
+        run_post=run_post,
+        figures=figures,
+        copy_case=copy_case,
+    )

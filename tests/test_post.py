@@ -1,0 +1,387 @@
+import math
+
+import numpy as np
+import pytest
+
+from ambef import post
+
+BIT_FIRST = 3.2e-6
+INPUT_FIRST = 3.0e-6
+
+
+# bench folders
+
+def build_dc(bench, folder, u_bits=0.5, count=150):
+    bench.copy_case("dc_meta.txt", folder, "meta.txt")
+    bits = bench.first_order_bits(np.full(count, u_bits))
+    bench.write_wrdata(folder / "run.dat", bench.run_record(bits, BIT_FIRST))
+
+
+def ramp_input(bench):
+    return lambda time: -0.7 + 1.4 * (time - INPUT_FIRST) / (191 * bench.period)
+
+
+def build_ramp(bench, folder, bits=None, fs_volts=None):
+    bench.copy_case("ramp_meta.txt", folder, "meta.txt")
+    if fs_volts is not None:
+        with open(folder / "meta.txt", "a") as meta:
+            meta.write(f"fs_volts = {fs_volts:.6E}\n")
+    if bits is None:
+        bits = np.where(np.arange(192) % 2 == 0, 1.0, -1.0)
+    record = bench.run_record(bits, BIT_FIRST, differential=ramp_input(bench),
+                              fs_volts=fs_volts or 0.6)
+    bench.write_wrdata(folder / "run.dat", record)
+
+
+def write_swing(bench, path, high=1.2, low=1.0):
+    vid, vod = bench.tanh_sweep(1e4, high, low)
+    bench.write_wrdata(path, {"v-sweep": vid, "vod": vod, "vid": vid})
+
+
+def build_mismatch(bench, folder, u_bits=0.7, held_ends=(-0.83, 0.61), swing=(1.2, 1.0)):
+    bench.copy_case("mismatch_meta.txt", folder, "meta.txt")
+    bits = bench.first_order_bits(np.full(150, u_bits))
+    held = 0.1 * np.sin(np.arange(150))
+    held[0], held[127] = held_ends
+    held[128] = 1.5
+    bench.write_wrdata(folder / "run.dat", bench.run_record(bits, BIT_FIRST, held=held))
+    write_swing(bench, folder / "swing.dat", *swing)
+
+
+def build_power(bench, folder):
+    bench.copy_case("power_meta.txt", folder, "meta.txt")
+    bench.copy_case("power.dat", folder)
+
+
+def exponential(time, start, tau, level):
+    return np.where(time > start, level * (1 - np.exp(-(time - start) / tau)), 0.0)
+
+
+def build_settling(bench, folder, taus=(20e-9, 12e-9)):
+    bench.copy_case("settling_meta.txt", folder, "meta.txt")
+    time = np.concatenate((np.arange(0, 500e-9, 0.4e-9), np.arange(500e-9, 1000e-9, 0.3e-9)))
+    vod = np.where(time < 500e-9,
+                   exponential(time, 100e-9, taus[0], 0.95),
+                   exponential(time, 600e-9, taus[1], -0.95))
+    bench.write_wrdata(folder / "settle.dat", {"time": time, "vod": vod})
+
+
+def build_startup(bench, folder, level=-10e-6):
+    bench.copy_case("startup_meta.txt", folder, "meta.txt")
+    time = np.concatenate((np.linspace(0, 95e-6, 20), np.linspace(95.02e-6, 160e-6, 3000)))
+    itail = exponential(time, 95e-6, 2e-6, level)
+    bench.write_wrdata(folder / "startup.dat", {"time": time, "itail": itail})
+
+
+def build_ota_ac(bench, folder):
+    write_swing(bench, folder / "swing.dat")
+
+
+BUILDERS = {
+    "dc": build_dc,
+    "ramp": build_ramp,
+    "mismatch": build_mismatch,
+    "power": build_power,
+    "settling": build_settling,
+    "startup": build_startup,
+    "ota_ac": build_ota_ac,
+}
+
+DATA_FILES = {
+    "dc": ["run.dat"],
+    "ramp": ["run.dat"],
+    "mismatch": ["run.dat", "swing.dat"],
+    "power": ["power.dat"],
+    "settling": ["settle.dat"],
+    "startup": ["startup.dat"],
+    "ota_ac": ["swing.dat"],
+}
+
+NEEDED_KEYS = {
+    "dc": ["period", "bit_first", "vdd", "u_fs"],
+    "ramp": ["period", "bit_first", "bit_count", "input_first", "vdd"],
+    "mismatch": ["period", "bit_first", "held_first", "vdd", "u_fs"],
+    "power": ["start", "end"],
+    "settling": ["start_1", "end_1", "start_2", "end_2"],
+    "startup": ["start_1", "end_1"],
+}
+
+NEEDED_COLUMNS = {
+    "dc": [("run.dat", "time"), ("run.dat", "bit")],
+    "ramp": [("run.dat", "time"), ("run.dat", "bit"), ("run.dat", "srcp"), ("run.dat", "srcn")],
+    "mismatch": [("run.dat", "bit"), ("run.dat", "held"), ("swing.dat", "vod"),
+                 ("swing.dat", "vid")],
+    "power": [("power.dat", "time"), ("power.dat", "i_refp"), ("power.dat", "v_vdd")],
+    "settling": [("settle.dat", "time"), ("settle.dat", "vod")],
+    "startup": [("startup.dat", "itail")],
+    "ota_ac": [("swing.dat", "vod"), ("swing.dat", "vid")],
+}
+
+EXPECTED_NAMES = {
+    "dc": ["mean_error_pct", "mean_fs"],
+    "ramp": ["track_error_pct"],
+    "mismatch": ["mean_error_pct", "mean_fs", "held_max_v", "swing_v", "swing_ratio"],
+    "power": ["total_uw", "vdd_uw", "refp_uw", "refn_uw"],
+    "settling": ["t_settle_ns"],
+    "startup": ["settle_us"],
+    "ota_ac": ["swing_v"],
+}
+
+
+def passing(bench, kind, folder):
+    result = bench.run_post(kind, folder)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = bench.figures(result)
+    assert list(values) == EXPECTED_NAMES[kind]
+    return values
+
+
+def failing(bench, kind, folder):
+    result = bench.run_post(kind, folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    message = result.stderr.strip()
+    assert message and "\n" not in message
+    return message
+
+
+def replace_meta(folder, key, value):
+    lines = (folder / "meta.txt").read_text().splitlines()
+    kept = [line for line in lines if line.split("=")[0].strip() != key]
+    if value is not None:
+        kept.append(f"{key} = {value}")
+    (folder / "meta.txt").write_text("\n".join(kept) + "\n")
+
+
+def rename_column(path, name):
+    lines = path.read_text().splitlines(keepends=True)
+    header = lines[0].split()
+    lines[0] = " " + "".join(f"{(column + '_x') if column == name else column:<15}"
+                             for column in header) + "\n"
+    path.write_text("".join(lines))
+
+
+def poison_row(path, row, value="nan"):
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[row].split()
+    fields[-1] = value
+    lines[row] = " " + "  ".join(fields) + " \n"
+    path.write_text("".join(lines))
+
+
+# known answers
+
+@pytest.mark.parametrize("u_bits, error", [(0.5, 0.0), (-0.3, 80.0)])
+def test_dc(bench, tmp_path, u_bits, error):
+    build_dc(bench, tmp_path, u_bits)
+    values = passing(bench, "dc", tmp_path)
+    assert values["mean_fs"] == pytest.approx(u_bits, abs=1e-3)
+    assert values["mean_error_pct"] == pytest.approx(error, abs=0.1)
+
+
+def test_dc_reads_exactly_143_bits(bench, tmp_path):
+    build_dc(bench, tmp_path, count=143)
+    assert passing(bench, "dc", tmp_path)["mean_fs"] == pytest.approx(0.5, abs=1e-3)
+
+    build_dc(bench, tmp_path, count=142)
+    assert "outside the data" in failing(bench, "dc", tmp_path)
+
+
+def test_ramp_upper_end(bench, tmp_path):
+    build_ramp(bench, tmp_path)
+    upper = -0.7 + 1.4 * 128 / 191
+    values = passing(bench, "ramp", tmp_path)
+    assert values["track_error_pct"] == pytest.approx(100 * upper, abs=2e-3)
+
+
+def test_ramp_lower_end_with_own_full_scale(bench, tmp_path):
+    build_ramp(bench, tmp_path, bits=np.ones(192), fs_volts=1.2)
+    lower = -0.7 + 1.4 * 79 / 191
+    values = passing(bench, "ramp", tmp_path)
+    assert values["track_error_pct"] == pytest.approx(100 * (1 - lower), abs=2e-3)
+
+
+def test_ramp_of_first_order_modulator(bench, tmp_path):
+    ramp = -0.7 + 1.4 * np.arange(192) / 191
+    build_ramp(bench, tmp_path, bits=bench.first_order_bits(ramp))
+    assert passing(bench, "ramp", tmp_path)["track_error_pct"] < 0.3
+
+
+@pytest.mark.parametrize("held_ends", [(-0.83, 0.61), (0.61, -0.83)])
+@pytest.mark.parametrize("swing", [(1.2, 1.0), (1.0, 1.2)])
+def test_mismatch(bench, tmp_path, held_ends, swing):
+    build_mismatch(bench, tmp_path, u_bits=0.69, held_ends=held_ends, swing=swing)
+    values = passing(bench, "mismatch", tmp_path)
+    expected_swing = bench.tanh_swing(1e4, 1.0)
+    assert values["mean_fs"] == pytest.approx(0.69, abs=1e-3)
+    assert values["mean_error_pct"] == pytest.approx(1.0, abs=0.1)
+    assert values["held_max_v"] == pytest.approx(0.83, abs=1e-6)
+    assert values["swing_v"] == pytest.approx(expected_swing, abs=1e-3)
+    assert values["swing_ratio"] == pytest.approx(0.83 / expected_swing, rel=2e-3)
+
+
+def test_power(bench, tmp_path):
+    build_power(bench, tmp_path)
+    values = passing(bench, "power", tmp_path)
+    assert values["vdd_uw"] == pytest.approx(157.5, rel=1e-5)
+    assert values["refp_uw"] == pytest.approx(0.625, rel=1e-5)
+    assert values["refn_uw"] == pytest.approx(-0.3, rel=1e-5)
+    assert values["total_uw"] == pytest.approx(157.825, rel=1e-5)
+
+
+def test_power_columns_in_other_order(bench, tmp_path):
+    build_power(bench, tmp_path)
+    lines = (tmp_path / "power.dat").read_text().splitlines()
+    order = [0, 5, 6, 3, 4, 1, 2]
+    rows = [[line.split()[index] for index in order] for line in lines]
+    (tmp_path / "power.dat").write_text("".join(" " + "  ".join(row) + " \n" for row in rows))
+
+    result = bench.run_post("power", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = bench.figures(result)
+    assert list(values) == ["total_uw", "refn_uw", "refp_uw", "vdd_uw"]
+    assert values["vdd_uw"] == pytest.approx(157.5, rel=1e-5)
+    assert values["refp_uw"] == pytest.approx(0.625, rel=1e-5)
+    assert values["refn_uw"] == pytest.approx(-0.3, rel=1e-5)
+
+
+@pytest.mark.parametrize("taus", [(20e-9, 12e-9), (12e-9, 20e-9)])
+def test_settling(bench, tmp_path, taus):
+    build_settling(bench, tmp_path, taus)
+    values = passing(bench, "settling", tmp_path)
+    assert values["t_settle_ns"] == pytest.approx(20 * math.log(2000), rel=1e-3)
+
+
+@pytest.mark.parametrize("level", [-10e-6, 10e-6])
+def test_startup(bench, tmp_path, level):
+    build_startup(bench, tmp_path, level)
+    values = passing(bench, "startup", tmp_path)
+    # the tail current starts 5 us before the interval, tau = 2 us
+    assert values["settle_us"] == pytest.approx(2 * math.log(50) - 5, rel=1e-3)
+
+
+def test_ota_ac(bench, tmp_path):
+    build_ota_ac(bench, tmp_path)
+    values = passing(bench, "ota_ac", tmp_path)
+    assert values["swing_v"] == pytest.approx(bench.tanh_swing(1e4, 1.0), abs=1e-3)
+
+
+# missing and garbled inputs
+
+KINDS = list(BUILDERS)
+METAS = [kind for kind in KINDS if kind in NEEDED_KEYS]
+FILE_CASES = [(kind, name) for kind in KINDS for name in DATA_FILES[kind]]
+KEY_CASES = [(kind, key) for kind in METAS for key in NEEDED_KEYS[kind]]
+COLUMN_CASES = [(kind, *entry) for kind in KINDS for entry in NEEDED_COLUMNS[kind]]
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_builders_pass(bench, tmp_path, kind):
+    BUILDERS[kind](bench, tmp_path)
+    passing(bench, kind, tmp_path)
+
+
+@pytest.mark.parametrize("kind, name", FILE_CASES)
+def test_missing_data_file(bench, tmp_path, kind, name):
+    BUILDERS[kind](bench, tmp_path)
+    (tmp_path / name).unlink()
+    assert name in failing(bench, kind, tmp_path)
+
+
+@pytest.mark.parametrize("kind, name", FILE_CASES)
+def test_garbled_data_file(bench, tmp_path, kind, name):
+    BUILDERS[kind](bench, tmp_path)
+    bench.copy_case("garbled.dat", tmp_path, name)
+    failing(bench, kind, tmp_path)
+
+
+@pytest.mark.parametrize("kind, name", FILE_CASES)
+def test_single_row_data_file(bench, tmp_path, kind, name):
+    BUILDERS[kind](bench, tmp_path)
+    bench.copy_case("one_row.dat", tmp_path, name)
+    failing(bench, kind, tmp_path)
+
+
+@pytest.mark.parametrize("kind, name", FILE_CASES)
+def test_nan_in_data_file(bench, tmp_path, kind, name):
+    BUILDERS[kind](bench, tmp_path)
+    poison_row(tmp_path / name, 3)
+    assert "NaN" in failing(bench, kind, tmp_path)
+
+
+@pytest.mark.parametrize("kind, name, column", COLUMN_CASES)
+def test_missing_column(bench, tmp_path, kind, name, column):
+    BUILDERS[kind](bench, tmp_path)
+    rename_column(tmp_path / name, column)
+    message = failing(bench, kind, tmp_path)
+    assert column[2:] in message if kind == "power" else column in message
+
+
+@pytest.mark.parametrize("kind", METAS)
+def test_missing_meta(bench, tmp_path, kind):
+    BUILDERS[kind](bench, tmp_path)
+    (tmp_path / "meta.txt").unlink()
+    assert "meta.txt" in failing(bench, kind, tmp_path)
+
+
+@pytest.mark.parametrize("kind, key", KEY_CASES)
+def test_missing_key(bench, tmp_path, kind, key):
+    BUILDERS[kind](bench, tmp_path)
+    replace_meta(tmp_path, key, None)
+    assert key in failing(bench, kind, tmp_path)
+
+
+@pytest.mark.parametrize("case", ["meta_empty.txt", "meta_garbled.txt", "meta_word.txt"])
+@pytest.mark.parametrize("kind", METAS)
+def test_garbled_meta(bench, tmp_path, kind, case):
+    BUILDERS[kind](bench, tmp_path)
+    bench.copy_case(case, tmp_path, "meta.txt")
+    failing(bench, kind, tmp_path)
+
+
+@pytest.mark.parametrize("kind, key, value", [
+    ("dc", "bit_first", "3.2E-04"),
+    ("ramp", "bit_count", "400"),
+    ("ramp", "input_first", "-1.0E-06"),
+    ("mismatch", "held_first", "2.0E-05"),
+    ("power", "end", "2.5E-06"),
+    ("settling", "end_2", "1.2E-06"),
+    ("startup", "start_1", "-1.0E-06"),
+])
+def test_sample_time_outside_data(bench, tmp_path, kind, key, value):
+    BUILDERS[kind](bench, tmp_path)
+    replace_meta(tmp_path, key, value)
+    assert "outside the data" in failing(bench, kind, tmp_path)
+
+
+@pytest.mark.parametrize("kind, key, value", [
+    ("ramp", "bit_count", "142"),
+    ("ramp", "bit_count", "192.5"),
+    ("dc", "period", "0"),
+    ("settling", "end_1", "1.0E-07"),
+    ("mismatch", "fs_volts", "nan"),
+])
+def test_unusable_meta_value(bench, tmp_path, kind, key, value):
+    BUILDERS[kind](bench, tmp_path)
+    replace_meta(tmp_path, key, value)
+    failing(bench, kind, tmp_path)
+
+
+def test_mismatch_without_swing(bench, tmp_path):
+    build_mismatch(bench, tmp_path)
+    vid, vod = bench.tanh_sweep(1000, 1.2, 1.0)
+    bench.write_wrdata(tmp_path / "swing.dat", {"v-sweep": vid, "vod": vod, "vid": vid})
+    assert "swing" in failing(bench, "mismatch", tmp_path)
+
+
+def test_unknown_kind(bench, tmp_path):
+    result = bench.run_post("spectrum", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_signoff_dir(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["ota_ac"]) != 0
+    assert capsys.readouterr().out == ""
