@@ -1,0 +1,24 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test pytest signoff pending
+
+# modulator at typical on a DC input of +0.5 FS
+sim:
+	$(SIGNOFF) sim signoff/ambef.toml dc --corner tt --at u_fs=0.5
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit $$?; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
