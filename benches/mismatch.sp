@@ -1,0 +1,45 @@
+ambef mismatch: held error against the ota's linear swing, and the weighted mean, at 0.7 FS
+.param u_fs = 0.7
+.csparam u_dc = {u_fs}
+.csparam vdd_run = {vdd}
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/swing.spice
+
+vsrcp srcp 0 pwl(0 0 1u {vdd/2+0.3*u_fs})
+vsrcn srcn 0 pwl(0 0 1u {vdd/2-0.3*u_fs})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* swing of a second ota of the same corner and seed; its mismatch draw is its own
+save v(sop) v(son) v(sip) v(sin)
+option reltol=1e-5 vntol=1e-8
+dc vt -1.25 1.25 0.01
+let vod = v(sop) - v(son)
+let vid = v(sip) - v(sin)
+wrdata swing.dat vod vid
+option reltol=1e-3 vntol=1e-6
+
+save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1)
+tran 10n 60u
+let vhalf = vdd_run/2
+meas tran cycle0 when v(xdut.inj1)=$&vhalf rise=1
+let period = 390.625e-9
+let bit_first = cycle0 + 0.75*period
+let held_first = cycle0 + period - 8e-9
+let bit = v(bit_out)
+let srcp = v(srcp)
+let srcn = v(srcn)
+let held = v(xdut.outp) - v(xdut.outn)
+wrdata run.dat bit srcp srcn held
+echo "period = $&period" > meta.txt
+echo "bit_first = $&bit_first" >> meta.txt
+echo "held_first = $&held_first" >> meta.txt
+echo "vdd = $&vdd_run" >> meta.txt
+echo "u_fs = $&u_dc" >> meta.txt
+echo "cycle0_s = $&cycle0"
+.endc
+.end

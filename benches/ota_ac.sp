@@ -1,0 +1,333 @@
+* ambef_ota loop gain, dc gain, swing and noise in the hold and compute configurations
+
+* supplies and references
+* the supply is a plain dc level here, because every analysis starts from an operating point
+vsup vdd 0 {vdd}
+vcmsrc vcmr 0 {vdd/2}
+rcm vcmr vcm 100
+
+* clock levels for hold (p1 high) and compute (p2 high)
+vhi hir 0 {vdd}
+rhi hir hi 50
+vlo lor 0 0
+rlo lor lo 50
+
+* hold configuration
+xbh vdd 0 ibh ambef_bias
+xh vdd 0 sump sumn outp outn vcm ibh hi lo lo hi ambef_ota
+
+* feedback caps of 4 units through a switch at each plate
+xsfhp1 sump cfhpa hi lo vdd 0 ambef_tgate
+xcfhp1 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfhp2 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfhp3 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfhp4 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsfhp2 cfhpb outn hi lo vdd 0 ambef_tgate
+xsfhn1 sumn cfhna hi lo vdd 0 ambef_tgate
+xcfhn1 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfhn2 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfhn3 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfhn4 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsfhn2 cfhnb outp hi lo vdd 0 ambef_tgate
+
+* open switches of cu, cb, cf(n-2) and cr on the summing nodes
+xsohp1 sump vcm lo hi vdd 0 ambef_tgate
+xsohp2 sump vcm lo hi vdd 0 ambef_tgate
+xsohp3 sump vcm lo hi vdd 0 ambef_tgate
+xsohp4 sump vcm lo hi vdd 0 ambef_tgate
+xsohn1 sumn vcm lo hi vdd 0 ambef_tgate
+xsohn2 sumn vcm lo hi vdd 0 ambef_tgate
+xsohn3 sumn vcm lo hi vdd 0 ambef_tgate
+xsohn4 sumn vcm lo hi vdd 0 ambef_tgate
+
+* output short, open in hold
+xshort outp outn lo hi vdd 0 ambef_tgate
+
+* cb of 8 units on each output, far plate at vcm
+xsbhp outp cbhp hi lo vdd 0 ambef_tgate
+xcbhp1 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp2 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp3 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp4 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp5 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp6 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp7 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp8 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsbhn outn cbhn hi lo vdd 0 ambef_tgate
+xcbhn1 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn2 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn3 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn4 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn5 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn6 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn7 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn8 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+
+* comparator network and wiring with the next stage
+cwcmphp outp vcm 0.6p
+cwcmphn outn vcm 0.6p
+cwouthp outp vcm 0.4p
+cwouthn outn vcm 0.4p
+
+* dc paths that vanish above 10 Hz
+* the inputs get differential feedback only, since a dc path from output to input common mode
+* is positive feedback and can hold the whole amplifier off
+bhfp hfp 0 v = v(vcm) - 0.5*(v(outp) - v(outn))
+bhfn hfn 0 v = v(vcm) + 0.5*(v(outp) - v(outn))
+lhfp hfp sump 1e9
+lhfn hfn sumn 1e9
+* the sc common-mode loop has no dc solution of its own, so its steady state is imposed through an inductor
+bhcm hcm 0 v = v(xh.cmref) + 0.5*(v(outp) + v(outn)) - v(vcm)
+lhcm hcm xh.cmc 1e9
+
+* current injections: outputs in the first run, inputs and cmc in the second
+ihop 0 outp dc 0 ac 1
+ihon 0 outn dc 0 ac 1 180
+ihcp 0 outp dc 0 ac 1
+ihcn 0 outn dc 0 ac 1
+ihip 0 sump dc 0 ac 0
+ihin 0 sumn dc 0 ac 0
+ihcc 0 xh.cmc dc 0 ac 0
+
+* compute configuration
+xbc vdd 0 ibc ambef_bias
+xc vdd 0 scp scn cop con vcm ibc lo hi hi lo ambef_ota
+vnoise scp sumcp dc 0 ac 1
+
+* feedback caps
+xsfcp1 sumcp cfcpa hi lo vdd 0 ambef_tgate
+xcfcp1 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfcp2 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfcp3 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfcp4 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsfcp2 cfcpb con hi lo vdd 0 ambef_tgate
+xsfcn1 scn cfcna hi lo vdd 0 ambef_tgate
+xcfcn1 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfcn2 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfcn3 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfcn4 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsfcn2 cfcnb cop hi lo vdd 0 ambef_tgate
+
+* cu, cb, cf(n-2) and cr joined, far plates switched to vcm
+xsucp sumcp cucp hi lo vdd 0 ambef_tgate
+xcucp cucp cucpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsucpf cucpf vcm hi lo vdd 0 ambef_tgate
+xsucn scn cucn hi lo vdd 0 ambef_tgate
+xcucn cucn cucnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsucnf cucnf vcm hi lo vdd 0 ambef_tgate
+xsrcp sumcp crcp hi lo vdd 0 ambef_tgate
+xcrcp crcp crcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsrcpf crcpf vcm hi lo vdd 0 ambef_tgate
+xsrcn scn crcn hi lo vdd 0 ambef_tgate
+xcrcn crcn crcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsrcnf crcnf vcm hi lo vdd 0 ambef_tgate
+xsbcp sumcp cbcp hi lo vdd 0 ambef_tgate
+xcbcp1 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcp2 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcp3 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcp4 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcp5 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcp6 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcp7 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcp8 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsbcpf cbcpf vcm hi lo vdd 0 ambef_tgate
+xsbcn scn cbcn hi lo vdd 0 ambef_tgate
+xcbcn1 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcn2 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcn3 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcn4 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcn5 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcn6 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcn7 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcn8 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsbcnf cbcnf vcm hi lo vdd 0 ambef_tgate
+xspcp sumcp cpcp hi lo vdd 0 ambef_tgate
+xcpcp1 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcpcp2 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcpcp3 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcpcp4 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xspcpf cpcpf vcm hi lo vdd 0 ambef_tgate
+xspcn scn cpcn hi lo vdd 0 ambef_tgate
+xcpcn1 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcpcn2 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcpcn3 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcpcn4 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xspcnf cpcnf vcm hi lo vdd 0 ambef_tgate
+
+* output short open, wiring and next stage
+xshortc cop con lo hi vdd 0 ambef_tgate
+cwoutcp cop vcm 0.4p
+cwoutcn con vcm 0.4p
+
+* dc paths and injections as in hold
+bcfp cfp 0 v = v(vcm) - 0.5*(v(cop) - v(con))
+bcfn cfn 0 v = v(vcm) + 0.5*(v(cop) - v(con))
+lcfp cfp sumcp 1e9
+lcfn cfn scn 1e9
+bccm ccm 0 v = v(xc.cmref) + 0.5*(v(cop) + v(con)) - v(vcm)
+lccm ccm xc.cmc 1e9
+icop 0 cop dc 0 ac 1
+icon 0 con dc 0 ac 1 180
+iccp 0 cop dc 0 ac 1
+iccn 0 con dc 0 ac 1
+icip 0 scp dc 0 ac 0
+icin 0 scn dc 0 ac 0
+iccc 0 xc.cmc dc 0 ac 0
+
+* die temperature in celsius, for the noise factor
+btemp tempc 0 v = temper
+
+* transconductance, outputs held at vcm
+xbg vdd 0 ibg ambef_bias
+xg vdd 0 gip gin gop gon vcm ibg hi lo lo hi ambef_ota
+vgip gip vcm dc 0 ac 0.5
+vgin gin vcm dc 0 ac 0.5 180
+vgop gop vcm 0
+vgon gon vcm 0
+bgcm gcm 0 v = v(xg.cmref)
+lgcm gcm xg.cmc 1e9
+
+* swing: ideal unity loop that holds the output at vt, common mode from the sc steady state
+xbs vdd 0 ibs ambef_bias
+xs vdd 0 sip sin sop son vcm ibs hi lo lo hi ambef_ota
+vt vt 0 dc 0
+* vid is carried 1000 times larger on svid, so that the default tolerances resolve it
+bsvid svid 0 v = 1000*(v(vt) - (v(sop) - v(son)))
+bsip sip 0 v = v(vcm) + v(svid)/2000
+bsin sin 0 v = v(vcm) - v(svid)/2000
+bscm xs.cmc 0 v = v(xs.cmref) + 0.5*(v(sop) + v(son)) - v(vcm)
+
+.control
+set num_threads=1
+
+op
+
+* input-referred noise, compute configuration, thermal part read at 1 MHz
+noise v(cop, con) vnoise dec 20 1e3 1e8
+let vn_1m = noise1.inoise_spectrum[60]
+set noiseplot = $curplot
+alter vnoise acmag=0
+
+* first run: feedback factors from output injection
+ac dec 20 1 1e9
+set firstplot = $curplot
+let hd = (v(sump) - v(sumn))/(v(outp) - v(outn))
+let hc = v(xh.cmc)/(0.5*(v(outp) + v(outn)))
+let hdc = (v(scp) - v(scn))/(v(cop) - v(con))
+let hcc = v(xc.cmc)/(0.5*(v(cop) + v(con)))
+let gmd = i(vgop) - i(vgon)
+
+alter ihop acmag=0
+alter ihon acmag=0
+alter ihcp acmag=0
+alter ihcn acmag=0
+alter icop acmag=0
+alter icon acmag=0
+alter iccp acmag=0
+alter iccn acmag=0
+alter ihip acmag=1
+alter ihin acmag=1
+alter ihin acphase=180
+alter ihcc acmag=1
+alter icip acmag=1
+alter icin acmag=1
+alter icin acphase=180
+alter iccc acmag=1
+
+* second run: forward gains from input and cmc injection
+ac dec 20 1 1e9
+let gd = (v(outp) - v(outn))/(v(sump) - v(sumn))
+let gc = 0.5*(v(outp) + v(outn))/v(xh.cmc)
+let gdc = (v(cop) - v(con))/(v(scp) - v(scn))
+let gcc = 0.5*(v(cop) + v(con))/v(xc.cmc)
+
+* loop gains, positive at low frequency
+let td = -gd*{$firstplot}.hd
+let tc = -gc*{$firstplot}.hc
+let tdc = -gdc*{$firstplot}.hdc
+let tcc = -gcc*{$firstplot}.hcc
+let td_db = db(td)
+let tc_db = db(tc)
+let tdc_db = db(tdc)
+let tcc_db = db(tcc)
+let td_ph = 180/pi*cph(td)
+let tc_ph = 180/pi*cph(tc)
+let tdc_ph = 180/pi*cph(tdc)
+let tcc_ph = 180/pi*cph(tcc)
+let a_db = db(gd)
+let ac_db = db(gdc)
+
+meas ac gain_hold find a_db at=10
+meas ac gain_comp find ac_db at=10
+meas ac fu_hold when td_db=0
+meas ac ph_hold find td_ph when td_db=0
+meas ac fu_cm when tc_db=0
+meas ac ph_cm find tc_ph when tc_db=0
+meas ac fu_comp when tdc_db=0
+meas ac ph_comp find tdc_ph when tdc_db=0
+meas ac fu_cmc when tcc_db=0
+meas ac ph_cmc find tcc_ph when tcc_db=0
+let gm_lin = mag({$firstplot}.gmd)
+meas ac gm_s find gm_lin at=1000
+
+let gain_db = gain_hold
+* margins folded into -180 to 180, since leakage at 1 Hz can start the unwrapped phase a turn away
+let pm_deg = 180 + ph_hold - 360*floor((360 + ph_hold)/360)
+let cm_pm_deg = 180 + ph_cm - 360*floor((360 + ph_cm)/360)
+let gain_compute_db = gain_comp
+let pm_compute_deg = 180 + ph_comp - 360*floor((360 + ph_comp)/360)
+let cm_pm_compute_deg = 180 + ph_cmc - 360*floor((360 + ph_cmc)/360)
+let ugf_hold_mhz = fu_hold/1e6
+let ugf_compute_mhz = fu_comp/1e6
+let ugf_cm_mhz = fu_cm/1e6
+let gm_ms = gm_s*1e3
+
+let noise_nv_rthz = {$noiseplot}.vn_1m*1e9
+* noise factor against a differential pair of single transistors of the measured gm, gamma included
+let noise_factor = {$noiseplot}.vn_1m^2*gm_s/(8*1.380649e-23*(273.15 + op1.v(tempc)))
+
+echo "gain_db = $&gain_db"
+echo "pm_deg = $&pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "gain_compute_db = $&gain_compute_db"
+echo "pm_compute_deg = $&pm_compute_deg"
+echo "cm_pm_compute_deg = $&cm_pm_compute_deg"
+echo "ugf_hold_mhz = $&ugf_hold_mhz"
+echo "ugf_compute_mhz = $&ugf_compute_mhz"
+echo "ugf_cm_mhz = $&ugf_cm_mhz"
+echo "gm_ms = $&gm_ms"
+echo "noise_nv_rthz = $&noise_nv_rthz"
+echo "noise_factor = $&noise_factor"
+
+* swing sweep
+dc vt -1.25 1.25 0.01
+let vod = v(sop) - v(son)
+let vid = v(svid)/1000
+set wr_singlescale
+set wr_vecnames
+wrdata swing.dat vod vid
+let ainc = deriv(vod)/deriv(vid)
+let good = ainc ge 1995.26
+let npts = length(vod)
+let mid = floor(npts/2)
+let k = mid
+while k lt npts - 1
+  if good[k + 1] eq 0
+    break
+  end
+  let k = k + 1
+end
+let swing_hi = vod[k]
+let k = mid
+while k gt 0
+  if good[k - 1] eq 0
+    break
+  end
+  let k = k - 1
+end
+let swing_lo = -vod[k]
+let swing_est_v = min(swing_hi, swing_lo)
+
+echo "swing_est_v = $&swing_est_v"
+.endc
+.end

@@ -1,0 +1,66 @@
+.subckt ambef_ota vdd vss inp inn outp outn vcm ib p1 p1_b p2 p2_b
+
+* input pair, each half split for recycling
+* lvt, 40/0.5 per half: weak inversion for gm/id near 25 at vcm, l=0.5 for offset
+xm1ap fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
+xm1bp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
+xm1an fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
+xm1bn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
+
+* tail, 24 units of the ib diode
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=24 ad=9.42 as=9.42 pd=72.5 ps=72.5
+
+* recycling mirrors 1:3, each crossed to the opposite fold
+* l=0.75 trims the vds mismatch between diode and output, w keeps vsg near 1.1 V at ss
+xm3ap dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xm3an dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xm3bp fp dn vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.75 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xm3bn fn dp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.75 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
+
+* pmos cascodes, l=1 for output resistance, w for 0.15 V saturation at ss
+xm4p outn vbpc fp vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.7 ps=61.7
+xm4n outp vbpc fn vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.7 ps=61.7
+
+* nmos cascodes, l=1 for output resistance
+xm5p outn vbnc sp vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+xm5n outp vbnc sn vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+
+* sinks, 3 fixed units and 3 under common-mode control
+xm6p sp ib vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.2 ps=11.2
+xm6n sn ib vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.2 ps=11.2
+xm7p sp cmc vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.2 ps=11.2
+xm7n sn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.2 ps=11.2
+
+* bias from ib, the 2.5/1 unit sets every nmos current density
+xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* half units, to save current
+xmb1 pd ib vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.362 as=0.362 pd=3.08 ps=3.08
+xmb2 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.362 as=0.362 pd=3.08 ps=3.08
+xmb3 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb4 vbnc pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb5 cmref pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* narrow and long diodes put about 0.15 V across the mirrors and the sinks
+xmb6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmb7 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* common-mode reference, a half unit like the sinks' density
+xmb8 cmref cmref vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.362 as=0.362 pd=3.08 ps=3.08
+
+* switched-capacitor common-mode feedback
+* cs is charged to vcm - cmref in compute and joins cc in hold, which keeps it off the compute load
+* cc 9x9 (about 0.17 pF) against the sink gates, cs 6x6, switches at the smallest lvt bin
+xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcsp cap cbp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xsap cap vcm p2 p2_b vdd vss ambef_tgate wn=2 wp=2
+xsbp cbp cmref p2 p2_b vdd vss ambef_tgate wn=2 wp=2
+xscp cap outp p1 p1_b vdd vss ambef_tgate wn=2 wp=2
+xsdp cbp cmc p1 p1_b vdd vss ambef_tgate wn=2 wp=2
+xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcsn can cbn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xsan can vcm p2 p2_b vdd vss ambef_tgate wn=2 wp=2
+xsbn cbn cmref p2 p2_b vdd vss ambef_tgate wn=2 wp=2
+xscn can outn p1 p1_b vdd vss ambef_tgate wn=2 wp=2
+xsdn cbn cmc p1 p1_b vdd vss ambef_tgate wn=2 wp=2
+.ends ambef_ota

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation against the specification, with an ideal model of the loop's
+difference equations. Nine findings (R1 to R9) were fixed in the plan. A second
+reading of the plan and the specification gave four more cases (S1 to S4),
+which were taken with the first transistor build. The table keeps each case,
+its fix and what now covers it. "Pending" means that the part or run is not
+built yet and the case is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Output taken as d XOR c while the comparator already decides the
+       logical w: the signal moves to fs/2 and a +0.5 FS input reads about 0.
+     - breaks dc_half
+     - ``bit_out = d``; the DAC polarity alone carries the chop
+       (``dacp = late AND (chop XNOR d)``).
+     - dc_half at +0.5 and -0.5 FS at every corner, ramp_track at typical.
+   * - R2
+     - PMOS input pair with summing nodes at 0.45 V, while every plate
+       resets to vcm: the tail has about 0.16 V at ss, 0 C.
+     - risks ota_gain, dc_half
+     - nfet_01v8_lvt input pair at vcm; every plate resets to vcm;
+       lvt/pfet transmission gates.
+     - ota_ac and settling benches biased from vcm; dc_half and the
+       mismatch rows at ss.
+   * - R3
+     - Compute settling: beta 0.21, 3 pF, gm 0.65 mS gives 0.05% in
+       167 to 212 ns; steps of up to 1.75 V slew for about 80 ns.
+     - breaks ota_settling
+     - OTA outputs shorted in the gap before each compute (largest step
+       0.95 V); gm of at least 0.77 mS at ss; recycling folded cascode.
+     - settling bench, ss at 0 and 70 C (ota_settling).
+   * - R4
+     - Without the short, a settling residual leaks as 2 epsilon, about
+       1e-3 at the limit, and the model falls to 68 to 69 dB.
+     - breaks model_sndr
+     - the output short of R3; residual budgeted at 2e-4.
+     - pending: the model takes the residual from the settling bench.
+   * - R5
+     - Gain and settling errors of one sign were added in quadrature and
+       the budget missed 7e-4 before mismatch.
+     - risks model_sndr
+     - NTF(1) budgeted linearly at 8e-4 with 1.5 sigma of Cb/Cf mismatch;
+       86 dB gain aim; Cf = 3 pF.
+     - ota_ac gain at every corner; model_sndr pending.
+   * - R6
+     - Thermal noise understated (alpha 8 against 8.5; ff not budgeted;
+       the Cf charge returning under the chop and hold noise on Cb
+       missing).
+     - risks model_sndr
+     - each Cf reset in its idle phi1; alpha about 11; Cf = 3 pF;
+       budget closed at ff.
+     - pending: the model's .noise estimate at every corner.
+   * - R7
+     - Power: a folded cascode slewing large steps needs 4 Id, and the
+       total came to 355 to 406 uW.
+     - breaks power
+     - output short, recycling OTA, OTA at most 100 uA, total budget
+       230 uW.
+     - power bench at typical, 1.8 V.
+   * - R8
+     - Held error at 0.7 FS DC reaches 0.87 V for inputs of 0.69 to
+       0.71 FS with comparator offset.
+     - risks mismatch_swing
+     - OTA linear swing of at least 1.0 V differential at ss, 1.62 V,
+       0 C; comparator offset at most 6 mV at 3 sigma.
+     - mismatch bench (swing_ratio, 6 samples); swing sweep in ota_ac.
+   * - R9
+     - CI time over the 30 minute aim with 18 full transistor runs.
+     - costs margin
+     - 6 mismatch samples, 2 us reset, points a cycle measured.
+     - CI wall time recorded in the README.
+   * - S1
+     - The noise budget assumes gamma F = 1, while a recycling folded
+       cascode with K = 3 has F of about 2.5 from the split pair and
+       about 1.5 more from its mirrors, so gamma F is near 2.7 and the
+       ff peak falls to about 68.6 dB.
+     - risks model_sndr
+     - The OTA's noise factor is measured by ota_ac (``noise_factor``)
+       and goes into the model's alpha; capacitance, gm and power are
+       closed again with it before the model is signed off.
+     - still open: measured noise factor printed by ota_ac; model
+       pending.
+   * - S2
+     - Hold-phase settling onto the empty Cb (2.9 pC a side at
+       |s| = 0.88 V) is in no budget or bench, and its residual enters
+       the 2 s[n-1] path at gain 2.
+     - risks model_sndr
+     - settling bench also times the hold phase with Cb and the
+       comparator network joining empty (``hold_settle_est_ns``); the
+       model takes that residual as a function of s.
+     - still open: hold settling printed, not yet a row or a model
+       input.
+   * - S3
+     - The OTA rows are judged on the schematic, while the specification
+       binds settling, gain and phase margin to the extracted OTA.
+     - breaks the binding OTA rows at release
+     - a configuration of kind analog for the drawn OTA, running settling
+       and ota_ac on its extraction, with DRC and LVS.
+     - pending: OTA layout and its configuration; the OTA rows stay on
+       the schematic until then and say so.
+   * - S4
+     - The model uses one OTA gain, while the gain may fall by 20 dB
+       within the used swing, so model_sndr can pass on a flat gain.
+     - risks model_sndr
+     - the model takes the OTA's static error against output voltage
+       over the held swing, from the same sweep that gives the linear
+       swing, at each corner and sample.
+     - pending: the model; the swing sweep (``swing.dat``) is already
+       written by ota_ac and mismatch.
