@@ -15,13 +15,11 @@ set wr_vecnames
 option numdgt=7
 
 * swing of a second ota of the same corner and seed; its mismatch draw is its own
-save v(sop) v(son) v(sip) v(sin)
-option reltol=1e-5 vntol=1e-8
+save v(sop) v(son) v(svid)
 dc vt -1.25 1.25 0.01
 let vod = v(sop) - v(son)
-let vid = v(sip) - v(sin)
+let vid = v(svid)/1000
 wrdata swing.dat vod vid
-option reltol=1e-3 vntol=1e-6
 
 save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1)
 tran 10n 60u

@@ -1,4 +1,4 @@
-* ambef_ota loop gain, dc gain, swing and noise in the hold and compute configurations
+ambef ota: loop gain, dc gain, swing and noise in the hold and compute configurations
 
 * supplies and references
 * the supply is a plain dc level here, because every analysis starts from an operating point
@@ -187,15 +187,8 @@ vgon gon vcm 0
 bgcm gcm 0 v = v(xg.cmref)
 lgcm gcm xg.cmc 1e9
 
-* swing: ideal unity loop that holds the output at vt, common mode from the sc steady state
-xbs vdd 0 ibs ambef_bias
-xs vdd 0 sip sin sop son vcm ibs hi lo lo hi ambef_ota
-vt vt 0 dc 0
-* vid is carried 1000 times larger on svid, so that the default tolerances resolve it
-bsvid svid 0 v = 1000*(v(vt) - (v(sop) - v(son)))
-bsip sip 0 v = v(vcm) + v(svid)/2000
-bsin sin 0 v = v(vcm) - v(svid)/2000
-bscm xs.cmc 0 v = v(xs.cmref) + 0.5*(v(sop) + v(son)) - v(vcm)
+* swing fixture
+.include $ROOT/benches/swing.spice
 
 .control
 set num_threads=1
@@ -300,34 +293,12 @@ echo "noise_nv_rthz = $&noise_nv_rthz"
 echo "noise_factor = $&noise_factor"
 
 * swing sweep
+save v(sop) v(son) v(svid)
 dc vt -1.25 1.25 0.01
 let vod = v(sop) - v(son)
 let vid = v(svid)/1000
 set wr_singlescale
 set wr_vecnames
 wrdata swing.dat vod vid
-let ainc = deriv(vod)/deriv(vid)
-let good = ainc ge 1995.26
-let npts = length(vod)
-let mid = floor(npts/2)
-let k = mid
-while k lt npts - 1
-  if good[k + 1] eq 0
-    break
-  end
-  let k = k + 1
-end
-let swing_hi = vod[k]
-let k = mid
-while k gt 0
-  if good[k - 1] eq 0
-    break
-  end
-  let k = k - 1
-end
-let swing_lo = -vod[k]
-let swing_est_v = min(swing_hi, swing_lo)
-
-echo "swing_est_v = $&swing_est_v"
 .endc
 .end

@@ -1,4 +1,4 @@
-* ambef_ota compute-phase settling from the output short, and hold-phase settling
+ambef ota: compute-phase settling from the output short, and hold-phase settling
 
 * supply, references and clocks
 vsup vdd 0 pwl(0 0 1u {vdd})

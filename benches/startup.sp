@@ -1,4 +1,4 @@
-* ambef_bias with ambef_ota: start-up from a slow supply ramp
+ambef bias with ota: start-up from a slow supply ramp
 
 * supply and vcm ramp together over 100 us
 vsup vddr 0 pwl(0 0 100u {vdd})

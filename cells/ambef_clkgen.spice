@@ -171,9 +171,9 @@ xchopn chop chop_n vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
 
 * input sampling polarity
 * every p1 decode takes phase1 and its delayed copy directly, so its output moves with p1
-xinspg phase1 phase1_late chop_n insp_pre_n vdd vss ambef_clkgen_oai21 wn=0.84 wp=1.68
+xinspg phase1 phase1_late chop_n insp_pre_n vdd vss ambef_clkgen_oai21 wn=1.68 wp=3.36
 xinspd insp_pre_n insp insp_b insp_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
-xinsng phase1 phase1_late chop insn_pre_n vdd vss ambef_clkgen_oai21 wn=0.84 wp=1.68
+xinsng phase1 phase1_late chop insn_pre_n vdd vss ambef_clkgen_oai21 wn=1.68 wp=3.36
 xinsnd insn_pre_n insn insn_b insn_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
 
 * comparator strobe, phi2 delayed by about 2 ns
@@ -184,17 +184,17 @@ xstb4 strobe_c stb vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
 
 * late phase, a further delay after the strobe so the comparator has decided
 * one long stage for the delay, then a short one so the dac drivers see a sharp edge and keep their pairs aligned
-xlate1 strobe_b late_a vdd vss ambef_clkgen_inv wn=0.42 wp=0.42 l=3.2
+xlate1 strobe_b late_a vdd vss ambef_clkgen_inv wn=0.42 wp=0.42 l=5
 xlate2 late_a late_b vdd vss ambef_clkgen_inv
-xlateg phase2 late_b late_n vdd vss ambef_clkgen_nand2
+xlateg phase2 late_b late_n vdd vss ambef_clkgen_nand2 wn=0.84 wp=1.68
 
 * dac polarity, chop xnor d
 xdn d d_n vdd vss ambef_clkgen_inv
 xxnor chop d_n chop_n d xnor vdd vss ambef_clkgen_aoi22
 xxor xnor xor vdd vss ambef_clkgen_inv
-xdacpg late_n xor dacp_pre vdd vss ambef_clkgen_nor2 wn=0.84 wp=1.68
+xdacpg late_n xor dacp_pre vdd vss ambef_clkgen_nor2 wn=0.84 wp=3.36
 xdacpd dacp_pre dacp_b dacp dacp_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
-xdacng late_n xnor dacn_pre vdd vss ambef_clkgen_nor2 wn=0.84 wp=1.68
+xdacng late_n xnor dacn_pre vdd vss ambef_clkgen_nor2 wn=0.84 wp=3.36
 xdacnd dacn_pre dacn_b dacn dacn_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
 
 * feedback caps, fb_i = ring_i and (p1 or p2), or reset
