@@ -142,7 +142,7 @@ xhold1 phase2 hold_n hold vdd vss ambef_clkgen_nor2
 xhold2 p1_on hold hold_n vdd vss ambef_clkgen_nor2
 xgapg hold p1_off phase2_n gap_pre_n vdd vss ambef_clkgen_nand3 wn=0.84 wp=0.84
 * medium driver, 2 to 4 switches
-xgapd gap_pre_n gap gap_b gap_int vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xgapd gap_pre_n gap gap_b gap_int vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 
 * reset synchronizer
 * master captures rst_n in phi1, slave releases the reset inside the gap
@@ -172,9 +172,9 @@ xchopn chop chop_n vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
 * input sampling polarity
 * every p1 decode takes phase1 and its delayed copy directly, so its output moves with p1
 xinspg phase1 phase1_late chop_n insp_pre_n vdd vss ambef_clkgen_oai21 wn=1.68 wp=3.36
-xinspd insp_pre_n insp insp_b insp_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xinspd insp_pre_n insp insp_b insp_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 xinsng phase1 phase1_late chop insn_pre_n vdd vss ambef_clkgen_oai21 wn=1.68 wp=3.36
-xinsnd insn_pre_n insn insn_b insn_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xinsnd insn_pre_n insn insn_b insn_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 
 * comparator strobe, phi2 delayed by about 2 ns
 xstb1 phase2 strobe_a vdd vss ambef_clkgen_inv wn=0.42 wp=0.42 l=1
@@ -193,9 +193,9 @@ xdn d d_n vdd vss ambef_clkgen_inv
 xxnor chop d_n chop_n d xnor vdd vss ambef_clkgen_aoi22
 xxor xnor xor vdd vss ambef_clkgen_inv
 xdacpg late_n xor dacp_pre vdd vss ambef_clkgen_nor2 wn=0.84 wp=3.36
-xdacpd dacp_pre dacp_b dacp dacp_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xdacpd dacp_pre dacp_b dacp dacp_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 xdacng late_n xnor dacn_pre vdd vss ambef_clkgen_nor2 wn=0.84 wp=3.36
-xdacnd dacn_pre dacn_b dacn dacn_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xdacnd dacn_pre dacn_b dacn dacn_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 
 * feedback caps, fb_i = ring_i and (p1 or p2), or reset
 * gates sized for the big driver inputs, wider pmos for the stack of four
@@ -217,19 +217,19 @@ xyv0b fb2_mid yv0_b vdd vss ambef_clkgen_inv wn=1.2 wp=2.4
 
 * reset of the idle cap, rs_i = ring_(i-1) and p1, or reset
 xrs0g ring2 phase1 phase1_late reset rs0_pre_n vdd vss ambef_clkgen_aoi_or2 wn=0.42 wp=1.26
-xrs0d rs0_pre_n rs0 rs0_b rs0_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xrs0d rs0_pre_n rs0 rs0_b rs0_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 xrs1g ring0 phase1 phase1_late reset rs1_pre_n vdd vss ambef_clkgen_aoi_or2 wn=0.42 wp=1.26
-xrs1d rs1_pre_n rs1 rs1_b rs1_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xrs1d rs1_pre_n rs1 rs1_b rs1_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 xrs2g ring1 phase1 phase1_late reset rs2_pre_n vdd vss ambef_clkgen_aoi_or2 wn=0.42 wp=1.26
-xrs2d rs2_pre_n rs2 rs2_b rs2_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xrs2d rs2_pre_n rs2 rs2_b rs2_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 
 * injection, inj_i = ring_(i-1) and p2, not in reset
 xinj0g ring2 phase2 reset_n inj0_pre_n vdd vss ambef_clkgen_nand3
-xinj0d inj0_pre_n inj0 inj0_b inj0_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xinj0d inj0_pre_n inj0 inj0_b inj0_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 xinj1g ring0 phase2 reset_n inj1_pre_n vdd vss ambef_clkgen_nand3
-xinj1d inj1_pre_n inj1 inj1_b inj1_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xinj1d inj1_pre_n inj1 inj1_b inj1_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 xinj2g ring1 phase2 reset_n inj2_pre_n vdd vss ambef_clkgen_nand3
-xinj2d inj2_pre_n inj2 inj2_b inj2_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=0.84 wps=1.68
+xinj2d inj2_pre_n inj2 inj2_b inj2_mid vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 
 * comparator network share of the four-unit caps
 * light load, the gate output is the complement directly
