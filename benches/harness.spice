@@ -5,6 +5,9 @@
 .include $ROOT/cells/ambef_cmpnet.spice
 .include $ROOT/cells/ambef_modulator.spice
 
+* gear integration: with trapezoidal steps the strongarm latch can resolve against its input
+.option method=gear
+
 .param tper = 390.625n
 .param tphase = 188.3125n
 .param tclk = 1.2u

@@ -3,12 +3,13 @@
 * vid is carried 1000 times larger on svid, so that the solver's tolerances resolve it
 vsws swvdd 0 {vdd}
 vswhi swhi 0 {vdd}
+vswcm swcm 0 {vdd/2}
 xbs swvdd 0 ibs ambef_bias
-xs swvdd 0 sip sin sop son vcm ibs swhi 0 0 swhi ambef_ota
+xs swvdd 0 sip sin sop son swcm ibs swhi 0 0 swhi ambef_ota
 vt vt 0 dc 0
 bsvid svid 0 v = 1000*(v(vt) - (v(sop) - v(son)))
-bsip sip 0 v = v(vcm) + v(svid)/2000
-bsin sin 0 v = v(vcm) - v(svid)/2000
-bscm xs.cmc 0 v = v(xs.cmref) + 0.5*(v(sop) + v(son)) - v(vcm)
-cwsp sop vcm 1p
-cwsn son vcm 1p
+bsip sip 0 v = v(swcm) + v(svid)/2000
+bsin sin 0 v = v(swcm) - v(svid)/2000
+bscm xs.cmc 0 v = v(xs.cmref) + 0.5*(v(sop) + v(son)) - v(swcm)
+cwsp sop swcm 1p
+cwsn son swcm 1p

@@ -1,11 +1,11 @@
 .subckt ambef_bias vdd vss ib
 
 * constant-gm core, lvt 1:4 in weak inversion to track the ota input pair
-* 10/1 and 4 x 10/1 for weak inversion at 2.3 uA
+* 10/1 and 4 x 10/1 for weak inversion at 3 uA
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmn2 vbp vbn vr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.7 ps=61.7
-* about 22 kohm sets 2.3 uA a branch at tt
-xr vr vss vss sky130_fd_pr__res_high_po w=1 l=68
+* about 17 kohm sets 3 uA a branch at tt, enough gm for compute settling at ss, 0 C
+xr vr vss vss sky130_fd_pr__res_high_po w=1 l=52
 
 * pmos mirror, 8/1 for matching and headroom at ss
 xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
