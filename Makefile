@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending
+.PHONY: sim test pytest signoff pending plots
 
 # modulator at typical on a DC input of +0.5 FS
 sim:
@@ -22,3 +22,7 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# datasheet plots from the last sign-off run's folders (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ambef/spec

@@ -140,7 +140,9 @@ xp1on p1_off p1_on vdd vss ambef_clkgen_inv
 * setting it from phi1 itself would race p1_off and fire a pulse at phi1 rising
 xhold1 phase2 hold_n hold vdd vss ambef_clkgen_nor2
 xhold2 p1_on hold hold_n vdd vss ambef_clkgen_nor2
-xgapg hold p1_off phase2_n gap_pre_n vdd vss ambef_clkgen_nand3 wn=0.84 wp=0.84
+* nophase drops at phi1 rising before hold can set, which removed a pulse there at ff
+xnophase phi1 phi2 nophase vdd vss ambef_clkgen_nor2 wn=0.84 wp=1.68
+xgapg hold p1_off nophase gap_pre_n vdd vss ambef_clkgen_nand3 wn=0.84 wp=0.84
 * medium driver, 2 to 4 switches
 xgapd gap_pre_n gap gap_b gap_int vdd vss ambef_clkgen_driver wn=1.2 wp=2.4 wns=1.68 wps=3.36
 

@@ -40,13 +40,47 @@ decision ignores. Not fixed yet.
 Compute settling at the slow corner
 -----------------------------------
 
-``settling`` at ss, 1.62 V, 0 C settles to 0.05% in 183 ns against the limit of
-170 ns (164 ns at 70 C, 134 ns at tt 0 C). The compute loop crosses near
-6.8 MHz, a time constant of about 23 ns, because the output carries about
+``settling`` at ss, 1.62 V, 0 C first settled to 0.05% in 183 ns against the
+limit of 170 ns (164 ns at 70 C, 134 ns at tt, 0 C). The compute loop crossed
+near 6.8 MHz, a time constant of about 23 ns, because the output carries about
 4 pF against the 3.0 pF of the budget: Cf in series, the CMFB capacitors and
-the switch and cascode junctions. Widening the input pair from 40 to 60 um
-gave 182.7 ns, since its gate capacitance lowers beta as much as its gm rises.
-Open, and listed in the pending list with the best figure.
+the switch and cascode junctions. Widening the input pair from 40 to 60 um gave
+182.7 ns, since its gate capacitance lowers beta about as much as its gm
+rises.
+
+Fix: more current in every branch. The bias resistor was shortened from 68 to
+56 um (168.5 ns, too little margin) and then to 52 um, about 17 kohm, which
+raises the OTA current by about a third: 160.5 ns at 0 C and 136.4 ns at 70 C.
+The cost is power (255 uW at tt, 1.8 V, from 202 uW), the OTA's current
+(112 uA at tt, 0 C), and linear swing, which fell to 0.96 V at ss, 0 C
+(from 1.02 V) and 0.73 V at ss, 70 C, because the output devices run at a
+higher saturation voltage.
+
+Chop and ring slips at the fast corner
+--------------------------------------
+
+``dc`` at ff, 1.98 V, 70 C read 0.476 and -0.471 for inputs of +0.5 and
+-0.5 FS (2.4% and 2.9% FS off, against the 3% limit), while tt read within
+0.02%. The bits stayed consistent with the held errors, but the chop state
+sometimes kept its value for two cycles and the ring of three skipped a step.
+
+Cause: a race in the gap pulse. A full-height gap pulse was seen at phi1
+rising in the cycles that slipped, which opened the slave latches of the ring
+and chop while their masters were transparent. The pulse is the AND of a hold
+latch, the delayed inverse of p1 (p1_off) and phi2 low. At phi1 rising the
+hold latch is set from p1_off through two gates, while p1_off falls slowly
+through a long-channel inverter, so all three inputs can be high for a moment.
+It showed at ff only, in some cycles, and the clock generator's own bench over
+13 cycles had not caught it.
+
+Fix: the third input of the gap gate is now NOR(phi1, phi2), taken at the
+clock pins, which falls one gate after phi1 rises, before the hold latch can
+set. A first version took the NOR from the buffered phases and ended the gap one gate late, so the share switches of the
+comparator network overlapped it, which the clock bench flagged, and in a full
+``dc`` run at ff the loop stopped after about 45 cycles with the outputs held at
+vcm. That version was replaced without further analysis. With the NOR at the
+pins a full ``dc`` run at ff (+0.5 FS) showed no pulse outside the gaps, no
+reset after release and a weighted mean of 0.49987.
 
 OTA current over its budget when hot
 ------------------------------------

@@ -1,0 +1,108 @@
+# AMBEF
+
+AMBEF is a fully differential, second-order error-feedback delta-sigma
+modulator core on SKY130 1.8 V devices, for the biopotential and PPG front end
+of a wearable sensor chip. It converts at fs = 2.56 MHz for a 10 kHz band at
+OSR 128, from a 1.62 to 1.98 V supply over 0 to 70 C. The loop has no
+integrator. In every cycle the OTA computes the quantization error afresh,
+holds it on one of three rotating feedback capacitors, and the held errors of
+the last two cycles are fed back as 2e[n-1] - e[n-2], so NTF = (1 - z^-1)^2
+and STF = 1. The input and DAC charges alternate in polarity every cycle,
+which moves every constant error of the OTA and its switches to fs/2.
+
+```
+ inp, inn ----> Cu (chopped) -------+                 +--> Cb: samples s[n] in phi1
+ vrefp, vrefn -> Cr (chop XNOR d) --+--> OTA --+------+
+ Cb (-2 s[n-1]), Cf(n-2) (-s[n-2]) -+    Cf(n) |      +--> cmpnet --> StrongARM + SR --> d --> bit_out
+         three Cf rotate: feedback, idle (reset), inject     outputs shorted in the gap before phi2
+ phi1, phi2, rst_n --> clkgen: phase buffers, gap pulse, late DAC phase, ring of three, chop, drivers
+ constant-gm bias --> OTA
+```
+
+The sign-off command `signoff` is required; it is installed on the machine
+image, not by this project. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. The first cut described here ends `SIGNOFF OPEN`:
+the rows in `signoff/pending` are not met or not built yet.
+
+## Results
+
+Every figure below is from the schematic (junction areas and estimated wire
+loads, no layout), from the sign-off run `signoff run signoff/ambef.toml` of
+the commit that carries this table. No row comes from the model or an
+extraction yet.
+
+RESULTS_TABLE
+
+## Setting up
+
+On a fresh machine of this kind (ngspice 45, the sky130A PDK in `$PDK_ROOT`
+and `signoff` on the PATH):
+
+```
+make sim    # modulator at typical on a +0.5 FS DC input; prints mean_fs
+make test   # the tests, signoff run on each configuration, then signoff/pending
+```
+
+`make test` is what `.ci/run` calls, after installing `make`, numpy and
+pytest.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | vcm + u*0.3 V and vcm - u*0.3 V for an input of u FS; driven from 1 kohm per side in the benches |
+| vrefp, vrefn | input | vcm + 0.3 V and vcm - 0.3 V, full scale 0.6 V differential; 100 ohm in the benches |
+| vcm | input | vdd/2; 100 ohm in the benches |
+| phi1, phi2 | input | non-overlapping clock phases, 2.56 MHz, 188.3 ns high, 5 ns gaps, 1 ns edges; 50 ohm in the benches |
+| rst_n | input | active low, asynchronous assertion, released into the clock inside the block |
+| bit_out | output | 1 for +FS; changes after phi1 rises; bench load 20 fF |
+
+## Timing and reset
+
+A cycle is the gap, phi2 (compute) and the gap and phi1 (hold). In the gap
+before phi2 the OTA outputs are shorted, the ring of three advances and the
+chop state toggles. In phi2 of cycle n the OTA computes s[n] into Cf(n) while
+Cu, Cb and Cf(n-2) inject, and Cr joins once the comparator has decided (about
+5 ns after phi2 rises at tt, 8 ns at ss). The comparator network shares
+charge at phi2 rising and the comparator is strobed about 2.5 ns later. In phi1
+the OTA holds s[n]; Cb and the comparator network sample it and the input,
+and Cr and Cf(n-2) reset to vcm.
+
+While rst_n is low every feedback capacitor is held at vcm on both plates,
+which also holds the summing nodes and outputs at vcm. rst_n is sampled at the
+end of each phi1 inside the clock generator, and the phi2 that follows the
+first phi1 to end with rst_n high is cycle 0 (chop +1). The first decision is latched in that
+phi2 and appears on bit_out at the next phi1 rising edge. The benches ramp the
+supply from 0 in 1 us with the references and vcm ramping with it, hold rst_n
+low for 2 us more, and count bits from cycle 0, which they find from the first
+injection by Cf1 after reset.
+
+## Blocks
+
+| Block | Content | MOS |
+|---|---|---|
+| ambef_bias | constant-gm reference, lvt 1:4 pair in weak inversion, res_high_po, start-up | 8 |
+| ambef_ota | recycling folded cascode, lvt input pair at vcm, 1:3 crossed mirrors, SC common-mode feedback | 42 |
+| ambef_tgate | nfet_01v8_lvt with pfet_01v8, 24/24 um (435 ohm at vcm, ss, 1.62 V, 0 C) | 2 |
+| ambef_errnet | Cu, Cr, Cb and three Cf a side in 0.749 pF cap_mim_m3_1 units (44 units), DAC switches, output short | 118 |
+| ambef_cmpnet | passive copy of the summing network, 48 fF units | 40 |
+| ambef_comparator | StrongARM with SR latch | 24 |
+| ambef_clkgen | phase buffers, gap pulse, late DAC phase, ring of three, chop, reset synchroniser, switch drivers | 380 |
+| ambef_modulator | top level | 612 |
+
+The clock generator is over its planned 200 MOS and the modulator over its
+planned 500, because of static master-slave latches and a driver pair for
+every switch control.
+
+## Simulation cost
+
+SIMULATION_COST
+
+## Not built yet
+
+The real-number model and its rows, the sinc3 decimator with its bench, reset
+test and flow, the OTA layout with its extracted configuration, and the
+layout, logic and model faults are listed in `signoff/pending`, which CI
+prints. The design review's table is in `doc/design_review.rst` and the
+failures met during bring-up in `doc/notes.rst`.
