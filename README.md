@@ -88,8 +88,8 @@ injection by Cf1 after reset.
 | ambef_errnet | Cu, Cr, Cb and three Cf a side in 0.749 pF cap_mim_m3_1 units (44 units), DAC switches, output short | 118 |
 | ambef_cmpnet | passive copy of the summing network, 48 fF units | 40 |
 | ambef_comparator | StrongARM with SR latch | 24 |
-| ambef_clkgen | phase buffers, gap pulse, late DAC phase, ring of three, chop, reset synchroniser, switch drivers | 380 |
-| ambef_modulator | top level | 612 |
+| ambef_clkgen | phase buffers, gap pulse, late DAC phase, ring of three, chop, reset synchroniser, switch drivers | 384 |
+| ambef_modulator | top level | 616 |
 
 The clock generator is over its planned 200 MOS and the modulator over its
 planned 500, because of static master-slave latches and a driver pair for
