@@ -23,8 +23,11 @@ Fix: the modulator benches run with ``method=gear``. A 20 us run at tt then
 made no wrong decision in 42 cycles, with the held error equal to the ideal
 loop's, at about 1.6 times the CPU time of a trapezoidal run of the same length
 (scaled from the 60 us trapezoidal run). ``trtol=1`` also worked but took
-about 2.1 times as long. The check compares every bit with the sign
-of w computed from the simulated held errors.
+about 2.1 times as long. Decisions were checked by comparing every
+bit with the sign of w computed from the held errors of the same run, with a
+script kept outside the project. In the sign-off runs that followed, tt made no
+wrong decision and ss and ff made a few, all at |w| under 0.1 FS at nominal
+mismatch, inside the 0.13 FS that the comparator's offset budget allows.
 
 Comparator network gain
 -----------------------
@@ -85,10 +88,12 @@ reset after release and a weighted mean of 0.49987.
 OTA current over its budget when hot
 ------------------------------------
 
-The constant-gm bias makes the OTA current rise with temperature. The OTA draws
-84 uA at tt, 0 C, 107 uA at tt, 70 C and 130 uA at ff, 70 C against 100 uA
-planned, and the bias itself 10.2 uA at ff, 70 C against 10 uA. The power row
-at tt, 1.8 V is met (202 uW against 300 uW).
+The constant-gm bias makes the OTA current rise with temperature, and the bias
+was raised for compute settling. The startup bench gives an OTA current of
+92 uA at ss, 0 C, 112 uA at tt, 0 C, 141 uA at tt, 70 C and 173 uA at ff,
+70 C against 100 uA planned, and a bias current of 13.2 uA at ff, 70 C against
+10 uA. The power row at tt, 1.8 V is met (255 uW against 300 uW). Both plan
+budgets are listed as open.
 
 Linear swing sweep
 ------------------

@@ -27,11 +27,45 @@ the rows in `signoff/pending` are not met or not built yet.
 ## Results
 
 Every figure below is from the schematic (junction areas and estimated wire
-loads, no layout), from the sign-off run `signoff run signoff/ambef.toml` of
-the commit that carries this table. No row comes from the model or an
+loads, no layout), from the sign-off run `signoff run signoff/ambef.toml` that
+`.ci/run` made on a clean clone of commit e0cf8e4 (the circuits and benches
+are unchanged since). No row comes from the model or an
 extraction yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | From |
+|---|---|---|---|---|
+| dc_half: weighted mean error at +0.5 and -0.5 FS | at most 3% FS | 0.013% FS | ff, +0.5 FS | schematic |
+| ramp_track: ramp -0.7 to +0.7 FS, error against the delayed ramp | at most 1% FS | 0.025% FS | tt | schematic |
+| mismatch_swing: largest held error over the OTA's linear swing, 0.7 FS | at most 1 | 0.42 | ss, sample 6 of 6 | schematic |
+| mismatch_mean: weighted mean error, 0.7 FS | at most 4% FS | 0.76% FS | ss, sample 5 of 6 | schematic |
+| power: supply and references | at most 300 uW | 254.8 uW | tt, 1.8 V | schematic |
+| ota_settling: 0.05% after a 0.95 V compute step | at most 170 ns | 160.5 ns | ss, 0 C | schematic |
+| ota_gain: hold DC gain | at least 66 dB | 80.3 dB | ss, 70 C | schematic |
+| ota_pm: hold loop phase margin | at least 55 deg | 62.3 deg | ff, 0 C | schematic |
+| ota_cm_pm: common-mode loop phase margin | at least 55 deg | 90.1 deg | ff, 70 C | schematic |
+| bias_startup: tail current within 2% after a 100 us ramp | at most 10 us | 0 us (settled within the ramp) | every corner, 0 and 70 C | schematic |
+| model_sndr, model_agreement, decimator and flow rows | | not measured | | not built yet |
+
+The specification binds ota_settling, ota_gain and ota_pm to the extracted
+OTA. They are judged on the schematic here, because the OTA is not drawn yet; the
+OTA layout and its extracted configuration are in the pending list
+(`ota_layout`). The
+mismatch bench measures the linear swing on a second OTA of the same corner
+and seed, whose mismatch draw is its own.
+
+Further figures of the same run (schematic): hold DC gain 80.3 to 82.1 dB,
+compute-configuration phase margin 71 to 82 deg, input-pair gm 1.07 mS at ss,
+0 C, linear swing 0.96 V at ss, 0 C (0.73 V at ss, 70 C), input-referred noise
+11.3 nV/rtHz at 1 MHz at tt, 0 C with a noise factor of 5.5 (ota_ac);
+hold-phase settling onto the empty Cb at |s| = 0.88 V in 107 ns at ss, 0 C
+(settling); OTA current 112 uA at tt, 0 C (startup).
+
+![held error and bits](doc/held_error.png)
+
+![OTA incremental DC gain against output](doc/ota_swing.png)
+
+The plots are made by `make plots` (doc/plots.py, with matplotlib) from the
+folders of that run.
 
 ## Setting up
 
@@ -97,7 +131,14 @@ every switch control.
 
 ## Simulation cost
 
-SIMULATION_COST
+The modulator has 616 MOS. A `dc` run at tt (60 us, 143 counted cycles after
+the supply ramp and reset) takes about 269 time points a cycle with gear
+integration and 8.5 CPU minutes on one thread (`signoff sim signoff/ambef.toml
+dc --corner tt --at u_fs=0.5`, timed while the CI run shared the machine).
+The whole CI run (`.ci/run` on a clean clone of commit e0cf8e4, with the lock
+beside it and HOME unset) took 1619 s of wall time for `make test` on this
+8-core machine: 29 s of tests, 1305 s for the spec check and 284 s for the
+planted fault. It ended `SIGNOFF OPEN`.
 
 ## Not built yet
 
