@@ -32,7 +32,8 @@ mismatch, inside the 0.13 FS that the comparator's offset budget allows.
 Comparator network gain
 -----------------------
 
-The comparator network delivers w about 6% low (coefficients 0.946, 0.940 and
+The comparator network's own bench (``signoff sim benches/blocks/logic.toml
+cmpnet`` at tt, schematic) shows w about 6% low (coefficients 0.946, 0.940 and
 0.943 for the input, Cb' and the four-unit caps), against 5% planned. The
 ratios agree within 1%, so the loss is uniform. Cause: about 40 fF on each of
 wp and wn from the share switches' channels and the comparator's input pair.

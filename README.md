@@ -99,7 +99,10 @@ before phi2 the OTA outputs are shorted, the ring of three advances and the
 chop state toggles. In phi2 of cycle n the OTA computes s[n] into Cf(n) while
 Cu, Cb and Cf(n-2) inject, and Cr joins once the comparator has decided (about
 5 ns after phi2 rises at tt, 8 ns at ss). The comparator network shares
-charge at phi2 rising and the comparator is strobed about 2.5 ns later. In phi1
+charge at phi2 rising and the comparator is strobed 2.5 ns later at tt (4.2 ns
+at ss). These delays come from the clock generator's own bench
+(`signoff sim benches/blocks/logic.toml clk`, schematic) on the cell before the
+gap-pulse fix, which added one gate on the gap path only. In phi1
 the OTA holds s[n]; Cb and the comparator network sample it and the input,
 and Cr and Cf(n-2) reset to vcm.
 
@@ -118,7 +121,7 @@ injection by Cf1 after reset.
 |---|---|---|
 | ambef_bias | constant-gm reference, lvt 1:4 pair in weak inversion, res_high_po, start-up | 8 |
 | ambef_ota | recycling folded cascode, lvt input pair at vcm, 1:3 crossed mirrors, SC common-mode feedback | 42 |
-| ambef_tgate | nfet_01v8_lvt with pfet_01v8, 24/24 um (435 ohm at vcm, ss, 1.62 V, 0 C) | 2 |
+| ambef_tgate | nfet_01v8_lvt with pfet_01v8, 24/24 um (435 ohm at vcm, ss, 1.62 V, 0 C, from a DC operating point of one gate; that deck is not in the project) | 2 |
 | ambef_errnet | Cu, Cr, Cb and three Cf a side in 0.749 pF cap_mim_m3_1 units (44 units), DAC switches, output short | 118 |
 | ambef_cmpnet | passive copy of the summing network, 48 fF units | 40 |
 | ambef_comparator | StrongARM with SR latch | 24 |
@@ -132,7 +135,8 @@ every switch control.
 ## Simulation cost
 
 The modulator has 616 MOS. A `dc` run at tt (60 us, 143 counted cycles after
-the supply ramp and reset) takes about 269 time points a cycle with gear
+the supply ramp and reset) takes about 270 time points a cycle (41,735 points in the CI run's
+`dc` at tt, +0.5 FS) with gear
 integration and 8.5 CPU minutes on one thread (`signoff sim signoff/ambef.toml
 dc --corner tt --at u_fs=0.5`, timed while the CI run shared the machine).
 The whole CI run (`.ci/run` on a clean clone of commit e0cf8e4, with the lock
