@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from ambef import measure
+from ambef import measure, noise
 from ambef.measure import MeasureError
 
 
@@ -115,12 +115,15 @@ def post_power(folder):
 def post_settling(folder):
     meta, _ = _meta(folder)
     table, source = _table(folder, "settle.dat")
-    seconds = measure.worst_settling_time(
-        measure.column(table, "time", source),
-        measure.column(table, "vod", source),
-        measure.meta_intervals(meta, "meta.txt"),
+    time = measure.column(table, "time", source)
+    vod = measure.column(table, "vod", source)
+    seconds = measure.worst_settling_time(time, vod, measure.meta_intervals(meta, "meta.txt"), 5e-4)
+    hold = measure.settling_time(
+        time, vod,
+        measure.meta_value(meta, "hold_start", "meta.txt"),
+        measure.meta_value(meta, "hold_end", "meta.txt"),
         5e-4)
-    return [("t_settle_ns", 1e9 * seconds)]
+    return [("t_settle_ns", 1e9 * seconds), ("t_hold_settle_ns", 1e9 * hold)]
 
 
 def post_startup(folder):
@@ -135,6 +138,17 @@ def post_startup(folder):
 
 
 def post_ota_ac(folder):
+    values = measure.read_meta(folder / "noise.txt")
+    terms = noise.thermal_terms(
+        measure.meta_value(values, "noise_compute_v2", "noise.txt"),
+        measure.meta_value(values, "noise_hold_v2", "noise.txt"),
+        1e-12 * measure.meta_value(values, "cf_pf", "noise.txt"),
+        measure.meta_value(values, "temp_c", "noise.txt"))
+    return [("thermal_inband_v2", sum(terms.values()))] + [
+        (f"thermal_{name}_v2", value) for name, value in terms.items()]
+
+
+def post_ota_swing(folder):
     return [("swing_v", _swing(folder))]
 
 
@@ -146,6 +160,7 @@ KINDS = {
     "settling": post_settling,
     "startup": post_startup,
     "ota_ac": post_ota_ac,
+    "ota_swing": post_ota_swing,
 }
 
 

@@ -1,4 +1,4 @@
-ambef ota: loop gain, dc gain, swing and noise in the hold and compute configurations
+ambef ota: loop gain, dc gain and noise in the hold and compute configurations
 
 * supplies and references
 * the supply is a plain dc level here, because every analysis starts from an operating point
@@ -43,25 +43,29 @@ xsohn4 sumn vcm lo hi vdd 0 ambef_tgate
 * output short, open in hold
 xshort outp outn lo hi vdd 0 ambef_tgate
 
-* cb of 8 units on each output, far plate at vcm
+* cb of 8 units on each output, far plate to vcm through its bottom-plate switch
 xsbhp outp cbhp hi lo vdd 0 ambef_tgate
-xcbhp1 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp2 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp3 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp4 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp5 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp6 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp7 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp8 cbhp vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp1 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp2 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp3 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp4 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp5 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp6 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp7 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp8 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsbhpf cbhpf vcm hi lo vdd 0 ambef_tgate
 xsbhn outn cbhn hi lo vdd 0 ambef_tgate
-xcbhn1 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn2 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn3 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn4 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn5 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn6 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn7 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn8 cbhn vcm sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn1 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn2 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn3 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn4 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn5 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn6 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn7 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn8 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsbhnf cbhnf vcm hi lo vdd 0 ambef_tgate
+* voltage held across cb, for its noise
+bcbd cbd 0 v = v(cbhp) - v(cbhpf) - v(cbhn) + v(cbhnf)
 
 * comparator network and wiring with the next stage
 cwcmphp outp vcm 0.6p
@@ -89,9 +93,12 @@ ihip 0 sump dc 0 ac 0
 ihin 0 sumn dc 0 ac 0
 ihcc 0 xh.cmc dc 0 ac 0
 
-* compute configuration
+* compute configuration, with its own mid-rail source
+* sharing vcm with the hold configuration made every operating point fall back to gmin stepping
+vcmcsrc vcmcr 0 {vdd/2}
+rcmc vcmcr vcmc 100
 xbc vdd 0 ibc ambef_bias
-xc vdd 0 scp scn cop con vcm ibc lo hi hi lo ambef_ota
+xc vdd 0 scp scn cop con vcmc ibc lo hi hi lo ambef_ota
 vnoise scp sumcp dc 0 ac 1
 
 * feedback caps
@@ -108,19 +115,19 @@ xcfcn3 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfcn4 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xsfcn2 cfcnb cop hi lo vdd 0 ambef_tgate
 
-* cu, cb, cf(n-2) and cr joined, far plates switched to vcm
+* cu, cb, cf(n-2) and cr joined, far plates switched to vcmc
 xsucp sumcp cucp hi lo vdd 0 ambef_tgate
 xcucp cucp cucpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsucpf cucpf vcm hi lo vdd 0 ambef_tgate
+xsucpf cucpf vcmc hi lo vdd 0 ambef_tgate
 xsucn scn cucn hi lo vdd 0 ambef_tgate
 xcucn cucn cucnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsucnf cucnf vcm hi lo vdd 0 ambef_tgate
+xsucnf cucnf vcmc hi lo vdd 0 ambef_tgate
 xsrcp sumcp crcp hi lo vdd 0 ambef_tgate
 xcrcp crcp crcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsrcpf crcpf vcm hi lo vdd 0 ambef_tgate
+xsrcpf crcpf vcmc hi lo vdd 0 ambef_tgate
 xsrcn scn crcn hi lo vdd 0 ambef_tgate
 xcrcn crcn crcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsrcnf crcnf vcm hi lo vdd 0 ambef_tgate
+xsrcnf crcnf vcmc hi lo vdd 0 ambef_tgate
 xsbcp sumcp cbcp hi lo vdd 0 ambef_tgate
 xcbcp1 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcp2 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
@@ -130,7 +137,7 @@ xcbcp5 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcp6 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcp7 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcp8 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsbcpf cbcpf vcm hi lo vdd 0 ambef_tgate
+xsbcpf cbcpf vcmc hi lo vdd 0 ambef_tgate
 xsbcn scn cbcn hi lo vdd 0 ambef_tgate
 xcbcn1 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcn2 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
@@ -140,31 +147,31 @@ xcbcn5 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcn6 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcn7 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcn8 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsbcnf cbcnf vcm hi lo vdd 0 ambef_tgate
+xsbcnf cbcnf vcmc hi lo vdd 0 ambef_tgate
 xspcp sumcp cpcp hi lo vdd 0 ambef_tgate
 xcpcp1 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcp2 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcp3 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcp4 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xspcpf cpcpf vcm hi lo vdd 0 ambef_tgate
+xspcpf cpcpf vcmc hi lo vdd 0 ambef_tgate
 xspcn scn cpcn hi lo vdd 0 ambef_tgate
 xcpcn1 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcn2 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcn3 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcn4 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xspcnf cpcnf vcm hi lo vdd 0 ambef_tgate
+xspcnf cpcnf vcmc hi lo vdd 0 ambef_tgate
 
 * output short open, wiring and next stage
 xshortc cop con lo hi vdd 0 ambef_tgate
-cwoutcp cop vcm 0.4p
-cwoutcn con vcm 0.4p
+cwoutcp cop vcmc 0.4p
+cwoutcn con vcmc 0.4p
 
 * dc paths and injections as in hold
-bcfp cfp 0 v = v(vcm) - 0.5*(v(cop) - v(con))
-bcfn cfn 0 v = v(vcm) + 0.5*(v(cop) - v(con))
+bcfp cfp 0 v = v(vcmc) - 0.5*(v(cop) - v(con))
+bcfn cfn 0 v = v(vcmc) + 0.5*(v(cop) - v(con))
 lcfp cfp sumcp 1e9
 lcfn cfn scn 1e9
-bccm ccm 0 v = v(xc.cmref) + 0.5*(v(cop) + v(con)) - v(vcm)
+bccm ccm 0 v = v(xc.cmref) + 0.5*(v(cop) + v(con)) - v(vcmc)
 lccm ccm xc.cmc 1e9
 icop 0 cop dc 0 ac 1
 icon 0 con dc 0 ac 1 180
@@ -177,6 +184,13 @@ iccc 0 xc.cmc dc 0 ac 0
 * die temperature in celsius, for the noise factor
 btemp tempc 0 v = temper
 
+* one cf of 4 units alone, for its capacitance at this corner
+vcfm cfm 0 dc 0 ac 1
+xcfm1 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfm2 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfm3 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfm4 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+
 * transconductance, outputs held at vcm
 xbg vdd 0 ibg ambef_bias
 xg vdd 0 gip gin gop gon vcm ibg hi lo lo hi ambef_ota
@@ -187,9 +201,6 @@ vgon gon vcm 0
 bgcm gcm 0 v = v(xg.cmref)
 lgcm gcm xg.cmc 1e9
 
-* swing fixture
-.include $ROOT/benches/swing.spice
-
 .control
 set num_threads=1
 
@@ -199,6 +210,14 @@ op
 noise v(cop, con) vnoise dec 20 1e3 1e8
 let vn_1m = noise1.inoise_spectrum[60]
 set noiseplot = $curplot
+
+* output noise integrated from 10 kHz, where the polarity alternation already treats it as an offset, to 1 GHz
+noise v(cop, con) vnoise dec 20 1e4 1e9 1
+let noise_compute_v2 = onoise_total^2
+set computeplot = $curplot
+noise v(cbd) vnoise dec 20 1e4 1e9 1
+let noise_hold_v2 = onoise_total^2
+set holdplot = $curplot
 alter vnoise acmag=0
 
 * first run: feedback factors from output injection
@@ -209,6 +228,7 @@ let hc = v(xh.cmc)/(0.5*(v(outp) + v(outn)))
 let hdc = (v(scp) - v(scn))/(v(cop) - v(con))
 let hcc = v(xc.cmc)/(0.5*(v(cop) + v(con)))
 let gmd = i(vgop) - i(vgon)
+let cfm = mag(i(vcfm))/(2*pi*frequency)
 
 alter ihop acmag=0
 alter ihon acmag=0
@@ -262,6 +282,8 @@ meas ac fu_cmc when tcc_db=0
 meas ac ph_cmc find tcc_ph when tcc_db=0
 let gm_lin = mag({$firstplot}.gmd)
 meas ac gm_s find gm_lin at=1000
+let cf_lin = {$firstplot}.cfm
+meas ac cf_f find cf_lin at=1000
 
 let gain_db = gain_hold
 * margins folded into -180 to 180, since leakage at 1 Hz can start the unwrapped phase a turn away
@@ -291,14 +313,14 @@ echo "ugf_cm_mhz = $&ugf_cm_mhz"
 echo "gm_ms = $&gm_ms"
 echo "noise_nv_rthz = $&noise_nv_rthz"
 echo "noise_factor = $&noise_factor"
+let noise_compute = {$computeplot}.noise_compute_v2
+let noise_hold = {$holdplot}.noise_hold_v2
+let cf_pf = cf_f*1e12
+let temp_c = op1.v(tempc)
+echo "noise_compute_v2 = $&noise_compute" > noise.txt
+echo "noise_hold_v2 = $&noise_hold" >> noise.txt
+echo "cf_pf = $&cf_pf" >> noise.txt
+echo "temp_c = $&temp_c" >> noise.txt
 
-* swing sweep
-save v(sop) v(son) v(svid)
-dc vt -1.25 1.25 0.01
-let vod = v(sop) - v(son)
-let vid = v(svid)/1000
-set wr_singlescale
-set wr_vecnames
-wrdata swing.dat vod vid
 .endc
 .end

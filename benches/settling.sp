@@ -227,6 +227,8 @@ echo "start_1 = $&start_1" > meta.txt
 echo "end_1 = $&end_1" >> meta.txt
 echo "start_2 = $&start_2" >> meta.txt
 echo "end_2 = $&end_2" >> meta.txt
+echo "hold_start = $&start_h" >> meta.txt
+echo "hold_end = $&end_h" >> meta.txt
 
 let n = length(time)
 let i0 = floor((start_1 - time[0])/tstep)

@@ -59,10 +59,14 @@ def exponential(time, start, tau, level):
 
 def build_settling(bench, folder, taus=(20e-9, 12e-9)):
     bench.copy_case("settling_meta.txt", folder, "meta.txt")
-    time = np.concatenate((np.arange(0, 500e-9, 0.4e-9), np.arange(500e-9, 1000e-9, 0.3e-9)))
+    time = np.concatenate((np.arange(0, 500e-9, 0.4e-9), np.arange(500e-9, 1000e-9, 0.3e-9),
+                           np.arange(1000e-9, 1500e-9, 0.3e-9)))
+    # the hold segment steps 0.3 V from -0.95 V with tau = 15 ns
     vod = np.where(time < 500e-9,
                    exponential(time, 100e-9, taus[0], 0.95),
-                   exponential(time, 600e-9, taus[1], -0.95))
+                   np.where(time < 1000e-9,
+                            exponential(time, 600e-9, taus[1], -0.95),
+                            -0.95 + exponential(time, 1100e-9, 15e-9, 0.3)))
     bench.write_wrdata(folder / "settle.dat", {"time": time, "vod": vod})
 
 
@@ -74,6 +78,10 @@ def build_startup(bench, folder, level=-10e-6):
 
 
 def build_ota_ac(bench, folder):
+    bench.copy_case("noise.txt", folder)
+
+
+def build_ota_swing(bench, folder):
     write_swing(bench, folder / "swing.dat")
 
 
@@ -85,6 +93,7 @@ BUILDERS = {
     "settling": build_settling,
     "startup": build_startup,
     "ota_ac": build_ota_ac,
+    "ota_swing": build_ota_swing,
 }
 
 DATA_FILES = {
@@ -94,7 +103,8 @@ DATA_FILES = {
     "power": ["power.dat"],
     "settling": ["settle.dat"],
     "startup": ["startup.dat"],
-    "ota_ac": ["swing.dat"],
+    "ota_ac": [],
+    "ota_swing": ["swing.dat"],
 }
 
 NEEDED_KEYS = {
@@ -102,7 +112,7 @@ NEEDED_KEYS = {
     "ramp": ["period", "bit_first", "bit_count", "input_first", "vdd"],
     "mismatch": ["period", "bit_first", "held_first", "vdd", "u_fs"],
     "power": ["start", "end"],
-    "settling": ["start_1", "end_1", "start_2", "end_2"],
+    "settling": ["start_1", "end_1", "start_2", "end_2", "hold_start", "hold_end"],
     "startup": ["start_1", "end_1"],
 }
 
@@ -114,7 +124,7 @@ NEEDED_COLUMNS = {
     "power": [("power.dat", "time"), ("power.dat", "i_refp"), ("power.dat", "v_vdd")],
     "settling": [("settle.dat", "time"), ("settle.dat", "vod")],
     "startup": [("startup.dat", "itail")],
-    "ota_ac": [("swing.dat", "vod"), ("swing.dat", "vid")],
+    "ota_swing": [("swing.dat", "vod"), ("swing.dat", "vid")],
 }
 
 EXPECTED_NAMES = {
@@ -122,9 +132,11 @@ EXPECTED_NAMES = {
     "ramp": ["track_error_pct"],
     "mismatch": ["mean_error_pct", "mean_fs", "held_max_v", "swing_v", "swing_ratio"],
     "power": ["total_uw", "vdd_uw", "refp_uw", "refn_uw"],
-    "settling": ["t_settle_ns"],
+    "settling": ["t_settle_ns", "t_hold_settle_ns"],
     "startup": ["settle_us"],
-    "ota_ac": ["swing_v"],
+    "ota_ac": ["thermal_inband_v2", "thermal_compute_v2", "thermal_hold_v2",
+               "thermal_sampling_v2", "thermal_reset_v2"],
+    "ota_swing": ["swing_v"],
 }
 
 
@@ -251,6 +263,8 @@ def test_settling(bench, tmp_path, taus):
     build_settling(bench, tmp_path, taus)
     values = passing(bench, "settling", tmp_path)
     assert values["t_settle_ns"] == pytest.approx(20 * math.log(2000), rel=1e-3)
+    final = -0.95 + 0.3 * (1 - math.exp(-300 / 15))
+    assert values["t_hold_settle_ns"] == pytest.approx(15 * math.log(0.3 / (5e-4 * abs(final))), rel=1e-3)
 
 
 @pytest.mark.parametrize("level", [-10e-6, 10e-6])
@@ -264,6 +278,41 @@ def test_startup(bench, tmp_path, level):
 def test_ota_ac(bench, tmp_path):
     build_ota_ac(bench, tmp_path)
     values = passing(bench, "ota_ac", tmp_path)
+    kt = 1.380649e-23 * 300.15
+    assert values["thermal_compute_v2"] == pytest.approx(4e-8 / 8, rel=1e-4)
+    assert values["thermal_hold_v2"] == pytest.approx(1.2e-8 / 8, rel=1e-4)
+    assert values["thermal_reset_v2"] == pytest.approx(2 * kt / 3e-12 / 8, rel=1e-4)
+    assert values["thermal_inband_v2"] == pytest.approx(
+        (4e-8 + 1.2e-8 + 3 * kt / 3e-12) / 8, rel=1e-4)
+
+
+@pytest.mark.parametrize("key", ["noise_compute_v2", "noise_hold_v2", "cf_pf", "temp_c"])
+def test_ota_ac_missing_noise_key(bench, tmp_path, key):
+    build_ota_ac(bench, tmp_path)
+    lines = (tmp_path / "noise.txt").read_text().splitlines()
+    (tmp_path / "noise.txt").write_text("\n".join(line for line in lines if not line.startswith(key)) + "\n")
+    assert key in failing(bench, "ota_ac", tmp_path)
+
+
+def test_ota_ac_missing_noise_file(bench, tmp_path):
+    assert "noise.txt" in failing(bench, "ota_ac", tmp_path)
+
+
+def test_ota_ac_garbled_noise_file(bench, tmp_path):
+    bench.copy_case("garbled.dat", tmp_path, "noise.txt")
+    assert "noise.txt" in failing(bench, "ota_ac", tmp_path)
+
+
+def test_ota_ac_negative_noise(bench, tmp_path):
+    build_ota_ac(bench, tmp_path)
+    text = (tmp_path / "noise.txt").read_text().replace("4.0E-08", "-4.0E-08")
+    (tmp_path / "noise.txt").write_text(text)
+    assert "noise_compute_v2" in failing(bench, "ota_ac", tmp_path)
+
+
+def test_ota_swing(bench, tmp_path):
+    build_ota_swing(bench, tmp_path)
+    values = passing(bench, "ota_swing", tmp_path)
     assert values["swing_v"] == pytest.approx(bench.tanh_swing(1e4, 1.0), abs=1e-3)
 
 
@@ -273,7 +322,7 @@ KINDS = list(BUILDERS)
 METAS = [kind for kind in KINDS if kind in NEEDED_KEYS]
 FILE_CASES = [(kind, name) for kind in KINDS for name in DATA_FILES[kind]]
 KEY_CASES = [(kind, key) for kind in METAS for key in NEEDED_KEYS[kind]]
-COLUMN_CASES = [(kind, *entry) for kind in KINDS for entry in NEEDED_COLUMNS[kind]]
+COLUMN_CASES = [(kind, *entry) for kind in KINDS for entry in NEEDED_COLUMNS.get(kind, [])]
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -346,7 +395,8 @@ def test_garbled_meta(bench, tmp_path, kind, case):
     ("ramp", "input_first", "-1.0E-06"),
     ("mismatch", "held_first", "2.0E-05"),
     ("power", "end", "2.5E-06"),
-    ("settling", "end_2", "1.2E-06"),
+    ("settling", "end_2", "1.6E-06"),
+    ("settling", "hold_end", "1.6E-06"),
     ("startup", "start_1", "-1.0E-06"),
 ])
 def test_sample_time_outside_data(bench, tmp_path, kind, key, value):
