@@ -7,15 +7,16 @@ xm1bp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.2
 xm1an fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 xm1bn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 
-* tail, 24 units of the ib diode
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=24 ad=9.42 as=9.42 pd=72.5 ps=72.5
+* tail, 40 units of the ib diode, for compute settling at ss, 0 C with the smaller recycling ratio
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=40 ad=14.5 as=15.22 pd=111.6 ps=117.2
 
-* recycling mirrors 1:3, each crossed to the opposite fold
+* recycling mirrors 1:2, each crossed to the opposite fold
+* a ratio of 2 rather than 3 cuts the mirrored half's noise gain from 9 to 4
 * l=0.75 trims the vds mismatch between diode and output, w keeps vsg near 1.1 V at ss
-xm3ap dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xm3an dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2
-xm3bp fp dn vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.75 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
-xm3bn fn dp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.75 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xm3ap dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xm3an dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xm3bp fp dn vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.75 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xm3bn fn dp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.75 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
 * pmos cascodes, l=1 for output resistance, w for 0.15 V saturation at ss
 xm4p outn vbpc fp vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.7 ps=61.7
@@ -25,11 +26,12 @@ xm4n outp vbpc fn vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.
 xm5p outn vbnc sp vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 xm5n outp vbnc sn vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 
-* sinks, 3 fixed units and 3 under common-mode control
-xm6p sp ib vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.2 ps=11.2
-xm6n sn ib vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.2 ps=11.2
-xm7p sp cmc vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.2 ps=11.2
-xm7n sn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.2 ps=11.2
+* sinks, 3 fixed units and 4 under common-mode control
+* the fixed part stays under the cascode current at ss, 0 C, so the common-mode loop keeps its range
+xm6p sp ib vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xm6n sn ib vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xm7p sp cmc vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xm7n sn cmc vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * bias from ib, the 2.5/1 unit sets every nmos current density
 xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
