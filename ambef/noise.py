@@ -1,20 +1,4 @@
-"""In-band thermal noise of the modulator, estimated from .noise of the OTA's two configurations.
-
-Every per-cycle error x[n] added to the held error s[n] reaches the output as
-c[n] x[n] / k, because the loop state absorbs the rest, so a white error of
-variance sigma^2 puts sigma^2 / (k^2 OSR) into the band:
-
-    thermal = (sigma_c^2 + 4 sigma_h^2 + 2 kT (Cu + Cr) / Cf^2 + 2 kT / Cf) / (k^2 OSR)
-
-sigma_c^2  output noise of the compute configuration, frozen on Cf(n) when phi2 ends
-sigma_h^2  noise across Cb at the end of the hold, which enters the 2 s[n-1] path at gain 2
-Cu, Cr     kT/C of the input and reference samples, scaled by Cu/Cf and Cr/Cf
-Cf         kT/C left on Cf(n) by its reset, which becomes part of s[n]
-
-Devices are silent in a transient, so this is an estimate from .noise, not a
-measurement of the clocked circuit. Noise below 10 kHz is left out of sigma_c
-and sigma_h, because the polarity alternation moves a slow error to fs/2.
-"""
+"""In-band thermal noise of the modulator from .noise of the OTA's two configurations."""
 import math
 
 from ambef.measure import MeasureError
