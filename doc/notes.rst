@@ -115,3 +115,81 @@ planted circuit fault, but the ota_ac bench imposes the common-mode steady
 state from outside the cell, so no row moved. The planted fault is instead the
 PMOS cascode drawn at minimum length, which takes the hold DC gain at ss under
 66 dB.
+
+Swing sweep and operating points of the OTA bench
+-------------------------------------------------
+
+The first ``ota_ac`` bench held the swing fixture in the same deck as the hold,
+compute and transconductance fixtures. Its DC sweep of 251 points solved the
+whole deck at every point, and every point fell back to gmin stepping
+(992 stepping lines in one run at tt, 0 C, about 2 minutes a run under
+signoff and 11 to 14 minutes at 0 C in CI). Alone, the fixture converged at
+every point in 9 s at ss, 0 C. The operating point of the remaining deck also
+fell back to gmin stepping, and with a resized OTA it failed outright at tt.
+Splitting the deck showed that the hold and compute fixtures only failed
+together, through their shared mid-rail node.
+
+Fix: the sweep is a bench of its own (``ota_swing``), and the compute fixture
+has its own mid-rail source. The operating point then converged without
+stepping at tt and ss, 70 C (six stepping lines remain at ss, 0 C), and
+``signoff sim signoff/ambef.toml ota_ac --corner ss`` ran both temperatures in
+under a minute.
+
+OTA noise: three attempts
+-------------------------
+
+The first OTA, a recycling folded cascode with crossed 1:3 mirrors, gave an
+in-band thermal noise estimate of 1.10e-8 V^2 at ss, 0 C and 1.66e-8 V^2 at
+ff, 1.62 V, 70 C, against the project's row of 5.0e-9 V^2. The mirrored
+halves of the input pair and the mirror diodes set most of it, because the
+mirror multiplies their noise by 9. The attempts below were run with the
+``ota_ac``, ``ota_swing`` and ``settling`` decks at each corner, with the kit's
+models and start-up file as signoff sets them up, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Attempt
+     - thermal_inband_v2 (V^2)
+     - Hold DC gain (dB)
+     - Linear swing (V)
+     - Compute settling, ss, 0 C (ns)
+   * - 1, plain folded cascode, most current in the input pair, 4 to 12 uA
+       in the cascode branch
+     - 5.1e-9 (ss, 0 C) to 8.1e-9 (ff, 1.62 V, 70 C)
+     - 72 to 88
+     - 0.38 to 0.95
+     - not settled in the 188 ns phase
+   * - 2, recycling with 2:3 mirrors, 36 tail units
+     - 6.4e-9 (tt) to 8.7e-9 (ff, 70 C)
+     - 90 to 92
+     - 0.83 to 1.14
+     - 187, outputs collapsed at ss, 0 C
+   * - 3, recycling with 1:2 mirrors, 40 tail units (kept)
+     - 7.5e-9 (ss, 0 C) to 1.20e-8 (ff, 1.62 V, 70 C)
+     - 83.8 to 86.8
+     - 0.79 to 1.25
+     - 159.1
+
+Attempt 1 is slew limited. The output that falls can only be pulled down by
+the cascode branch current, and with that current small the common-mode loop
+lets the outputs drift until the rising side clips, so the differential step
+slewed at 1.5 to 8.5 mV/ns. Raising the branch current to the input current
+brings the sinks' and sources' noise back to the input pair's level, because
+at 1.62 V each has only about 0.15 V of headroom, so gm/Id near 10.
+
+In attempt 2 the mirrored half of the input pair has 0.2 V across it (its
+drain is the mirror diode, whose pfet threshold is high at ss, 0 C) against
+1.1 V on the direct half, so it carried 17.7 uA against 23.5 uA. The cascode
+branch, 1.5 times the one minus the other, fell to about 3 uA, under the fixed
+sinks, and the outputs collapsed.
+
+Attempt 3 is kept. It meets the specification's rows on the schematic and
+lowers the noise estimate by about 30%, but misses the project's thermal row,
+the 86 dB gain aim at 8 of 10 corner and temperature points, and the 1.0 V
+swing at the hot end. A lower noise needs an OTA whose load devices carry
+less current than its input pair while it still slews the 0.95 V step, for
+example a dynamically biased cascode branch, which is a change of topology
+that is not made here. The three rows stay in the pending list with these
+figures.
