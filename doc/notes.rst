@@ -187,7 +187,7 @@ sinks, and the outputs collapsed.
 
 Attempt 3 is kept. It meets the specification's rows on the schematic and
 lowers the noise estimate by about 30%, but misses the project's thermal row,
-the 86 dB gain aim at 8 of 10 corner and temperature points, and the 1.0 V
+the 86 dB gain aim at four of the six corner and temperature points, and the 1.0 V
 swing at the hot end. A lower noise needs an OTA whose load devices carry
 less current than its input pair while it still slews the 0.95 V step, for
 example a dynamically biased cascode branch, which is a change of topology
