@@ -7,8 +7,8 @@ xm1bp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.2
 xm1an fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 xm1bn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 
-* tail, 40 units of the ib diode, for compute settling at ss, 0 C with the smaller recycling ratio
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=40 ad=14.5 as=15.22 pd=111.6 ps=117.2
+* tail, 36 units of the ib diode, for compute settling at ss, 0 C with the smaller recycling ratio
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=90 l=1 nf=36 ad=13.05 as=13.78 pd=100.4 ps=106
 
 * recycling mirrors 1:2, each crossed to the opposite fold
 * a ratio of 2 rather than 3 cuts the mirrored half's noise gain from 9 to 4
@@ -26,10 +26,10 @@ xm4n outp vbpc fn vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.
 xm5p outn vbnc sp vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 xm5n outp vbnc sn vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 
-* sinks, 3 fixed units and 4 under common-mode control
+* sinks, 2 fixed units and 4 under common-mode control
 * the fixed part stays under the cascode current at ss, 0 C, so the common-mode loop keeps its range
-xm6p sp ib vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
-xm6n sn ib vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xm6p sp ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xm6n sn ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xm7p sp cmc vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 xm7n sn cmc vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
