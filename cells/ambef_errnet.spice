@@ -8,33 +8,39 @@
 * because the bottom plate carries the substrate parasitic
 
 * input cap cu, 1 unit, chopped at the input side
+* pmos widths of 1.68 um: with one side at vcm or a summing node the lvt nmos conducts alone at ss, cold
 xcup  cubp cuap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcun  cubn cuan sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-* 8 um switches: 1.3 kohm at ss against 0.75 pF is 1 ns
-xsuip  cuap inp  insp insp_b vdd vss ambef_tgate wn=8 wp=8
-xsuxp  cuap inn  insn insn_b vdd vss ambef_tgate wn=8 wp=8
-xsuvp  cuap vcm  p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
-xsubp  cubp vcm  p1e  p1e_b  vdd vss ambef_tgate wn=8 wp=8
-xsusp  cubp sump p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
-xsuin  cuan inn  insp insp_b vdd vss ambef_tgate wn=8 wp=8
-xsuxn  cuan inp  insn insn_b vdd vss ambef_tgate wn=8 wp=8
-xsuvn  cuan vcm  p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
-xsubn  cubn vcm  p1e  p1e_b  vdd vss ambef_tgate wn=8 wp=8
-xsusn  cubn sumn p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
+* input side, 3 um: 12.5 kohm at vcm + 0.21 V, ss, so 11 ns with the 1 kohm source, 17 time constants
+* in phi1; it opens after the bottom plate, so its charge does not reach cu
+xsuip  cuap inp  insp insp_b vdd vss ambef_tgate wn=3 wp=3
+xsuxp  cuap inn  insn insn_b vdd vss ambef_tgate wn=3 wp=3
+xsuin  cuan inn  insp insp_b vdd vss ambef_tgate wn=3 wp=3
+xsuxn  cuan inp  insn insn_b vdd vss ambef_tgate wn=3 wp=3
+* compute path, 8 um: 1.35 kohm each at ss, 2 ns on 0.75 pF, well inside the loop's 20 ns
+xsuvp  cuap vcm  p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68
+xsusp  cubp sump p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68
+xsuvn  cuan vcm  p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68
+xsusn  cubn sumn p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68
+* bottom plate, 3 um: 7.8 kohm at ss, sampling only; it opens first and at vcm, so its charge is constant
+xsubp  cubp vcm  p1e  p1e_b  vdd vss ambef_tgate wn=3 wp=1.68
+xsubn  cubn vcm  p1e  p1e_b  vdd vss ambef_tgate wn=3 wp=1.68
 
 * dac cap cr, 1 unit; its far plate floats until dacp or dacn closes
 xcrp  crbp crap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcrn  crbn cran sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsrvp  crap vcm   p1   p1_b   vdd vss ambef_tgate wn=8 wp=8
+* reset to vcm on both plates in phi1, 3 um: 12 ns on 0.75 pF
+xsrvp  crap vcm   p1   p1_b   vdd vss ambef_tgate wn=3 wp=1.68
+xsrbp  crbp vcm   p1   p1_b   vdd vss ambef_tgate wn=3 wp=1.68
+xsrvn  cran vcm   p1   p1_b   vdd vss ambef_tgate wn=3 wp=1.68
+xsrbn  crbn vcm   p1   p1_b   vdd vss ambef_tgate wn=3 wp=1.68
+* compute path, 8 um; the pmos is kept only on the vrefp side, where the nmos is off at ss (2.3 kohm)
 xsrpp  crap vrefp dacp dacp_b vdd vss ambef_tgate wn=8 wp=8
-xsrnp  crap vrefn dacn dacn_b vdd vss ambef_tgate wn=8 wp=8
-xsrbp  crbp vcm   p1   p1_b   vdd vss ambef_tgate wn=8 wp=8
-xsrsp  crbp sump  p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
-xsrvn  cran vcm   p1   p1_b   vdd vss ambef_tgate wn=8 wp=8
-xsrpn  cran vrefn dacp dacp_b vdd vss ambef_tgate wn=8 wp=8
+xsrnp  crap vrefn dacn dacn_b vdd vss ambef_tgate wn=8 wp=1.68
+xsrpn  cran vrefn dacp dacp_b vdd vss ambef_tgate wn=8 wp=1.68
 xsrnn  cran vrefp dacn dacn_b vdd vss ambef_tgate wn=8 wp=8
-xsrbn  crbn vcm   p1   p1_b   vdd vss ambef_tgate wn=8 wp=8
-xsrsn  crbn sumn  p2   p2_b   vdd vss ambef_tgate wn=8 wp=8
+xsrsp  crbp sump  p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68
+xsrsn  crbn sumn  p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68
 
 * history cap cb = 2 cf, 8 units a side; injects into the opposite summing node for -2 s[n-1]
 xcb0p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
@@ -53,14 +59,16 @@ xcb4n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcb5n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcb6n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcb7n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsbop  cbap outp p1   p1_b   vdd vss ambef_tgate
-xsbvp  cbap vcm  p2   p2_b   vdd vss ambef_tgate
-xsbbp  cbbp vcm  p1e  p1e_b  vdd vss ambef_tgate
-xsbsp  cbbp sumn p2   p2_b   vdd vss ambef_tgate
-xsbon  cban outn p1   p1_b   vdd vss ambef_tgate
-xsbvn  cban vcm  p2   p2_b   vdd vss ambef_tgate
-xsbbn  cbbn vcm  p1e  p1e_b  vdd vss ambef_tgate
-xsbsn  cbbn sump p2   p2_b   vdd vss ambef_tgate
+* sampling in phi1, 24 um: the two switches in series put 5.2 ns on 6 pF, below the hold loop's own time constant
+xsbop  cbap outp p1   p1_b   vdd vss ambef_tgate wn=24 wp=24
+xsbbp  cbbp vcm  p1e  p1e_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsbon  cban outn p1   p1_b   vdd vss ambef_tgate wn=24 wp=24
+xsbbn  cbbn vcm  p1e  p1e_b  vdd vss ambef_tgate wn=24 wp=1.68
+* compute path, 24 um: 414 ohm at vcm, ss (500 ohm limit)
+xsbvp  cbap vcm  p2   p2_b   vdd vss ambef_tgate wn=24 wp=1.68
+xsbsp  cbbp sumn p2   p2_b   vdd vss ambef_tgate wn=24 wp=1.68
+xsbvn  cban vcm  p2   p2_b   vdd vss ambef_tgate wn=24 wp=1.68
+xsbsn  cbbn sump p2   p2_b   vdd vss ambef_tgate wn=24 wp=1.68
 
 * three rotating feedback caps, 4 units a side: feedback, idle, then inject and reset
 xcf00p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
@@ -89,43 +97,56 @@ xcf22n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcf23n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
 * cf0 switches
-xsf0sp cfx0p sump fb0  fb0_b  vdd vss ambef_tgate
-xsf0op cfy0p outp fb0  fb0_b  vdd vss ambef_tgate
-xsf0ip cfx0p sumn inj0 inj0_b vdd vss ambef_tgate
-xsf0yp cfy0p vcm  yv0  yv0_b  vdd vss ambef_tgate
-xsf0xp cfx0p vcm  rs0  rs0_b  vdd vss ambef_tgate
-xsf0sn cfx0n sumn fb0  fb0_b  vdd vss ambef_tgate
-xsf0on cfy0n outn fb0  fb0_b  vdd vss ambef_tgate
-xsf0in cfx0n sump inj0 inj0_b vdd vss ambef_tgate
-xsf0yn cfy0n vcm  yv0  yv0_b  vdd vss ambef_tgate
-xsf0xn cfx0n vcm  rs0  rs0_b  vdd vss ambef_tgate
+* summing side, output side, injection and far plate carry the compute charge: 24 um (414 ohm at vcm, ss)
+* the output side keeps its pmos for outputs up to vcm + 0.44 V
+xsf0sp cfx0p sump fb0  fb0_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf0op cfy0p outp fb0  fb0_b  vdd vss ambef_tgate wn=24 wp=24
+xsf0ip cfx0p sumn inj0 inj0_b vdd vss ambef_tgate wn=24 wp=1.68
+xsf0yp cfy0p vcm  yv0  yv0_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf0sn cfx0n sumn fb0  fb0_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf0on cfy0n outn fb0  fb0_b  vdd vss ambef_tgate wn=24 wp=24
+xsf0in cfx0n sump inj0 inj0_b vdd vss ambef_tgate wn=24 wp=1.68
+xsf0yn cfy0n vcm  yv0  yv0_b  vdd vss ambef_tgate wn=24 wp=1.68
+* reset of the summing plate in phi1, 3 um: 25 ns with the far plate switch, on a residual that the
+* injection has already brought near zero
+xsf0xp cfx0p vcm  rs0  rs0_b  vdd vss ambef_tgate wn=3 wp=1.68
+xsf0xn cfx0n vcm  rs0  rs0_b  vdd vss ambef_tgate wn=3 wp=1.68
 
 * cf1 switches
-xsf1sp cfx1p sump fb1  fb1_b  vdd vss ambef_tgate
-xsf1op cfy1p outp fb1  fb1_b  vdd vss ambef_tgate
-xsf1ip cfx1p sumn inj1 inj1_b vdd vss ambef_tgate
-xsf1yp cfy1p vcm  yv1  yv1_b  vdd vss ambef_tgate
-xsf1xp cfx1p vcm  rs1  rs1_b  vdd vss ambef_tgate
-xsf1sn cfx1n sumn fb1  fb1_b  vdd vss ambef_tgate
-xsf1on cfy1n outn fb1  fb1_b  vdd vss ambef_tgate
-xsf1in cfx1n sump inj1 inj1_b vdd vss ambef_tgate
-xsf1yn cfy1n vcm  yv1  yv1_b  vdd vss ambef_tgate
-xsf1xn cfx1n vcm  rs1  rs1_b  vdd vss ambef_tgate
+* summing side, output side, injection and far plate carry the compute charge: 24 um (414 ohm at vcm, ss)
+* the output side keeps its pmos for outputs up to vcm + 0.44 V
+xsf1sp cfx1p sump fb1  fb1_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf1op cfy1p outp fb1  fb1_b  vdd vss ambef_tgate wn=24 wp=24
+xsf1ip cfx1p sumn inj1 inj1_b vdd vss ambef_tgate wn=24 wp=1.68
+xsf1yp cfy1p vcm  yv1  yv1_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf1sn cfx1n sumn fb1  fb1_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf1on cfy1n outn fb1  fb1_b  vdd vss ambef_tgate wn=24 wp=24
+xsf1in cfx1n sump inj1 inj1_b vdd vss ambef_tgate wn=24 wp=1.68
+xsf1yn cfy1n vcm  yv1  yv1_b  vdd vss ambef_tgate wn=24 wp=1.68
+* reset of the summing plate in phi1, 3 um: 25 ns with the far plate switch, on a residual that the
+* injection has already brought near zero
+xsf1xp cfx1p vcm  rs1  rs1_b  vdd vss ambef_tgate wn=3 wp=1.68
+xsf1xn cfx1n vcm  rs1  rs1_b  vdd vss ambef_tgate wn=3 wp=1.68
 
 * cf2 switches
-xsf2sp cfx2p sump fb2  fb2_b  vdd vss ambef_tgate
-xsf2op cfy2p outp fb2  fb2_b  vdd vss ambef_tgate
-xsf2ip cfx2p sumn inj2 inj2_b vdd vss ambef_tgate
-xsf2yp cfy2p vcm  yv2  yv2_b  vdd vss ambef_tgate
-xsf2xp cfx2p vcm  rs2  rs2_b  vdd vss ambef_tgate
-xsf2sn cfx2n sumn fb2  fb2_b  vdd vss ambef_tgate
-xsf2on cfy2n outn fb2  fb2_b  vdd vss ambef_tgate
-xsf2in cfx2n sump inj2 inj2_b vdd vss ambef_tgate
-xsf2yn cfy2n vcm  yv2  yv2_b  vdd vss ambef_tgate
-xsf2xn cfx2n vcm  rs2  rs2_b  vdd vss ambef_tgate
+* summing side, output side, injection and far plate carry the compute charge: 24 um (414 ohm at vcm, ss)
+* the output side keeps its pmos for outputs up to vcm + 0.44 V
+xsf2sp cfx2p sump fb2  fb2_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf2op cfy2p outp fb2  fb2_b  vdd vss ambef_tgate wn=24 wp=24
+xsf2ip cfx2p sumn inj2 inj2_b vdd vss ambef_tgate wn=24 wp=1.68
+xsf2yp cfy2p vcm  yv2  yv2_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf2sn cfx2n sumn fb2  fb2_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf2on cfy2n outn fb2  fb2_b  vdd vss ambef_tgate wn=24 wp=24
+xsf2in cfx2n sump inj2 inj2_b vdd vss ambef_tgate wn=24 wp=1.68
+xsf2yn cfy2n vcm  yv2  yv2_b  vdd vss ambef_tgate wn=24 wp=1.68
+* reset of the summing plate in phi1, 3 um: 25 ns with the far plate switch, on a residual that the
+* injection has already brought near zero
+xsf2xp cfx2p vcm  rs2  rs2_b  vdd vss ambef_tgate wn=3 wp=1.68
+xsf2xn cfx2n vcm  rs2  rs2_b  vdd vss ambef_tgate wn=3 wp=1.68
 
-* output short in the gap before each compute
-xsshort outp outn gap gap_b vdd vss ambef_tgate
+* output short in the gap before each compute, 8 um: 0.4 ns on the bare outputs, and any residual only
+* changes where the compute starts
+xsshort outp outn gap gap_b vdd vss ambef_tgate wn=8 wp=8
 
 * wire estimates: m3 bottom plates at about 0.03 fF/um2 plus routing, summing and output buses
 cwcuap cuap vss 15f
