@@ -88,21 +88,22 @@ xppg phase1_n p1e_late_n p2_b p12 vdd vss ambef_clkgen_nand3 wn=1.26 wp=1.26
 xp2b phase2 p2_b vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
 xp2d p2_b p2 vdd vss ambef_clkgen_inv wn=3 wp=6
 
-* comparator strobe, about 2.5 ns after phi2 rises; it falls only after phi1 has risen, so it
-* also marks the half cycle in which no gap pulse may come
-* the long pmos of the first stage sets the late fall, the second the delay of the rise
+* comparator strobe, about 2.5 ns after phi2 rises and over before phi1, so the comparator has
+* precharged before its network resets
+* phase2_late rises with the strobe but falls only well after phi1 has risen, and marks the half
+* cycle in which no gap pulse may come; the long pmos of the first stage sets that late fall
 xst1 phase2 strobe_a vdd vss ambef_clkgen_inv wn=0.84 wp=0.42 lenp=4
 xst1c strobe_a vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xst2 strobe_a strobe_b vdd vss ambef_clkgen_inv wn=0.42 wp=0.42 lenp=1
-xst2c strobe_b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xst3 strobe_b strobe_c vdd vss ambef_clkgen_inv
-xst4 strobe_c stb vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
+xst2 strobe_a phase2_late vdd vss ambef_clkgen_inv wn=0.42 wp=0.42 lenp=1
+xst2c phase2_late vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xst3 phase2 phase2_late stb_n vdd vss ambef_clkgen_nand2
+xst4 stb_n stb vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
 
 * gap pulse, only between p1 falling and phi2 rising, never before phi1
 * p1 is taken late through a slow pmos, so the short waits for every p1 and fb switch to open
 xgd1 p1 p1_off vdd vss ambef_clkgen_inv wn=0.84 wp=0.42 lenp=0.5
 xgd2 p1_off p1_held vdd vss ambef_clkgen_inv
-xgapg phi1 phi2 p1_held stb gap vdd vss ambef_clkgen_nor4 wn=1.68 wp=2.4
+xgapg phi1 phi2 p1_held phase2_late gap vdd vss ambef_clkgen_nor4 wn=1.68 wp=2.4
 xgapb gap gap_b vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
 
 * reset: asserted at once, released inside a gap

@@ -248,7 +248,8 @@ meas tran p2_fall when v(p2)=$&vh fall=1 td=$&tw2
 meas tran dac_fall when v(dacp)=$&vh fall=1 td=$&tw2
 meas tran dacn_fall when v(dacn)=$&vh fall=1 td=$&tw2
 meas tran phi1_rise when v(phi1)=$&vh rise=1 td=$&tw1
-meas tran stb_fall when v(stb)=$&vh fall=1 td=$&tw1
+meas tran stb_fall when v(stb)=$&vh fall=1 td=$&tw2
+meas tran late_fall when v(xdut.phase2_late)=$&vh fall=1 td=$&tw1
 meas tran p1e_fall when v(p1e)=$&vh fall=1 td=$&tw1
 meas tran p1_fall when v(p1)=$&vh fall=1 td=$&tw1
 meas tran insp_fall when v(insp)=$&vh fall=1 td=$&tw1
@@ -262,13 +263,14 @@ meas tran phi2_next when v(phi2)=$&vh rise=1 td=$&tw1
 let strobe_delay_ns = (stb_rise - phi2_rise)*1e9
 let dac_delay_ns = (min(dac_rise, dacn_rise) - phi2_rise)*1e9
 let dac_open_after_p2_ns = (min(dac_fall, dacn_fall) - p2_fall)*1e9
-let strobe_fall_after_phi1_ns = (stb_fall - phi1_rise)*1e9
+let strobe_fall_before_phi1_ns = (phi1_rise - stb_fall)*1e9
+let late_fall_after_phi1_ns = (late_fall - phi1_rise)*1e9
 let p1e_lead_ns = (min(p1_fall, max(insp_fall, insn_fall)) - p1e_fall)*1e9
 let gap_end_before_p2_ns = (p2_rise - gap_fall)*1e9
 let gap_after_fb_ns = (gap_rise - max(max(fb_open, fb_open_b), p1_fall))*1e9
 let ring_after_gap_ns = (min(ring_move, chop_move) - gap_rise)*1e9
 let ring_before_phi2_ns = (phi2_next - max(ring_move, chop_move))*1e9
-let violations = violations + (strobe_fall_after_phi1_ns lt 0.5) + (dac_open_after_p2_ns lt 0) + (ring_after_gap_ns lt 0) + (ring_before_phi2_ns lt 0.5)
+let violations = violations + (strobe_fall_before_phi1_ns lt 0.5) + (late_fall_after_phi1_ns lt 0.5) + (dac_open_after_p2_ns lt 0) + (ring_after_gap_ns lt 0) + (ring_before_phi2_ns lt 0.5)
 
 * release of the second reset: inside the gap before cycle 20
 let tw = t_clk + 19.5*period
@@ -309,7 +311,8 @@ echo "gap_end_before_p2_ns = $&gap_end_before_p2_ns"
 echo "strobe_delay_ns = $&strobe_delay_ns"
 echo "dac_delay_ns = $&dac_delay_ns"
 echo "dac_open_after_p2_ns = $&dac_open_after_p2_ns"
-echo "strobe_fall_after_phi1_ns = $&strobe_fall_after_phi1_ns"
+echo "strobe_fall_before_phi1_ns = $&strobe_fall_before_phi1_ns"
+echo "late_fall_after_phi1_ns = $&late_fall_after_phi1_ns"
 echo "ring_after_gap_ns = $&ring_after_gap_ns"
 echo "ring_before_phi2_ns = $&ring_before_phi2_ns"
 echo "release_after_gap_ns = $&release_after_gap_ns"
