@@ -166,11 +166,16 @@ models and start-up file as signoff sets them up, on the schematic.
      - 90 to 92
      - 0.83 to 1.14
      - 187, outputs collapsed at ss, 0 C
-   * - 3, recycling with 1:2 mirrors, 40 tail units (kept)
+   * - 3, recycling with 1:2 mirrors, 40 tail units
      - 7.5e-9 (ss, 0 C) to 1.20e-8 (ff, 1.62 V, 70 C)
      - 83.8 to 86.8
      - 0.79 to 1.25
      - 159.1
+   * - 3, with 36 tail units (kept, for the power row)
+     - 7.6e-9 (ss, 0 C) to 1.19e-8 (ff, 1.62 V, 70 C)
+     - 84.4 to 87.5
+     - 0.78 to 1.25
+     - 163.2
 
 Attempt 1 is slew limited. The output that falls can only be pulled down by
 the cascode branch current, and with that current small the common-mode loop
@@ -185,7 +190,9 @@ drain is the mirror diode, whose pfet threshold is high at ss, 0 C) against
 branch, 1.5 times the one minus the other, fell to about 3 uA, under the fixed
 sinks, and the outputs collapsed.
 
-Attempt 3 is kept. It meets the specification's rows on the schematic and
+Attempt 3 is kept with 36 tail units, because with 40 the power row read
+314 uW at tt with the first clock generator (``signoff sim signoff/ambef.toml
+power --corner tt``, schematic) and 287.6 uW with 36. It meets the specification's rows on the schematic and
 lowers the noise estimate by about 30%, but misses the project's thermal row,
 the 86 dB gain aim at four of the six corner and temperature points, and the 1.0 V
 swing at the hot end. A lower noise needs an OTA whose load devices carry
