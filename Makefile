@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending plots
+.PHONY: sim test pytest signoff pending plots layout picture
 
 # modulator at typical on a DC input of +0.5 FS
 sim:
@@ -13,7 +14,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit $$?; \
@@ -26,3 +27,12 @@ pending:
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py build/signoff/ambef/spec
+
+# drawn OTA for signoff/ota.toml; the drawing script needs the klayout module
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/ambef_ota.py build/gds/ambef_ota.gds
+
+# layout picture for the documents
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/gds/ambef_ota.gds -rd png=doc/ota_layout.png
