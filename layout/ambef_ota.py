@@ -11,6 +11,7 @@ DEVICES = {
     "m1bp": ("nlvt", 40, 0.5, 8, "dp", "inp", "tail"),
     "m1an": ("nlvt", 40, 0.5, 8, "fn", "inn", "tail"),
     "m1bn": ("nlvt", 40, 0.5, 8, "dn", "inn", "tail"),
+    "m1d": ("nlvt", 10, 0.5, 2, "tail", "tail", "tail"),
     "mtail": ("n", 60, 1, 24, "tail", "ib", "vss"),
     "m3ap": ("p", 24, 0.75, 3, "dp", "dp", "vdd"),
     "m3an": ("p", 24, 0.75, 3, "dn", "dn", "vdd"),
@@ -34,6 +35,8 @@ DEVICES = {
     "mb7": ("n", 0.42, 3.5, 1, "vbnc", "vbnc", "vss"),
     "mb8": ("n", 1.25, 1, 1, "cmref", "cmref", "vss"),
 }
+
+# m1d is drawn only: its gate and diffusion are all on tail, so the schematic has no such device
 
 # transmission gates of the common-mode feedback: a, b, en, enb, and the size of each side
 TGATE = {"n": ("nlvt", 2, 0.15, 4), "p": ("p", 2, 0.15, 4)}
@@ -76,18 +79,19 @@ def mirrored(left):
     return left + right
 
 
+SWITCH_ORDER = ["sap", "sbp", "scp", "sdp", "sdn", "scn", "sbn", "san"]
+
 # rows from the bottom, each a list of strips (one diffusion each, a device name a finger)
-pair = ["m1ap", "m1an", "m1bp", "m1bn", "m1bn", "m1bp", "m1an", "m1ap"]
+pair = [name for name in ["m1ap", "m1an", "m1bp", "m1bn", "m1bn", "m1bp", "m1an", "m1ap"] for _ in range(2)]
+mirror = ["m3an", "m3bp", "m3bp", "m3bn", "m3bn", "m3ap", "m3ap", "m3bn", "m3bn", "m3bp", "m3bp", "m3bp"]
 ROWS = [
     ("n", [fingers("mb7"), fingers("mb1"), fingers("mb2"), fingers("mtail"), fingers("mib"), fingers("mb8")]),
-    ("n", [[name for name in mirrored(pair) for _ in range(2)]]),
+    ("n", [["m1d"] + mirrored(pair) + ["m1d"]]),
     ("n", [fingers("m5p"), mirrored(["m6p", "m7p", "m6n", "m7n", "m6p", "m7p"]), fingers("m5n")]),
     ("p", [fingers("m4p"), fingers("m4n")]),
-    ("p", [fingers("mb6"), fingers("mb3"), fingers("mb4"),
-           mirrored(["m3ap", "m3bn", "m3bn", "m3ap", "m3bp", "m3bp", "m3bn", "m3bn", "m3bp", "m3bp", "m3bn", "m3ap"]),
-           fingers("mb5")]),
-    ("n", [fingers(f"{name}_n") for name in TGATES]),
-    ("p", [fingers(f"{name}_p") for name in TGATES]),
+    ("p", [fingers("mb6"), fingers("mb3"), fingers("mb4"), mirrored(mirror), fingers("mb5")]),
+    ("n", [fingers(f"{name}_n") for name in SWITCH_ORDER]),
+    ("p", [fingers(f"{name}_p") for name in SWITCH_ORDER]),
 ]
 CAP_ROW = ["csp", "ccp", "ccn", "csn"]
 
