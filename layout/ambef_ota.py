@@ -11,7 +11,6 @@ DEVICES = {
     "m1bp": ("nlvt", 40, 0.5, 8, "dp", "inp", "tail"),
     "m1an": ("nlvt", 40, 0.5, 8, "fn", "inn", "tail"),
     "m1bn": ("nlvt", 40, 0.5, 8, "dn", "inn", "tail"),
-    "m1d": ("nlvt", 10, 0.5, 2, "tail", "tail", "tail"),
     "mtail": ("n", 60, 1, 24, "tail", "ib", "vss"),
     "m3ap": ("p", 24, 0.75, 3, "dp", "dp", "vdd"),
     "m3an": ("p", 24, 0.75, 3, "dn", "dn", "vdd"),
@@ -35,8 +34,6 @@ DEVICES = {
     "mb7": ("n", 0.42, 3.5, 1, "vbnc", "vbnc", "vss"),
     "mb8": ("n", 1.25, 1, 1, "cmref", "cmref", "vss"),
 }
-
-# m1d is drawn only: its gate and diffusion are all on tail, so the schematic has no such device
 
 # transmission gates of the common-mode feedback: a, b, en, enb, and the size of each side
 TGATE = {"n": ("nlvt", 2, 0.15, 4), "p": ("p", 2, 0.15, 4)}
@@ -63,6 +60,10 @@ PORTS = "vdd vss inp inn outp outn vcm ib p1 p1_b p2 p2_b".split()
 PROBED = ["cmc", "cmref"]
 SUPPLIES = {"vdd", "vss"}
 
+# input pair dummies, drawn only: gate and diffusion are all on tail, so the schematic has no such device
+model, w, length, nf = DEVICES["m1ap"][:4]
+DEVICES["m1d"] = (model, 2 * w / nf, length, 2, "tail", "tail", "tail")
+
 for name, (a, b, en, enb) in TGATES.items():
     DEVICES[f"{name}_n"] = (*TGATE["n"], a, en, b)
     DEVICES[f"{name}_p"] = (*TGATE["p"], a, enb, b)
@@ -70,6 +71,24 @@ for name, (a, b, en, enb) in TGATES.items():
 
 def fingers(name, count=None):
     return [name] * (DEVICES[name][3] if count is None else count)
+
+
+def interleaved(names):
+    """The left half of a strip shared by devices of one source: fingers in pairs about a common drain,
+    the drains taken in turn forwards and backwards, p sides given the odd finger."""
+    groups = {}
+    for name in names:
+        count = (DEVICES[name][3] + (name[-1] != "n")) // 2
+        groups.setdefault(DEVICES[name][4], []).extend([name] * count)
+    pairs = {drain: [group[index:index + 2] for index in range(0, len(group), 2)] for drain, group in groups.items()}
+    singles = [pieces.pop()[0] for pieces in pairs.values() if pieces and len(pieces[-1]) == 1]
+    order, forward = [], True
+    while any(pairs.values()):
+        for drain in list(pairs) if forward else reversed(list(pairs)):
+            if pairs[drain]:
+                order += pairs[drain].pop(0)
+        forward = not forward
+    return singles[:1] + order + singles[1:]
 
 
 def mirrored(left):
@@ -82,14 +101,13 @@ def mirrored(left):
 SWITCH_ORDER = ["sap", "sbp", "scp", "sdp", "sdn", "scn", "sbn", "san"]
 
 # rows from the bottom, each a list of strips (one diffusion each, a device name a finger)
-pair = [name for name in ["m1ap", "m1an", "m1bp", "m1bn", "m1bn", "m1bp", "m1an", "m1ap"] for _ in range(2)]
-mirror = ["m3an", "m3bp", "m3bp", "m3bn", "m3bn", "m3ap", "m3ap", "m3bn", "m3bn", "m3bp", "m3bp", "m3bp"]
 ROWS = [
     ("n", [fingers("mb7"), fingers("mb1"), fingers("mb2"), fingers("mtail"), fingers("mib"), fingers("mb8")]),
-    ("n", [["m1d"] + mirrored(pair) + ["m1d"]]),
-    ("n", [fingers("m5p"), mirrored(["m6p", "m7p", "m6n", "m7n", "m6p", "m7p"]), fingers("m5n")]),
+    ("n", [["m1d"] + mirrored(interleaved(["m1ap", "m1an", "m1bp", "m1bn"])) + ["m1d"]]),
+    ("n", [fingers("m5p"), mirrored(interleaved(["m6p", "m6n", "m7p", "m7n"])), fingers("m5n")]),
     ("p", [fingers("m4p"), fingers("m4n")]),
-    ("p", [fingers("mb6"), fingers("mb3"), fingers("mb4"), mirrored(mirror), fingers("mb5")]),
+    ("p", [fingers("mb6"), fingers("mb3"), fingers("mb4"), mirrored(interleaved(["m3ap", "m3an", "m3bp", "m3bn"])),
+           fingers("mb5")]),
     ("n", [fingers(f"{name}_n") for name in SWITCH_ORDER]),
     ("p", [fingers(f"{name}_p") for name in SWITCH_ORDER]),
 ]
