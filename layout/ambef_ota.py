@@ -1,5 +1,6 @@
-"""ambef_ota drawn from layers with klayout.db: python3 layout/ambef_ota.py OUT.gds"""
+# usage: python3 layout/ambef_ota.py build/gds/ambef_ota.gds (the klayout module is needed)
 
+import itertools
 import math
 import sys
 
@@ -11,19 +12,19 @@ DEVICES = {
     "m1bp": ("nlvt", 40, 0.5, 8, "dp", "inp", "tail"),
     "m1an": ("nlvt", 40, 0.5, 8, "fn", "inn", "tail"),
     "m1bn": ("nlvt", 40, 0.5, 8, "dn", "inn", "tail"),
-    "mtail": ("n", 60, 1, 24, "tail", "ib", "vss"),
+    "mtail": ("n", 90, 1, 36, "tail", "ib", "vss"),
     "m3ap": ("p", 24, 0.75, 3, "dp", "dp", "vdd"),
     "m3an": ("p", 24, 0.75, 3, "dn", "dn", "vdd"),
-    "m3bp": ("p", 72, 0.75, 9, "fp", "dn", "vdd"),
-    "m3bn": ("p", 72, 0.75, 9, "fn", "dp", "vdd"),
+    "m3bp": ("p", 48, 0.75, 6, "fp", "dn", "vdd"),
+    "m3bn": ("p", 48, 0.75, 6, "fn", "dp", "vdd"),
     "m4p": ("p", 40, 1, 4, "outn", "vbpc", "fp"),
     "m4n": ("p", 40, 1, 4, "outp", "vbpc", "fn"),
     "m5p": ("n", 20, 1, 2, "outn", "vbnc", "sp"),
     "m5n": ("n", 20, 1, 2, "outp", "vbnc", "sn"),
-    "m6p": ("n", 7.5, 1, 3, "sp", "ib", "vss"),
-    "m6n": ("n", 7.5, 1, 3, "sn", "ib", "vss"),
-    "m7p": ("n", 7.5, 1, 3, "sp", "cmc", "vss"),
-    "m7n": ("n", 7.5, 1, 3, "sn", "cmc", "vss"),
+    "m6p": ("n", 5, 1, 2, "sp", "ib", "vss"),
+    "m6n": ("n", 5, 1, 2, "sn", "ib", "vss"),
+    "m7p": ("n", 10, 1, 4, "sp", "cmc", "vss"),
+    "m7n": ("n", 10, 1, 4, "sn", "cmc", "vss"),
     "mib": ("n", 2.5, 1, 1, "ib", "ib", "vss"),
     "mb1": ("n", 1.25, 1, 1, "pd", "ib", "vss"),
     "mb2": ("n", 1.25, 1, 1, "vbpc", "ib", "vss"),
@@ -61,8 +62,8 @@ PROBED = ["cmc", "cmref"]
 SUPPLIES = {"vdd", "vss"}
 
 # input pair dummies, drawn only: gate and diffusion are all on tail, so the schematic has no such device
-model, w, length, nf = DEVICES["m1ap"][:4]
-DEVICES["m1d"] = (model, 2 * w / nf, length, 2, "tail", "tail", "tail")
+pair_model, pair_w, pair_l, pair_nf = DEVICES["m1ap"][:4]
+DEVICES["m1d"] = (pair_model, 2 * pair_w / pair_nf, pair_l, 2, "tail", "tail", "tail")
 
 for name, (a, b, en, enb) in TGATES.items():
     DEVICES[f"{name}_n"] = (*TGATE["n"], a, en, b)
@@ -73,12 +74,23 @@ def fingers(name, count=None):
     return [name] * (DEVICES[name][3] if count is None else count)
 
 
-def interleaved(names):
-    """The left half of a strip shared by devices of one source: fingers in pairs about a common drain,
-    the drains taken in turn forwards and backwards, p sides given the odd finger."""
+def interleaved(sides):
+    """The left half of a strip shared by p and n devices of one source, in pairs of fingers about a common drain.
+    Each side's fingers are split between the halves so that as few drains as possible are left with an odd finger."""
+    partners = [(name, name[:-1] + "n") for name in sides]
+    best = None
+    for split in itertools.product(*[range(DEVICES[name][3] + 1) for name, _ in partners]):
+        counts = {}
+        for (p_side, n_side), left in zip(partners, split):
+            counts[p_side], counts[n_side] = left, DEVICES[p_side][3] - left
+        drains = {}
+        for name, count in counts.items():
+            drains[DEVICES[name][4]] = drains.get(DEVICES[name][4], 0) + count
+        score = (sum(count % 2 for count in drains.values()), sum(abs(left - DEVICES[name][3] / 2) for (name, _), left in zip(partners, split)))
+        if best is None or score < best[0]:
+            best = (score, counts)
     groups = {}
-    for name in names:
-        count = (DEVICES[name][3] + (name[-1] != "n")) // 2
+    for name, count in best[1].items():
         groups.setdefault(DEVICES[name][4], []).extend([name] * count)
     pairs = {drain: [group[index:index + 2] for index in range(0, len(group), 2)] for drain, group in groups.items()}
     singles = [pieces.pop()[0] for pieces in pairs.values() if pieces and len(pieces[-1]) == 1]
@@ -102,11 +114,12 @@ SWITCH_ORDER = ["sap", "sbp", "scp", "sdp", "sdn", "scn", "sbn", "san"]
 
 # rows from the bottom, each a list of strips (one diffusion each, a device name a finger)
 ROWS = [
-    ("n", [fingers("mb7"), fingers("mb1"), fingers("mb2"), fingers("mtail"), fingers("mib"), fingers("mb8")]),
-    ("n", [["m1d"] + mirrored(interleaved(["m1ap", "m1an", "m1bp", "m1bn"])) + ["m1d"]]),
-    ("n", [fingers("m5p"), mirrored(interleaved(["m6p", "m6n", "m7p", "m7n"])), fingers("m5n")]),
+    ("n", [fingers("mtail")]),
+    ("n", [fingers("mb7"), fingers("mb1"), fingers("mb2"), ["m1d"] + mirrored(interleaved(["m1ap", "m1bp"])) + ["m1d"],
+           fingers("mib"), fingers("mb8")]),
+    ("n", [fingers("m5p"), mirrored(interleaved(["m6p", "m7p"])), fingers("m5n")]),
     ("p", [fingers("m4p"), fingers("m4n")]),
-    ("p", [fingers("mb6"), fingers("mb3"), fingers("mb4"), mirrored(interleaved(["m3ap", "m3an", "m3bp", "m3bn"])),
+    ("p", [fingers("mb6"), fingers("mb3"), fingers("mb4"), mirrored(interleaved(["m3ap", "m3bp"])),
            fingers("mb5")]),
     ("n", [fingers(f"{name}_n") for name in SWITCH_ORDER]),
     ("p", [fingers(f"{name}_p") for name in SWITCH_ORDER]),
@@ -329,7 +342,7 @@ def ota(path):
         y += 0.5 + len(order) * TRACK_PITCH + 0.5
         widths = [strip_width(names) for names in strips]
         total = sum(widths) + STRIP_GAP * (len(strips) - 1)
-        x = snap(-total / 2)
+        left = x = snap(-total / 2)
         base = y + RING + 0.2 + RING_GAP + 0.52
         terminals, ties, edges = [], [], []
         for names, width in zip(strips, widths):
@@ -337,8 +350,8 @@ def ota(path):
             edges.append((x, x + width))
             x += width + STRIP_GAP
         height = max(DEVICES[names[0]][1] / DEVICES[names[0]][3] for names in strips)
-        inner = (-total / 2 - RING_GAP, base - 0.52 - RING_GAP, total / 2 + RING_GAP, base + height + 0.13 + RING_GAP)
-        ties = [inner[0] - RING / 2, inner[2] + RING / 2] + [(edges[i][1] + edges[i + 1][0]) / 2 for i in range(len(edges) - 1)]
+        inner = (left - RING_GAP, base - 0.52 - RING_GAP, left + total + RING_GAP, snap(base + height + 0.13 + RING_GAP))
+        ties = [inner[0] - RING / 2, inner[2] + RING / 2] + [snap((edges[i][1] + edges[i + 1][0]) / 2) for i in range(len(edges) - 1)]
         ring_terminals, outer = draw_ring(drawing, kind, *inner, ties)
         channels.append({"tracks": tracks, "terminals": terminals + ring_terminals, "layer": "met1"})
         y = outer[3] + (0.6 if kind == "n" else 0.8)
@@ -363,12 +376,8 @@ def ota(path):
     occupied = list(keep_outs)
     for net, x, top, role in cap_terminals:
         low = tracks[net] - 0.2
-        if role == "plate":
-            drawing.box("met3", x - 0.3, low, x + 0.3, top)
-            occupied.append(((x - 0.3, low, x + 0.3, top), PLATE_CLEAR))
-        else:
-            drawing.box("met3", x - 0.3, low, x + 0.3, top)
-            occupied.append(((x - 0.3, low, x + 0.3, top), TRUNK_SPACE))
+        drawing.box("met3", x - 0.3, low, x + 0.3, top)
+        occupied.append(((x - 0.3, low, x + 0.3, top), PLATE_CLEAR if role == "plate" else TRUNK_SPACE))
     spans = {}
     for index, channel in enumerate(channels):
         for net in channel["tracks"]:
@@ -416,11 +425,12 @@ def ota(path):
 
 def free_slot(occupied, prefer, low, high):
     """The x nearest prefer where a trunk from low to high keeps its clearance to every met3 already placed."""
+    prefer = snap(prefer)
     for step in range(2000):
         for x in (prefer + step * 0.05, prefer - step * 0.05):
             box = (x - TRUNK / 2, low, x + TRUNK / 2, high)
             if all(_distance(box, other) >= clear - 1e-6 for other, clear in occupied):
-                return round(x / 0.005) * 0.005
+                return snap(x)
     raise ValueError(f"no room for a trunk near x = {prefer:.2f}")
 
 
