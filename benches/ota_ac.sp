@@ -1,5 +1,11 @@
 ambef ota: loop gain, dc gain and noise in the hold and compute configurations
 
+* the error network's switches as a load, on the kit's devices, so that the drawn ota's configuration holds no undrawn cell
+.subckt load_switch a b en enb vdd vss wn=24 wp=24
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=4 ad={0.29*wn*3/4} as={0.29*wn*3/4} pd={1.5*wn+1.2} ps={1.5*wn+1.2}
+xp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=4 ad={0.29*wp*3/4} as={0.29*wp*3/4} pd={1.5*wp+1.2} ps={1.5*wp+1.2}
+.ends load_switch
+
 * supplies and references
 * the supply is a plain dc level here, because every analysis starts from an operating point
 vsup vdd 0 {vdd}
@@ -17,34 +23,34 @@ xbh vdd 0 ibh ambef_bias
 xh vdd 0 sump sumn outp outn vcm ibh hi lo lo hi ambef_ota
 
 * feedback caps of 4 units through a switch at each plate
-xsfhp1 sump cfhpa hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xsfhp1 sump cfhpa hi lo vdd 0 load_switch wn=24 wp=1.68
 xcfhp1 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfhp2 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfhp3 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfhp4 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsfhp2 cfhpb outn hi lo vdd 0 ambef_tgate wn=24 wp=24
-xsfhn1 sumn cfhna hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xsfhp2 cfhpb outn hi lo vdd 0 load_switch wn=24 wp=24
+xsfhn1 sumn cfhna hi lo vdd 0 load_switch wn=24 wp=1.68
 xcfhn1 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfhn2 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfhn3 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfhn4 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsfhn2 cfhnb outp hi lo vdd 0 ambef_tgate wn=24 wp=24
+xsfhn2 cfhnb outp hi lo vdd 0 load_switch wn=24 wp=24
 
 * open switches of cu, cb, cf(n-2) and cr on the summing nodes
-xsohp1 sump vcm lo hi vdd 0 ambef_tgate wn=8 wp=1.68
-xsohp2 sump vcm lo hi vdd 0 ambef_tgate wn=24 wp=1.68
-xsohp3 sump vcm lo hi vdd 0 ambef_tgate wn=24 wp=1.68
-xsohp4 sump vcm lo hi vdd 0 ambef_tgate wn=8 wp=1.68
-xsohn1 sumn vcm lo hi vdd 0 ambef_tgate wn=8 wp=1.68
-xsohn2 sumn vcm lo hi vdd 0 ambef_tgate wn=24 wp=1.68
-xsohn3 sumn vcm lo hi vdd 0 ambef_tgate wn=24 wp=1.68
-xsohn4 sumn vcm lo hi vdd 0 ambef_tgate wn=8 wp=1.68
+xsohp1 sump vcm lo hi vdd 0 load_switch wn=8 wp=1.68
+xsohp2 sump vcm lo hi vdd 0 load_switch wn=24 wp=1.68
+xsohp3 sump vcm lo hi vdd 0 load_switch wn=24 wp=1.68
+xsohp4 sump vcm lo hi vdd 0 load_switch wn=8 wp=1.68
+xsohn1 sumn vcm lo hi vdd 0 load_switch wn=8 wp=1.68
+xsohn2 sumn vcm lo hi vdd 0 load_switch wn=24 wp=1.68
+xsohn3 sumn vcm lo hi vdd 0 load_switch wn=24 wp=1.68
+xsohn4 sumn vcm lo hi vdd 0 load_switch wn=8 wp=1.68
 
 * output short, open in hold
-xshort outp outn lo hi vdd 0 ambef_tgate wn=8 wp=8
+xshort outp outn lo hi vdd 0 load_switch wn=8 wp=8
 
 * cb of 8 units on each output, far plate to vcm through its bottom-plate switch
-xsbhp outp cbhp hi lo vdd 0 ambef_tgate wn=24 wp=24
+xsbhp outp cbhp hi lo vdd 0 load_switch wn=24 wp=24
 xcbhp1 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhp2 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhp3 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
@@ -53,8 +59,8 @@ xcbhp5 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhp6 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhp7 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhp8 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsbhpf cbhpf vcm hi lo vdd 0 ambef_tgate wn=24 wp=1.68
-xsbhn outn cbhn hi lo vdd 0 ambef_tgate wn=24 wp=24
+xsbhpf cbhpf vcm hi lo vdd 0 load_switch wn=24 wp=1.68
+xsbhn outn cbhn hi lo vdd 0 load_switch wn=24 wp=24
 xcbhn1 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhn2 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhn3 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
@@ -63,7 +69,7 @@ xcbhn5 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhn6 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhn7 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbhn8 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsbhnf cbhnf vcm hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xsbhnf cbhnf vcm hi lo vdd 0 load_switch wn=24 wp=1.68
 * voltage held across cb, for its noise
 bcbd cbd 0 v = v(cbhp) - v(cbhpf) - v(cbhn) + v(cbhnf)
 
@@ -102,33 +108,33 @@ xc vdd 0 scp scn cop con vcmc ibc lo hi hi lo ambef_ota
 vnoise scp sumcp dc 0 ac 1
 
 * feedback caps
-xsfcp1 sumcp cfcpa hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xsfcp1 sumcp cfcpa hi lo vdd 0 load_switch wn=24 wp=1.68
 xcfcp1 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfcp2 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfcp3 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfcp4 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsfcp2 cfcpb con hi lo vdd 0 ambef_tgate wn=24 wp=24
-xsfcn1 scn cfcna hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xsfcp2 cfcpb con hi lo vdd 0 load_switch wn=24 wp=24
+xsfcn1 scn cfcna hi lo vdd 0 load_switch wn=24 wp=1.68
 xcfcn1 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfcn2 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfcn3 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcfcn4 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsfcn2 cfcnb cop hi lo vdd 0 ambef_tgate wn=24 wp=24
+xsfcn2 cfcnb cop hi lo vdd 0 load_switch wn=24 wp=24
 
 * cu, cb, cf(n-2) and cr joined, far plates switched to vcmc
-xsucp sumcp cucp hi lo vdd 0 ambef_tgate wn=8 wp=1.68
+xsucp sumcp cucp hi lo vdd 0 load_switch wn=8 wp=1.68
 xcucp cucp cucpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsucpf cucpf vcmc hi lo vdd 0 ambef_tgate wn=8 wp=1.68
-xsucn scn cucn hi lo vdd 0 ambef_tgate wn=8 wp=1.68
+xsucpf cucpf vcmc hi lo vdd 0 load_switch wn=8 wp=1.68
+xsucn scn cucn hi lo vdd 0 load_switch wn=8 wp=1.68
 xcucn cucn cucnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsucnf cucnf vcmc hi lo vdd 0 ambef_tgate wn=8 wp=1.68
-xsrcp sumcp crcp hi lo vdd 0 ambef_tgate wn=8 wp=1.68
+xsucnf cucnf vcmc hi lo vdd 0 load_switch wn=8 wp=1.68
+xsrcp sumcp crcp hi lo vdd 0 load_switch wn=8 wp=1.68
 xcrcp crcp crcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsrcpf crcpf vcmc hi lo vdd 0 ambef_tgate wn=8 wp=1.68
-xsrcn scn crcn hi lo vdd 0 ambef_tgate wn=8 wp=1.68
+xsrcpf crcpf vcmc hi lo vdd 0 load_switch wn=8 wp=1.68
+xsrcn scn crcn hi lo vdd 0 load_switch wn=8 wp=1.68
 xcrcn crcn crcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsrcnf crcnf vcmc hi lo vdd 0 ambef_tgate wn=8 wp=1.68
-xsbcp sumcp cbcp hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xsrcnf crcnf vcmc hi lo vdd 0 load_switch wn=8 wp=1.68
+xsbcp sumcp cbcp hi lo vdd 0 load_switch wn=24 wp=1.68
 xcbcp1 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcp2 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcp3 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
@@ -137,8 +143,8 @@ xcbcp5 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcp6 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcp7 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcp8 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsbcpf cbcpf vcmc hi lo vdd 0 ambef_tgate wn=24 wp=1.68
-xsbcn scn cbcn hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xsbcpf cbcpf vcmc hi lo vdd 0 load_switch wn=24 wp=1.68
+xsbcn scn cbcn hi lo vdd 0 load_switch wn=24 wp=1.68
 xcbcn1 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcn2 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcn3 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
@@ -147,22 +153,22 @@ xcbcn5 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcn6 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcn7 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcbcn8 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xsbcnf cbcnf vcmc hi lo vdd 0 ambef_tgate wn=24 wp=1.68
-xspcp sumcp cpcp hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xsbcnf cbcnf vcmc hi lo vdd 0 load_switch wn=24 wp=1.68
+xspcp sumcp cpcp hi lo vdd 0 load_switch wn=24 wp=1.68
 xcpcp1 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcp2 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcp3 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcp4 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xspcpf cpcpf vcmc hi lo vdd 0 ambef_tgate wn=24 wp=1.68
-xspcn scn cpcn hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xspcpf cpcpf vcmc hi lo vdd 0 load_switch wn=24 wp=1.68
+xspcn scn cpcn hi lo vdd 0 load_switch wn=24 wp=1.68
 xcpcn1 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcn2 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcn3 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcpcn4 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xspcnf cpcnf vcmc hi lo vdd 0 ambef_tgate wn=24 wp=1.68
+xspcnf cpcnf vcmc hi lo vdd 0 load_switch wn=24 wp=1.68
 
 * output short open, wiring and next stage
-xshortc cop con lo hi vdd 0 ambef_tgate wn=8 wp=8
+xshortc cop con lo hi vdd 0 load_switch wn=8 wp=8
 cwoutcp cop vcmc 0.4p
 cwoutcn con vcmc 0.4p
 
