@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from ambef import measure
 from ambef.measure import MeasureError
 
@@ -41,6 +43,28 @@ def _dc_mean(folder):
     return meta, table, source, mean, u_fs
 
 
+def _cycle_samples(table, source, meta, first_key, name, count):
+    times = measure.cycle_times(
+        measure.meta_value(meta, first_key, "meta.txt"),
+        measure.meta_value(meta, "period", "meta.txt"),
+        count)
+    return measure.sample(measure.column(table, "time", source),
+                          measure.column(table, name, source), times)
+
+
+def _loop_error(table, source, meta):
+    count = measure.DC_BITS
+    fs_volts = _fs_volts(meta)
+    bits = _bits(table, source, meta, count)
+    held = _cycle_samples(table, source, meta, "held_first", "held", count)
+    u = (_cycle_samples(table, source, meta, "input_first", "srcp", count)
+         - _cycle_samples(table, source, meta, "input_first", "srcn", count)) / fs_volts
+    return [
+        ("loop_error_pct", measure.loop_error_pct(held, bits, u, fs_volts)),
+        ("loop_residual_uv", 1e6 * measure.loop_residual_rms(held, bits, u, fs_volts)),
+    ]
+
+
 def _swing(folder):
     table, source = _table(folder, "swing.dat")
     return measure.linear_swing(
@@ -50,8 +74,9 @@ def _swing(folder):
 # post kinds
 
 def post_dc(folder):
-    _, _, _, mean, u_fs = _dc_mean(folder)
-    return [("mean_error_pct", measure.mean_error_pct(mean, u_fs)), ("mean_fs", mean)]
+    meta, table, source, mean, u_fs = _dc_mean(folder)
+    return ([("mean_error_pct", measure.mean_error_pct(mean, u_fs)), ("mean_fs", mean)]
+            + _loop_error(table, source, meta))
 
 
 def post_ramp(folder):
@@ -73,18 +98,31 @@ def post_ramp(folder):
 
 def post_mismatch(folder):
     meta, table, source, mean, u_fs = _dc_mean(folder)
+    held = _cycle_samples(table, source, meta, "held_first", "held", measure.DC_BITS)
+    vid = _cycle_samples(table, source, meta, "held_first", "vid", measure.DC_BITS)
+    sweep_count = measure.meta_count(meta, "sweep_count", "meta.txt")
+    sweep_held = _cycle_samples(table, source, meta, "sweep_first", "held", sweep_count)
+    sweep_vid = _cycle_samples(table, source, meta, "sweep_first", "vid", sweep_count)
+
+    # the swing comes from the counted cycles and the sweep after them, on the same ota
+    counted = held[:measure.HELD_SAMPLES]
     held_max = measure.largest_held(
         measure.column(table, "time", source),
         measure.column(table, "held", source),
         measure.meta_value(meta, "held_first", "meta.txt"),
         measure.meta_value(meta, "period", "meta.txt"))
-    swing = _swing(folder)
+    vod = np.concatenate((held, sweep_held))
+    vid = np.concatenate((vid, sweep_vid))
+    swing = measure.held_linear_swing(vod, vid)
     if swing <= 0:
-        raise MeasureError("swing.dat: linear swing is zero, the swing ratio is undefined")
+        raise MeasureError("run.dat: linear swing is zero, the swing ratio is undefined")
+    gain_min = measure.lowest_held_gain_db(vod, vid, float(np.min(counted)), float(np.max(counted)))
     return [
         ("mean_error_pct", measure.mean_error_pct(mean, u_fs)),
         ("mean_fs", mean),
+    ] + _loop_error(table, source, meta) + [
         ("held_max_v", held_max),
+        ("held_gain_min_db", gain_min),
         ("swing_v", swing),
         ("swing_ratio", held_max / swing),
     ]

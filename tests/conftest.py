@@ -28,6 +28,22 @@ def first_order_bits(inputs):
     return np.array(bits)
 
 
+def error_feedback_loop(inputs, leak=None, fs_volts=0.6, gain=0.25):
+    # chopped second-order loop; leak[n] is added to the held error s[n] in volts
+    inputs = np.asarray(inputs, dtype=float)
+    leak = np.zeros(len(inputs)) if leak is None else np.asarray(leak, dtype=float)
+    held = np.zeros(len(inputs))
+    bits = np.zeros(len(inputs))
+    last = before = 0.0
+    for n, u in enumerate(inputs):
+        chop = 1.0 if n % 2 == 0 else -1.0
+        wanted = u - chop * (2 * last + before) / (gain * fs_volts)
+        bits[n] = 1.0 if wanted >= 0 else -1.0
+        held[n] = chop * gain * fs_volts * (u - bits[n]) - 2 * last - before + leak[n]
+        last, before = held[n], last
+    return held, bits
+
+
 def write_wrdata(path, columns):
     names = list(columns)
     data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
@@ -84,6 +100,21 @@ def tanh_swing(gain, limit, min_gain_db=66.0):
     return limit * np.sqrt(1.0 - 10 ** (min_gain_db / 20) / gain)
 
 
+def ota_input(vod, gain, high_limit, low_limit, offset=0.0, sign=-1.0):
+    # input of an ota whose output is limit*tanh(gain*x/limit), inverting by default
+    vod = np.asarray(vod, dtype=float)
+    limit = np.where(vod >= 0, high_limit, low_limit)
+    return offset + sign * limit / gain * np.arctanh(vod / limit)
+
+
+def swing_sweep(cycles, step, high_limit, low_limit):
+    # held errors growing by step a cycle with alternating sign, limited by the ota
+    count = np.arange(cycles)
+    ideal = step * (count + 1) * np.where(count % 2 == 0, 1.0, -1.0)
+    limit = np.where(ideal >= 0, high_limit, low_limit)
+    return limit * np.tanh(ideal / limit)
+
+
 def write_meta(path, entries):
     Path(path).write_text("".join(f"{key} = {value:.6E}\n" for key, value in entries.items()))
 
@@ -119,10 +150,13 @@ def bench():
         vdd=VDD,
         cases=CASES,
         first_order_bits=first_order_bits,
+        error_feedback_loop=error_feedback_loop,
         write_wrdata=write_wrdata,
         run_record=run_record,
         tanh_sweep=tanh_sweep,
         tanh_swing=tanh_swing,
+        ota_input=ota_input,
+        swing_sweep=swing_sweep,
         write_meta=write_meta,
         run_post=run_post,
         figures=figures,

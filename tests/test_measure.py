@@ -119,6 +119,74 @@ def test_largest_held_outside_data():
         measure.largest_held(time, np.zeros(2), 0.0, 1e-8)
 
 
+# loop equation
+
+CHOP = np.where(np.arange(143) % 2 == 0, 1.0, -1.0)
+
+
+def test_loop_without_leak_has_no_residual(bench):
+    held, bits = bench.error_feedback_loop(np.full(143, 0.5))
+    u = np.full(143, 0.5)
+    assert np.max(np.abs(measure.loop_residual(held, bits, u))) < 1e-12
+    assert measure.loop_error_pct(held, bits, u) < 1e-9
+
+
+@pytest.mark.parametrize("leak_fs", [4e-3, -2e-3])
+def test_loop_error_of_chopped_leak(bench, leak_fs):
+    # a leak that follows the chop lands at DC, one that does not lands at fs/2
+    u = np.full(143, 0.3)
+    held, bits = bench.error_feedback_loop(u, CHOP * 0.15 * leak_fs)
+    assert measure.loop_error_pct(held, bits, u) == pytest.approx(100 * abs(leak_fs), rel=1e-9)
+    assert measure.loop_residual_rms(held, bits, u) == pytest.approx(0.15 * abs(leak_fs), rel=1e-4)
+
+    clean, clean_bits = bench.error_feedback_loop(u)
+    shift = measure.weighted_mean(bits) - measure.weighted_mean(clean_bits)
+    assert shift == pytest.approx(leak_fs, abs=2e-4)
+
+
+def test_loop_error_ignores_constant_leak(bench):
+    u = np.full(143, -0.5)
+    held, bits = bench.error_feedback_loop(u, np.full(143, 1e-3))
+    assert measure.loop_residual_rms(held, bits, u) < 1e-12
+    assert measure.loop_error_pct(held, bits, u) < 1e-3
+
+
+def test_loop_error_weights_by_window(bench):
+    rng = np.random.default_rng(7)
+    leak = 300e-6 * rng.standard_normal(143)
+    u = 0.7 * np.ones(143)
+    held, bits = bench.error_feedback_loop(u, leak)
+    referred = CHOP * leak / 0.15
+    expected = 100 * abs(np.dot(measure.sinc3_window(), referred[16:143]))
+    assert measure.loop_error_pct(held, bits, u) == pytest.approx(expected, rel=1e-9)
+
+
+def test_loop_error_of_other_full_scale(bench):
+    u = np.full(143, 0.5)
+    held, bits = bench.error_feedback_loop(u, CHOP * 0.3 * 1e-3, fs_volts=1.2)
+    assert measure.loop_error_pct(held, bits, u, fs_volts=1.2) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_loop_error_with_sign_swapped_held(bench):
+    u = np.full(143, 0.5)
+    held, bits = bench.error_feedback_loop(u)
+    residual = measure.loop_residual(-held, bits, u)
+    assert np.sqrt(np.mean(residual ** 2)) > np.sqrt(np.mean(held ** 2))
+
+
+@pytest.mark.parametrize("held, bits, u", [
+    (np.zeros(143), np.ones(142), np.zeros(143)),
+    (np.zeros(143), np.ones(143), np.zeros(144)),
+    (np.zeros(142), np.ones(142), np.zeros(142)),
+    (np.zeros(143), np.full(143, 0.5), np.zeros(143)),
+])
+def test_loop_error_rejects(held, bits, u):
+    with pytest.raises(MeasureError):
+        measure.loop_error_pct(held, bits, u)
+    with pytest.raises(MeasureError):
+        measure.loop_residual_rms(held, bits, u)
+
+
 # settling
 
 def exponential_step(start, end, tau, level, step=0.25e-9):
@@ -236,6 +304,83 @@ def test_swing_limit_is_66_db(bench):
 def test_swing_needs_monotonic_sweep():
     with pytest.raises(MeasureError):
         measure.linear_swing(np.array([0.0, 1.0, 1.0, 2.0]), np.array([0.0, 1.0, 1.0, 2.0]))
+
+
+# linear swing from held samples
+
+def held_pairs(bench, gain=1e4, high=1.2, low=1.0, sweep=56, offset=0.0, sign=-1.0, noise=0.0):
+    held, _ = bench.error_feedback_loop(np.full(143, 0.7))
+    vod = np.concatenate((held, bench.swing_sweep(sweep, 0.04, high, low)))
+    vid = bench.ota_input(vod, gain, high, low, offset, sign)
+    vid = vid + noise * np.random.default_rng(3).standard_normal(len(vid))
+    return vod, vid
+
+
+@pytest.mark.parametrize("high, low", [(1.2, 1.0), (1.0, 1.2)])
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_held_swing_takes_smaller_side(bench, high, low, sign):
+    vod, vid = held_pairs(bench, high=high, low=low, offset=2e-3, sign=sign, noise=0.05e-6)
+    swing = measure.held_linear_swing(vod, vid)
+    exact = bench.tanh_swing(1e4, 1.0)
+    assert swing == pytest.approx(exact, abs=0.01)
+
+
+def test_held_swing_needs_the_gain_drop(bench):
+    vod, vid = held_pairs(bench, sweep=30)
+    with pytest.raises(MeasureError, match="not bounded"):
+        measure.held_linear_swing(vod, vid)
+
+
+def test_held_swing_without_sweep(bench):
+    vod, vid = held_pairs(bench, sweep=0)
+    with pytest.raises(MeasureError, match="not bounded"):
+        measure.held_linear_swing(vod, vid)
+
+
+def test_held_swing_is_zero_below_limit_at_centre(bench):
+    vod, vid = held_pairs(bench, gain=1500)
+    assert measure.held_linear_swing(vod, vid) == 0.0
+
+
+def test_held_swing_limit_is_66_db(bench):
+    vod, vid = held_pairs(bench, gain=10 ** (67 / 20), high=1.0, low=1.0)
+    exact = bench.tanh_swing(10 ** (67 / 20), 1.0)
+    assert measure.held_linear_swing(vod, vid) == pytest.approx(exact, abs=0.01)
+    assert measure.held_linear_swing(vod, vid, min_gain_db=68.0) == 0.0
+
+
+def test_held_swing_stops_at_reversed_slope(bench):
+    vod, vid = held_pairs(bench)
+    # the input runs backwards between 0.6 and 0.7 V, as past a fold
+    reversed_part = (vod > 0.6) & (vod < 0.7)
+    vid[reversed_part] = vid[reversed_part] + 20e-6
+    swing = measure.held_linear_swing(vod, vid)
+    assert 0.5 < swing <= 0.6
+
+
+def test_lowest_held_gain(bench):
+    vod, vid = held_pairs(bench, high=1.2, low=1.0)
+    counted = vod[:128]
+    gain = measure.lowest_held_gain_db(vod, vid, counted.min(), counted.max())
+    worst = max(counted.max() / 1.2, -counted.min() / 1.0)
+    expected = 80 + 20 * math.log10(1 - worst ** 2)
+    # the interval that reaches past the largest sample can only read lower
+    assert expected - 0.3 < gain < expected + 0.05
+
+
+@pytest.mark.parametrize("vod, vid", [
+    (np.zeros(5), np.zeros(4)),
+    (np.array([0.0, 0.1]), np.array([0.0, -1e-5])),
+])
+def test_held_gain_rejects(vod, vid):
+    with pytest.raises(MeasureError):
+        measure.held_gain_profile(vod, vid)
+
+
+def test_lowest_held_gain_needs_range(bench):
+    vod, vid = held_pairs(bench)
+    with pytest.raises(MeasureError):
+        measure.lowest_held_gain_db(vod, vid, 0.2, -0.2)
 
 
 # file readers
