@@ -1,8 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS ?= ss_cold ss_hot ff_hot_low ff_cold_high ss_passives_low ff_passives_high
+CROSSING_BENCHES ?= startup ota_ac settling cmp cmpnet clk dc
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-.PHONY: sim test pytest signoff pending plots
+.PHONY: sim test pytest signoff pending plots crossings
 
 # modulator at typical on a DC input of +0.5 FS
 sim:
@@ -26,3 +29,15 @@ pending:
 # datasheet plots from the last sign-off run's folders (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py build/signoff/ambef/spec
+
+# each block's shortest bench once at every crossing of the ranges, outside CI;
+# make -j2 crossings runs two at a time, and a run is made again only once its log is removed
+crossings: $(CROSSING_LOGS)
+	@cat $(CROSSING_LOGS)
+	@! grep -l "^exit status" $(CROSSING_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	@$(SIGNOFF) sim benches/crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+		--out build/crossings/$* > $@ 2>&1 || echo "exit status $$?" >> $@
+	@echo "== $* done"
