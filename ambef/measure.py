@@ -13,7 +13,6 @@ DC_BITS = DISCARD_BITS + WINDOW_TAPS
 HELD_SAMPLES = 128
 LOOP_GAIN = 0.25
 SWING_GAIN_DB = 66.0
-SWING_STEP_V = 0.02
 
 _META_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -335,80 +334,3 @@ def linear_swing(vid, vod, min_gain_db=SWING_GAIN_DB):
         return 0.0
     return float(min(abs(vod[low]), abs(vod[high])))
 
-
-# linear swing from held samples
-
-def _side_intervals(vod, vid, centre, direction, step):
-    # samples walked outward from the centre, each kept one at least step beyond the last
-    order = np.argsort(direction * vod)
-    order = order[direction * vod[order] >= direction * vod[centre]]
-    kept = [centre]
-    for index in order:
-        if direction * (vod[index] - vod[kept[-1]]) >= step:
-            kept.append(index)
-    return [(kept[j], kept[j + 1]) for j in range(len(kept) - 1)]
-
-
-def held_gain_profile(vod, vid, step=SWING_STEP_V):
-    vod = np.asarray(vod, dtype=float)
-    vid = np.asarray(vid, dtype=float)
-    if len(vod) != len(vid):
-        raise MeasureError(f"{len(vod)} held samples against {len(vid)} input samples")
-    if len(vod) < 3:
-        raise MeasureError(f"{len(vod)} held samples, the gain needs at least 3")
-    if not step > 0:
-        raise MeasureError(f"sample step {step} is not positive")
-
-    # the ota inverts, so a slope of the other sign counts as no gain
-    sign = -1.0 if np.polyfit(vod, vid, 1)[0] < 0 else 1.0
-    centre = int(np.argmin(np.abs(vod)))
-    sides = {}
-    for direction in (1.0, -1.0):
-        rows = []
-        for inner, outer in _side_intervals(vod, vid, centre, direction, step):
-            slope = sign * (vod[outer] - vod[inner]) / (vid[outer] - vid[inner]) \
-                if vid[outer] != vid[inner] else math.inf
-            gain = 20.0 * math.log10(slope) if slope > 0 else -math.inf
-            rows.append((vod[inner], vod[outer], gain))
-        sides[direction] = rows
-    return sides
-
-
-def held_linear_swing(vod, vid, step=SWING_STEP_V, min_gain_db=SWING_GAIN_DB):
-    edges = {}
-    for direction, rows in held_gain_profile(vod, vid, step).items():
-        side = "positive" if direction > 0 else "negative"
-        if not rows:
-            raise MeasureError(f"no held sample {step} V beyond the centre on the {side} side")
-        failing = [row for row in rows if row[2] < min_gain_db]
-        if not failing:
-            raise MeasureError(
-                f"gain stays above {min_gain_db} dB up to the last held sample on the {side} side "
-                f"({rows[-1][1]:.4g} V), so the swing is not bounded")
-        # each interval's gain stands at its midpoint; the edge is where the line between
-        # the last midpoint above the limit and the first below it crosses the limit
-        index = rows.index(failing[0])
-        if index == 0:
-            edges[direction] = 0.0
-            continue
-        inner, outer = rows[index - 1], rows[index]
-        inner_mid = 0.5 * abs(inner[0] + inner[1])
-        outer_mid = 0.5 * abs(outer[0] + outer[1])
-        if math.isinf(outer[2]):
-            edges[direction] = inner_mid
-            continue
-        fraction = (inner[2] - min_gain_db) / (inner[2] - outer[2])
-        edges[direction] = inner_mid + fraction * (outer_mid - inner_mid)
-    return float(min(edges.values()))
-
-
-def lowest_held_gain_db(vod, vid, low, high, step=SWING_STEP_V):
-    if not low <= high:
-        raise MeasureError(f"held range {low:.6g} to {high:.6g} V is empty")
-    gains = []
-    for direction, rows in held_gain_profile(vod, vid, step).items():
-        reach = high if direction > 0 else low
-        gains += [gain for inner, outer, gain in rows if direction * inner <= direction * reach]
-    if not gains:
-        raise MeasureError("no gain interval lies inside the held range")
-    return float(min(gains))

@@ -3,8 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from ambef import measure
 from ambef.measure import MeasureError
 
@@ -98,31 +96,19 @@ def post_ramp(folder):
 
 def post_mismatch(folder):
     meta, table, source, mean, u_fs = _dc_mean(folder)
-    held = _cycle_samples(table, source, meta, "held_first", "held", measure.DC_BITS)
-    vid = _cycle_samples(table, source, meta, "held_first", "vid", measure.DC_BITS)
-    sweep_count = measure.meta_count(meta, "sweep_count", "meta.txt")
-    sweep_held = _cycle_samples(table, source, meta, "sweep_first", "held", sweep_count)
-    sweep_vid = _cycle_samples(table, source, meta, "sweep_first", "vid", sweep_count)
-
-    # the swing comes from the counted cycles and the sweep after them, on the same ota
-    counted = held[:measure.HELD_SAMPLES]
     held_max = measure.largest_held(
         measure.column(table, "time", source),
         measure.column(table, "held", source),
         measure.meta_value(meta, "held_first", "meta.txt"),
         measure.meta_value(meta, "period", "meta.txt"))
-    vod = np.concatenate((held, sweep_held))
-    vid = np.concatenate((vid, sweep_vid))
-    swing = measure.held_linear_swing(vod, vid)
+    swing = _swing(folder)
     if swing <= 0:
-        raise MeasureError("run.dat: linear swing is zero, the swing ratio is undefined")
-    gain_min = measure.lowest_held_gain_db(vod, vid, float(np.min(counted)), float(np.max(counted)))
+        raise MeasureError("swing.dat: linear swing is zero, the swing ratio is undefined")
     return [
         ("mean_error_pct", measure.mean_error_pct(mean, u_fs)),
         ("mean_fs", mean),
     ] + _loop_error(table, source, meta) + [
         ("held_max_v", held_max),
-        ("held_gain_min_db", gain_min),
         ("swing_v", swing),
         ("swing_ratio", held_max / swing),
     ]

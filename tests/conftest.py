@@ -100,21 +100,6 @@ def tanh_swing(gain, limit, min_gain_db=66.0):
     return limit * np.sqrt(1.0 - 10 ** (min_gain_db / 20) / gain)
 
 
-def ota_input(vod, gain, high_limit, low_limit, offset=0.0, sign=-1.0):
-    # input of an ota whose output is limit*tanh(gain*x/limit), inverting by default
-    vod = np.asarray(vod, dtype=float)
-    limit = np.where(vod >= 0, high_limit, low_limit)
-    return offset + sign * limit / gain * np.arctanh(vod / limit)
-
-
-def swing_sweep(cycles, step, high_limit, low_limit):
-    # held errors growing by step a cycle with alternating sign, limited by the ota
-    count = np.arange(cycles)
-    ideal = step * (count + 1) * np.where(count % 2 == 0, 1.0, -1.0)
-    limit = np.where(ideal >= 0, high_limit, low_limit)
-    return limit * np.tanh(ideal / limit)
-
-
 def write_meta(path, entries):
     Path(path).write_text("".join(f"{key} = {value:.6E}\n" for key, value in entries.items()))
 
@@ -155,8 +140,6 @@ def bench():
         run_record=run_record,
         tanh_sweep=tanh_sweep,
         tanh_swing=tanh_swing,
-        ota_input=ota_input,
-        swing_sweep=swing_sweep,
         write_meta=write_meta,
         run_post=run_post,
         figures=figures,

@@ -44,29 +44,15 @@ def write_swing(bench, path, high=1.2, low=1.0):
     bench.write_wrdata(path, {"v-sweep": vid, "vod": vod, "vid": vid})
 
 
-SWEEP_FIRST = 62e-6
-
-
-def build_mismatch(bench, folder, u_bits=0.7, held_ends=(-0.83, 0.61), swing=(1.2, 1.0),
-                   sweep=56):
+def build_mismatch(bench, folder, u_bits=0.7, held_ends=(-0.83, 0.61), swing=(1.2, 1.0)):
     bench.copy_case("mismatch_meta.txt", folder, "meta.txt")
     held, bits = bench.error_feedback_loop(np.full(150, u_bits))
     held[0], held[127] = held_ends
-    held[128] = 0.95
-    record = bench.run_record(bits, BIT_FIRST, held=held, spike=0.9,
+    held[128] = 1.5
+    record = bench.run_record(bits, BIT_FIRST, held=held,
                               differential=lambda time: np.full_like(time, u_bits))
-
-    # the sweep after the counted cycles, flat around each sample
-    sweep_held = bench.swing_sweep(sweep, 0.04, *swing)
-    centres = SWEEP_FIRST + bench.period * np.arange(sweep)
-    time = np.ravel(np.column_stack((centres - 0.3 * bench.period, centres + 0.2 * bench.period)))
-    levels = np.repeat(sweep_held, 2)
-    record["time"] = np.concatenate((record["time"], time))
-    record["held"] = np.concatenate((record["held"], levels))
-    for name in ("bit", "srcp", "srcn"):
-        record[name] = np.concatenate((record[name], np.full(len(time), record[name][-1])))
-    record["vid"] = bench.ota_input(record["held"], 1e4, *swing, offset=-1.5e-3)
     bench.write_wrdata(folder / "run.dat", record)
+    write_swing(bench, folder / "swing.dat", *swing)
 
 
 def build_power(bench, folder):
@@ -111,7 +97,7 @@ BUILDERS = {
 DATA_FILES = {
     "dc": ["run.dat"],
     "ramp": ["run.dat"],
-    "mismatch": ["run.dat"],
+    "mismatch": ["run.dat", "swing.dat"],
     "power": ["power.dat"],
     "settling": ["settle.dat"],
     "startup": ["startup.dat"],
@@ -121,8 +107,7 @@ DATA_FILES = {
 NEEDED_KEYS = {
     "dc": ["period", "bit_first", "held_first", "input_first", "vdd", "u_fs"],
     "ramp": ["period", "bit_first", "bit_count", "input_first", "vdd"],
-    "mismatch": ["period", "bit_first", "held_first", "input_first", "sweep_first", "sweep_count",
-                 "vdd", "u_fs"],
+    "mismatch": ["period", "bit_first", "held_first", "input_first", "vdd", "u_fs"],
     "power": ["start", "end"],
     "settling": ["start_1", "end_1", "start_2", "end_2"],
     "startup": ["start_1", "end_1"],
@@ -132,7 +117,8 @@ NEEDED_COLUMNS = {
     "dc": [("run.dat", "time"), ("run.dat", "bit"), ("run.dat", "held"), ("run.dat", "srcp"),
            ("run.dat", "srcn")],
     "ramp": [("run.dat", "time"), ("run.dat", "bit"), ("run.dat", "srcp"), ("run.dat", "srcn")],
-    "mismatch": [("run.dat", "bit"), ("run.dat", "held"), ("run.dat", "vid"), ("run.dat", "srcn")],
+    "mismatch": [("run.dat", "bit"), ("run.dat", "held"), ("run.dat", "srcn"), ("swing.dat", "vod"),
+                 ("swing.dat", "vid")],
     "power": [("power.dat", "time"), ("power.dat", "i_refp"), ("power.dat", "v_vdd")],
     "settling": [("settle.dat", "time"), ("settle.dat", "vod")],
     "startup": [("startup.dat", "itail")],
@@ -143,7 +129,7 @@ EXPECTED_NAMES = {
     "dc": ["mean_error_pct", "mean_fs", "loop_error_pct", "loop_residual_uv"],
     "ramp": ["track_error_pct"],
     "mismatch": ["mean_error_pct", "mean_fs", "loop_error_pct", "loop_residual_uv", "held_max_v",
-                 "held_gain_min_db", "swing_v", "swing_ratio"],
+                 "swing_v", "swing_ratio"],
     "power": ["total_uw", "vdd_uw", "refp_uw", "refn_uw"],
     "settling": ["t_settle_ns"],
     "startup": ["settle_us"],
@@ -258,27 +244,18 @@ def test_mismatch(bench, tmp_path, held_ends, swing):
     build_mismatch(bench, tmp_path, u_bits=0.69, held_ends=held_ends, swing=swing)
     values = passing(bench, "mismatch", tmp_path)
     expected_swing = bench.tanh_swing(1e4, 1.0)
-    worst = max(max(held_ends) / swing[0], -min(held_ends) / swing[1])
-    expected_gain = 80 + 20 * math.log10(1 - worst ** 2)
     assert values["mean_fs"] == pytest.approx(0.69, abs=1e-3)
     assert values["mean_error_pct"] == pytest.approx(1.0, abs=0.1)
     assert values["held_max_v"] == pytest.approx(0.83, abs=1e-6)
-    assert values["swing_v"] == pytest.approx(expected_swing, abs=0.01)
-    assert values["swing_ratio"] == pytest.approx(0.83 / values["swing_v"], rel=1e-5)
-    # the interval that reaches past the largest sample can only read lower
-    assert expected_gain - 3 < values["held_gain_min_db"] < expected_gain + 0.05
+    assert values["swing_v"] == pytest.approx(expected_swing, abs=1e-3)
+    assert values["swing_ratio"] == pytest.approx(0.83 / expected_swing, rel=2e-3)
 
 
-def test_mismatch_sweep_short_of_the_gain_drop(bench, tmp_path):
-    build_mismatch(bench, tmp_path, sweep=24)
-    replace_meta(tmp_path, "sweep_count", "24")
-    assert "not bounded" in failing(bench, "mismatch", tmp_path)
-
-
-def test_mismatch_without_sweep(bench, tmp_path):
+def test_mismatch_without_swing(bench, tmp_path):
     build_mismatch(bench, tmp_path)
-    replace_meta(tmp_path, "sweep_count", "0")
-    assert "not bounded" in failing(bench, "mismatch", tmp_path)
+    vid, vod = bench.tanh_sweep(1000, 1.2, 1.0)
+    bench.write_wrdata(tmp_path / "swing.dat", {"v-sweep": vid, "vod": vod, "vid": vid})
+    assert "swing" in failing(bench, "mismatch", tmp_path)
 
 
 def test_power(bench, tmp_path):
@@ -404,8 +381,7 @@ def test_garbled_meta(bench, tmp_path, kind, case):
     ("dc", "bit_first", "3.2E-04"),
     ("ramp", "bit_count", "400"),
     ("ramp", "input_first", "-1.0E-06"),
-    ("mismatch", "held_first", "1.0E-04"),
-    ("mismatch", "sweep_first", "7.0E-05"),
+    ("mismatch", "held_first", "2.0E-05"),
     ("dc", "input_first", "-1.0E-06"),
     ("power", "end", "2.5E-06"),
     ("settling", "end_2", "1.2E-06"),
@@ -423,7 +399,6 @@ def test_sample_time_outside_data(bench, tmp_path, kind, key, value):
     ("dc", "period", "0"),
     ("settling", "end_1", "1.0E-07"),
     ("mismatch", "fs_volts", "nan"),
-    ("mismatch", "sweep_count", "12.5"),
 ])
 def test_unusable_meta_value(bench, tmp_path, kind, key, value):
     BUILDERS[kind](bench, tmp_path)
