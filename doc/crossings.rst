@@ -99,7 +99,7 @@ generator's delay at ss) gave a gain error of 22% at ss_cold. A fit of w
 against the input, Cb' and the four-unit caps gives coefficients of 0.94,
 0.93 and 0.92 at the fast crossings, and an input coefficient of 1.2 to 1.5 at
 the slow ones, where a linear fit leaves 1.5 to 13 mV. The decisions were
-right in every case. The clock generator's violations are the complement
-skews of the DAC, inject and reset drivers at their rising edge that are
-already listed as open. These cases are listed in the pending list and not
-mended here.
+right in every case. At ss_cold the clock generator's violations are the
+complement skews of the DAC, inject and reset drivers at their rising edge,
+which are already open for the slow corner. None of these cases is mended
+here.
