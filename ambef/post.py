@@ -41,6 +41,28 @@ def _dc_mean(folder):
     return meta, table, source, mean, u_fs
 
 
+def _cycle_samples(table, source, meta, first_key, name, count):
+    times = measure.cycle_times(
+        measure.meta_value(meta, first_key, "meta.txt"),
+        measure.meta_value(meta, "period", "meta.txt"),
+        count)
+    return measure.sample(measure.column(table, "time", source),
+                          measure.column(table, name, source), times)
+
+
+def _loop_error(table, source, meta):
+    count = measure.DC_BITS
+    fs_volts = _fs_volts(meta)
+    bits = _bits(table, source, meta, count)
+    held = _cycle_samples(table, source, meta, "held_first", "held", count)
+    u = (_cycle_samples(table, source, meta, "input_first", "srcp", count)
+         - _cycle_samples(table, source, meta, "input_first", "srcn", count)) / fs_volts
+    return [
+        ("loop_error_pct", measure.loop_error_pct(held, bits, u, fs_volts)),
+        ("loop_residual_uv", 1e6 * measure.loop_residual_rms(held, bits, u, fs_volts)),
+    ]
+
+
 def _swing(folder):
     table, source = _table(folder, "swing.dat")
     return measure.linear_swing(
@@ -50,8 +72,9 @@ def _swing(folder):
 # post kinds
 
 def post_dc(folder):
-    _, _, _, mean, u_fs = _dc_mean(folder)
-    return [("mean_error_pct", measure.mean_error_pct(mean, u_fs)), ("mean_fs", mean)]
+    meta, table, source, mean, u_fs = _dc_mean(folder)
+    return ([("mean_error_pct", measure.mean_error_pct(mean, u_fs)), ("mean_fs", mean)]
+            + _loop_error(table, source, meta))
 
 
 def post_ramp(folder):
@@ -84,6 +107,7 @@ def post_mismatch(folder):
     return [
         ("mean_error_pct", measure.mean_error_pct(mean, u_fs)),
         ("mean_fs", mean),
+    ] + _loop_error(table, source, meta) + [
         ("held_max_v", held_max),
         ("swing_v", swing),
         ("swing_ratio", held_max / swing),

@@ -28,6 +28,22 @@ def first_order_bits(inputs):
     return np.array(bits)
 
 
+def error_feedback_loop(inputs, leak=None, fs_volts=0.6, gain=0.25):
+    # chopped second-order loop; leak[n] is added to the held error s[n] in volts
+    inputs = np.asarray(inputs, dtype=float)
+    leak = np.zeros(len(inputs)) if leak is None else np.asarray(leak, dtype=float)
+    held = np.zeros(len(inputs))
+    bits = np.zeros(len(inputs))
+    last = before = 0.0
+    for n, u in enumerate(inputs):
+        chop = 1.0 if n % 2 == 0 else -1.0
+        wanted = u - chop * (2 * last + before) / (gain * fs_volts)
+        bits[n] = 1.0 if wanted >= 0 else -1.0
+        held[n] = chop * gain * fs_volts * (u - bits[n]) - 2 * last - before + leak[n]
+        last, before = held[n], last
+    return held, bits
+
+
 def write_wrdata(path, columns):
     names = list(columns)
     data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
@@ -119,6 +135,7 @@ def bench():
         vdd=VDD,
         cases=CASES,
         first_order_bits=first_order_bits,
+        error_feedback_loop=error_feedback_loop,
         write_wrdata=write_wrdata,
         run_record=run_record,
         tanh_sweep=tanh_sweep,
