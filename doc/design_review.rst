@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation against the specification, with an ideal model of the loop's
 difference equations. Nine findings (R1 to R9) were fixed in the plan. A second
 reading of the plan and the specification gave four more cases (S1 to S4),
-which were taken with the first transistor build. The table keeps each case,
+which were taken with the first transistor build. A review of that build
+gave eight more (C0 to C7), taken with the OTA layout. The table keeps each case,
 its fix and what now covers it. "Pending" means that the part or run is not
 built yet and the case is listed in ``signoff/pending``.
 
@@ -118,3 +119,58 @@ built yet and the case is listed in ``signoff/pending``.
        swing, at each corner and sample.
      - pending: the model; the swing sweep (``swing.dat``) is already
        written by ota_ac and mismatch.
+   * - C0
+     - CI on a clean clone ended SIGNOFF FAIL after 55 minutes and 371 CPU
+       minutes: the swing sweeps fell back to gmin stepping at every point,
+       and the transients cost about 12 ms a point at 270 points a cycle.
+     - breaks CI
+     - swing sweep in a bench of its own (9 s at ss, 0 C); the compute
+       fixture of ``ota_ac`` on its own mid-rail source; clock generator
+       of 252 MOS, modulator of 484; dc at ss in 3.9 CPU minutes.
+     - the CI run recorded in the README.
+   * - C1
+     - Compute noise of the recycling OTA 4.8 times the budget, about 67 dB
+       at a 0.7 FS sine.
+     - breaks model_sndr
+     - recycling ratio 1:2 in place of 1:3, a larger tail; the estimate fell
+       by about 30%, still over 5.0e-9 V^2 after three attempts (design
+       notes).
+     - ``thermal_inband`` at every corner and temperature end (pending).
+   * - C2
+     - Hold DC gain 79 to 82 dB against the 86 dB aim.
+     - risks model_sndr
+     - the smaller recycling ratio halves the cascode current; 84.4 to
+       87.5 dB, no gain boosting.
+     - ``ota_gain_aim`` at every corner and temperature end (pending).
+   * - C3
+     - Linear swing 0.96 V at ss, 0 C and 0.73 V at ss, 70 C.
+     - risks mismatch_swing
+     - 1.04 V at ss, 0 C and 0.83 to 0.85 V at ss, 70 C; not closed.
+     - ``ota_swing`` and ``ota_swing_low_supply`` (pending).
+   * - C4
+     - mismatch_swing compares the held error of one OTA with the swing of a
+       second instance whose mismatch draw is its own.
+     - weakens mismatch_swing
+     - tried on the modulator's own held samples, which read 70 to 72 dB
+       against 80.7 dB at ss because the hold has not settled to a few uV;
+       not fixed.
+     - pending (``mismatch_swing_instance``).
+   * - C5
+     - Hold settling onto the empty Cb in no row.
+     - risks model_sndr
+     - settling post prints ``t_hold_settle_ns``.
+     - ``hold_settling``, at most 150 ns at ss, 0 and 70 C.
+   * - C6
+     - The loop's residual on the transistors is not printed.
+     - hides leakage
+     - dc and mismatch posts print ``loop_error_pct`` and
+       ``loop_residual_uv``, tested on synthetic records.
+     - dc at every corner, mismatch at ss.
+   * - C7
+     - Clock generator of 384 MOS and 32 uW; every switch 24/24 um;
+       a generated 10,800-line clock deck.
+     - costs power and CI time
+     - each switch sized for its own settling, pmos at the lvt bin where a
+       terminal sits at vcm; 252 MOS and 12.6 uW at tt; a compact clock
+       bench.
+     - power row; clock bench (outside CI, 0 violations at tt, ss, ff).

@@ -200,3 +200,56 @@ less current than its input pair while it still slews the 0.95 V step, for
 example a dynamically biased cascode branch, which is a change of topology
 that is not made here. The three rows stay in the pending list with these
 figures.
+
+Comparator flips at the start of phi1
+-------------------------------------
+
+A first version of the lean clock generator delayed the strobe's fall about
+20 ns into phi1, to keep the gap pulse out of the half cycle before phi1. The
+comparator was then still evaluating when its network reset and sampled at
+phi1, and sometimes flipped d: ``dc`` at tt read 0.365 for +0.5 FS, with 22
+wrong bits at |w| up to 2 FS. Fix: the strobe ends before phi1 (5.4 to 5.7 ns
+early), and the gap has its own slow copy of phi2.
+
+Gap too short at the slow corner
+--------------------------------
+
+Chaining the bottom-plate lead, the p1 drivers and a slow delay ahead of the
+output short used up the 5 ns between phi1 and phi2, so at ss the gap came
+too late for the reset release and the ring. Fix: p1e is taken straight from
+the pin, and the delay capacitor on the p1 sense is gone.
+
+Wrong decisions in the clock bench
+----------------------------------
+
+Without gear integration the StrongARM in the compact clock bench resolved
+against a 10 mV input, alternating with its last decision, as in the
+modulator benches before. The bench now uses gear too.
+
+Narrow switches in the error network
+------------------------------------
+
+While sizing the error network's switches, lvt nmos widths under 7.5 um
+(with four fingers) measured far more than their width predicts at vcm, ss,
+1.62 V, 0 C: 31 kohm at 4 um and 22 kohm at 6 um, while 3 um and 8 um gave
+7.8 and 1.35 kohm. Only 3, 8 and 24 um are used.
+
+Loop leakage at the slow corner with mismatch
+---------------------------------------------
+
+A fit of the loop residual of the mismatch runs (ss, 1.62 V, 0 C, samples 1
+and 2, first cut's OTA) on s[n-1] and s[n-2] gives NTF(1) of 5 to 7e-3,
+against a budget of 8e-4, most of it on the s[n-2] path (coefficient
+-5e-3). At tt it is about 1.5e-3. The runs also show a constant held offset
+of 2 to 12 mV, which the chop cancels. The cause is not found yet. It matters
+for the model's peak SNDR, and the model must take it from the loop residual.
+
+Off-grid cuts in the OTA layout
+-------------------------------
+
+The first DRC of the drawn OTA found licon.3, via3.1_a and Magic's MiM
+contact-width errors. Cuts spread evenly along the rings and over the
+capacitors fell off the 5 nm grid, and rounding each edge on its own shrank
+some squares to 0.165 or 0.195 um. Fix: every cut centre is snapped to the
+grid before it is drawn, and so are the row origins and the x of each met3
+run.
