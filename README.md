@@ -97,12 +97,12 @@ pytest.
 A cycle is the gap, phi2 (compute) and the gap and phi1 (hold). In the gap
 before phi2 the OTA outputs are shorted, the ring of three advances and the
 chop state toggles. In phi2 of cycle n the OTA computes s[n] into Cf(n) while
-Cu, Cb and Cf(n-2) inject, and Cr joins once the comparator has decided (about
-5 ns after phi2 rises at tt, 8 ns at ss). The comparator network shares
-charge at phi2 rising and the comparator is strobed 2.5 ns later at tt (4.2 ns
-at ss). These delays come from the clock generator's own bench
-(`signoff sim benches/blocks/logic.toml clk`, schematic) on the cell before the
-gap-pulse fix, which added one gate on the gap path only. In phi1
+Cu, Cb and Cf(n-2) inject, and Cr joins once the comparator has decided. The
+comparator network shares charge at phi2 rising and the comparator is strobed
+3.1 ns later at tt (5.9 ns at ss, 2.0 ns at ff); the DAC switches close
+4.9 ns after phi2 rises at tt (8.9 ns at ss, 3.4 ns at ff). These delays come
+from the clock generator's own bench (`signoff sim benches/blocks/logic.toml
+clk` at each corner, schematic). In phi1
 the OTA holds s[n]; Cb and the comparator network sample it and the input,
 and Cr and Cf(n-2) reset to vcm.
 
@@ -120,17 +120,21 @@ injection by Cf1 after reset.
 | Block | Content | MOS |
 |---|---|---|
 | ambef_bias | constant-gm reference, lvt 1:4 pair in weak inversion, res_high_po, start-up | 8 |
-| ambef_ota | recycling folded cascode, lvt input pair at vcm, 1:3 crossed mirrors, SC common-mode feedback | 42 |
-| ambef_tgate | nfet_01v8_lvt with pfet_01v8, 24/24 um (435 ohm at vcm, ss, 1.62 V, 0 C, from a DC operating point of one gate; that deck is not in the project) | 2 |
-| ambef_errnet | Cu, Cr, Cb and three Cf a side in 0.749 pF cap_mim_m3_1 units (44 units), DAC switches, output short | 118 |
+| ambef_ota | recycling folded cascode, lvt input pair at vcm, 1:2 crossed mirrors, SC common-mode feedback; drawn (layout/ambef_ota.py, 6218 um2) | 42 |
+| ambef_tgate | nfet_01v8_lvt with pfet_01v8, l = 0.15, four fingers, sized per instance | 2 |
+| ambef_errnet | Cu, Cr, Cb and three Cf a side in 0.749 pF cap_mim_m3_1 units (44 units), DAC switches, output short; Cf and Cb switches 24 um (414 to 431 ohm at vcm, ss, 1.62 V, 0 C), Cu and Cr compute switches 8 um, sampling and reset switches 3 um | 118 |
 | ambef_cmpnet | passive copy of the summing network, 48 fF units | 40 |
 | ambef_comparator | StrongARM with SR latch | 24 |
-| ambef_clkgen | phase buffers, gap pulse, late DAC phase, ring of three, chop, reset synchroniser, switch drivers | 384 |
-| ambef_modulator | top level | 616 |
+| ambef_clkgen | phase buffers, gap pulse, late DAC phase, two-bit ring of three, chop, reset synchroniser, switch drivers | 252 |
+| ambef_modulator | top level | 484 |
 
-The clock generator is over its planned 200 MOS and the modulator over its
-planned 500, because of static master-slave latches and a driver pair for
-every switch control.
+The clock generator is over its planned 200 MOS, because the 44 switch-control
+nets alone need 88 MOS of final stages. The OTA layout is drawn by a
+klayout.db script (`make layout` writes build/gds/ambef_ota.gds) and judged by
+`signoff/ota.toml`. The modulator's benches simulate its extraction, and every
+other block as its schematic.
+
+![OTA layout](doc/ota_layout.png)
 
 ## Simulation cost
 
@@ -147,7 +151,9 @@ planted fault. It ended `SIGNOFF OPEN`.
 ## Not built yet
 
 The real-number model and its rows, the sinc3 decimator with its bench, reset
-test and flow, the OTA layout with its extracted configuration, and the
-layout, logic and model faults are listed in `signoff/pending`, which CI
-prints. The design review's table is in `doc/design_review.rst` and the
-failures met during bring-up in `doc/notes.rst`.
+test and flow, and the logic and model faults are listed in `signoff/pending`,
+which CI prints, together with the figures of this build that miss the
+project's own rows or the plan. The design review's table is in
+`doc/design_review.rst`, the failures met during design in `doc/notes.rst`,
+the thermal noise estimate in `doc/noise.rst` and the crossings of the ranges
+in `doc/crossings.rst`.
