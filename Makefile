@@ -1,5 +1,5 @@
 PYTHON ?= python3
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS ?= ss_cold ss_hot ff_hot_low ff_cold_high ss_passives_low ff_passives_high
