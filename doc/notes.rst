@@ -244,9 +244,9 @@ against a budget of 8e-4, most of it on the s[n-2] path (coefficient
 of 2 to 12 mV, which the chop cancels. With the resized OTA (drawn and
 extracted), the lean clock generator and the resized switches the residual
 grew: ``loop_error_pct`` read 0.71% FS in ``dc`` at ss, -0.5 FS and 0.75 to
-1.05% FS in the first three mismatch samples at ss (``signoff sim
+1.79% FS in the six mismatch samples at ss (``signoff sim
 signoff/ambef.toml mismatch --corner ss``), about equal to their weighted-mean
-errors of 0.70 to 1.02% FS, which the limits of 3% and 4% FS still allow. The
+errors of 0.70 to 1.76% FS, which the limits of 3% and 4% FS still allow. The
 cause is not found yet. Candidates are the DAC joining 8.9 ns after phi2 at ss
 and the hold settling onto the empty Cb, which takes 144 ns of the 188 ns
 phase at ss, 0 C on the extraction. It matters for the model's peak SNDR, and
