@@ -28,11 +28,12 @@ pending:
 plots:
 	$(PYTHON) doc/plots.py build/signoff/ambef/spec
 
-# drawn OTA for signoff/ota.toml; the drawing script needs the klayout module
+# drawn OTA and its bias for signoff/ota.toml; the drawing scripts need the klayout module
 layout:
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/ambef_ota.py build/gds/ambef_ota.gds
+	$(PYTHON_EXE) layout/ambef_bias.py build/gds/ambef_bias.gds
 
-# layout picture for the documents
+# layout picture of the OTA with its bias for the documents
 picture: layout
-	klayout -zz -r layout/picture.py -rd gds=build/gds/ambef_ota.gds -rd png=doc/ota_layout.png
+	klayout -zz -r layout/picture.py -rd gds=build/gds/ambef_ota.gds,build/gds/ambef_bias.gds -rd png=doc/ota_layout.png

@@ -130,7 +130,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "capm": (89, 44),
+    "capm": (89, 44), "polyres": (66, 13), "rpm": (86, 20),
 }
 
 # pitches and clearances in um, from the kit's rules
@@ -187,9 +187,9 @@ class Drawing:
         self.layout.write(path, options)
 
 
-def oriented(names):
+def oriented(names, devices=DEVICES):
     """(columns, gates) of one diffusion strip: each finger's drain and source put so that neighbours share a column."""
-    ends = [(DEVICES[name][4], DEVICES[name][6]) for name in names]
+    ends = [(devices[name][4], devices[name][6]) for name in names]
     cost = [[0, 0]]
     back = [[None, None]]
     for index in range(1, len(names)):
@@ -215,26 +215,26 @@ def oriented(names):
             columns, gates = [], []
         columns = columns or [left]
         columns.append(right)
-        gates.append(DEVICES[name][5])
+        gates.append(devices[name][5])
     return pieces + [(columns, gates)]
 
 
-def strip_width(names):
-    model, w, length, nf = DEVICES[names[0]][:4]
+def strip_width(names, devices=DEVICES):
+    model, w, length, nf = devices[names[0]][:4]
     column = max(COLUMN, GATE_PITCH - length)
-    return sum(len(gates) * (length + column) + column + STRIP_GAP for _, gates in oriented(names)) - STRIP_GAP
+    return sum(len(gates) * (length + column) + column + STRIP_GAP for _, gates in oriented(names, devices)) - STRIP_GAP
 
 
-def draw_strip(drawing, names, x0, y0):
+def draw_strip(drawing, names, x0, y0, devices=DEVICES):
     """Diffusion, gates and contacts of one strip with its bottom left at (x0, y0); returns its terminals."""
-    model, w, length, nf = DEVICES[names[0]][:4]
+    model, w, length, nf = devices[names[0]][:4]
     width = round(w / nf, 3)
-    if any((DEVICES[name][0], round(DEVICES[name][1] / DEVICES[name][3], 3), DEVICES[name][2]) != (model, width, length) for name in names):
+    if any((devices[name][0], round(devices[name][1] / devices[name][3], 3), devices[name][2]) != (model, width, length) for name in names):
         raise ValueError(f"a strip mixes finger sizes: {names}")
     column = max(COLUMN, GATE_PITCH - length)
     pitch = length + column
     terminals = []
-    for columns, gates in oriented(names):
+    for columns, gates in oriented(names, devices):
         x1 = x0 + len(gates) * pitch + column
         drawing.box("diff", x0, y0, x1, y0 + width)
         drawing.box("nsdm" if model.startswith("n") else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
@@ -316,68 +316,59 @@ def draw_cap(drawing, name, x0, y0, flip):
     return [(bottom, plate_x, plate_bottom, "plate"), (top, top_x, landing, "landing")], keep_outs
 
 
-def ota(path):
-    drawing = Drawing("ambef_ota")
-
+def check_fingers(rows, devices):
     placed = {}
-    for _, strips in ROWS:
+    for _, strips in rows:
         for names in strips:
             for name in names:
                 placed[name] = placed.get(name, 0) + 1
-    wrong = {name: (placed.get(name, 0), DEVICES[name][3]) for name in DEVICES if placed.get(name, 0) != DEVICES[name][3]}
-    if wrong or set(placed) - set(DEVICES):
-        raise ValueError(f"placed fingers differ from the table: {wrong or set(placed) - set(DEVICES)}")
+    wrong = {name: (placed.get(name, 0), devices[name][3]) for name in devices if placed.get(name, 0) != devices[name][3]}
+    if wrong or set(placed) - set(devices):
+        raise ValueError(f"placed fingers differ from the table: {wrong or set(placed) - set(devices)}")
 
-    # rows with their channels below
+
+def channel_tracks(nets, y):
+    """Tracks for the nets of a channel starting at y, supplies lowest; returns them and the channel's top."""
+    order = sorted(nets, key=lambda net: (net not in SUPPLIES, net), reverse=True)
+    tracks, extra = {}, 0.0
+    for index, net in enumerate(order):
+        if index and {net, order[index - 1]} <= SUPPLIES:
+            extra += SUPPLY_TRACK - TRACK
+        tracks[net] = y + 0.5 + index * TRACK_PITCH + extra
+    return tracks, y + 0.5 + len(order) * TRACK_PITCH + extra
+
+
+def draw_rows(drawing, rows, devices, y=0.0):
+    """Device rows from y upwards, each with its channel below and its own tap ring; returns the channels and the top."""
     channels = []
-    y = 0.0
-    for kind, strips in ROWS:
+    for kind, strips in rows:
         nets = set()
         for names in strips:
-            for columns, gates in oriented(names):
+            for columns, gates in oriented(names, devices):
                 nets.update(columns + gates)
         nets.add("vss" if kind == "n" else "vdd")
-        order = sorted(nets, key=lambda net: (net not in SUPPLIES, net))
-        tracks = {net: y + 0.5 + (len(order) - 1 - index) * TRACK_PITCH for index, net in enumerate(order)}
-        y += 0.5 + len(order) * TRACK_PITCH + 0.5
-        widths = [strip_width(names) for names in strips]
+        tracks, y = channel_tracks(nets, y)
+        y += 0.5
+        widths = [strip_width(names, devices) for names in strips]
         total = sum(widths) + STRIP_GAP * (len(strips) - 1)
         left = x = snap(-total / 2)
         base = y + RING + 0.2 + RING_GAP + 0.52
-        terminals, ties, edges = [], [], []
+        terminals, edges = [], []
         for names, width in zip(strips, widths):
-            terminals += draw_strip(drawing, names, x, base)
+            terminals += draw_strip(drawing, names, x, base, devices)
             edges.append((x, x + width))
             x += width + STRIP_GAP
-        height = max(DEVICES[names[0]][1] / DEVICES[names[0]][3] for names in strips)
+        height = max(devices[names[0]][1] / devices[names[0]][3] for names in strips)
         inner = (left - RING_GAP, base - 0.52 - RING_GAP, left + total + RING_GAP, snap(base + height + 0.13 + RING_GAP))
         ties = [inner[0] - RING / 2, inner[2] + RING / 2] + [snap((edges[i][1] + edges[i + 1][0]) / 2) for i in range(len(edges) - 1)]
         ring_terminals, outer = draw_ring(drawing, kind, *inner, ties)
         channels.append({"tracks": tracks, "terminals": terminals + ring_terminals, "layer": "met1"})
         y = outer[3] + (0.6 if kind == "n" else 0.8)
+    return channels, y
 
-    # mim capacitors above the last row
-    nets = sorted({net for name in CAP_ROW for net in CAPS[name][2:]})
-    tracks = {net: y + 0.5 + (len(nets) - 1 - index) * TRACK_PITCH for index, net in enumerate(nets)}
-    y += 0.5 + len(nets) * TRACK_PITCH + 0.3
-    gap = 2.0
-    total = sum(CAPS[name][0] + 0.4 for name in CAP_ROW) + gap * (len(CAP_ROW) - 1)
-    x = snap(-total / 2)
-    base = y + PLATE_CLEAR + 0.2 + 0.9
-    cap_terminals, keep_outs = [], []
-    for index, name in enumerate(CAP_ROW):
-        found, kept = draw_cap(drawing, name, x + 0.2, base, index >= len(CAP_ROW) / 2)
-        cap_terminals += found
-        keep_outs += kept
-        x += CAPS[name][0] + 0.4 + gap
-    channels.append({"tracks": tracks, "terminals": cap_terminals, "layer": "met3"})
 
-    # trunks on met3 join a net's tracks in every channel
-    occupied = list(keep_outs)
-    for net, x, top, role in cap_terminals:
-        low = tracks[net] - 0.2
-        drawing.box("met3", x - 0.3, low, x + 0.3, top)
-        occupied.append(((x - 0.3, low, x + 0.3, top), PLATE_CLEAR if role == "plate" else TRUNK_SPACE))
+def connect(drawing, channels, occupied, labels):
+    """Met3 trunks join a net's tracks in every channel, then tracks, drops and vias; labels the given nets."""
     spans = {}
     for index, channel in enumerate(channels):
         for net in channel["tracks"]:
@@ -397,7 +388,6 @@ def ota(path):
             occupied.append(((x - TRUNK / 2, low, x + TRUNK / 2, high), TRUNK_SPACE))
             trunks[net].append(x)
 
-    # tracks, drops and vias
     labelled = set()
     for channel in channels:
         for net, track in channel["tracks"].items():
@@ -414,12 +404,43 @@ def ota(path):
                     drawing.square("via2", x, track, 0.2)
             for x in trunks.get(net, []):
                 drawing.square("via2", x, track, 0.2)
-            if net in PORTS + PROBED and net not in labelled:
+            if net in labels and net not in labelled:
                 drawing.label("met2", net, (left + right) / 2, track)
                 labelled.add(net)
-    missing = set(PORTS + PROBED) - labelled
+    missing = set(labels) - labelled
     if missing:
         raise ValueError(f"no track to label for {sorted(missing)}")
+
+
+def ota(path):
+    drawing = Drawing("ambef_ota")
+    check_fingers(ROWS, DEVICES)
+    channels, y = draw_rows(drawing, ROWS, DEVICES)
+
+    # mim capacitors above the last row
+    nets = sorted({net for name in CAP_ROW for net in CAPS[name][2:]})
+    tracks = {net: y + 0.5 + (len(nets) - 1 - index) * TRACK_PITCH for index, net in enumerate(nets)}
+    y += 0.5 + len(nets) * TRACK_PITCH + 0.3
+    gap = 2.0
+    total = sum(CAPS[name][0] + 0.4 for name in CAP_ROW) + gap * (len(CAP_ROW) - 1)
+    x = snap(-total / 2)
+    base = y + PLATE_CLEAR + 0.2 + 0.9
+    cap_terminals, keep_outs = [], []
+    for index, name in enumerate(CAP_ROW):
+        found, kept = draw_cap(drawing, name, x + 0.2, base, index >= len(CAP_ROW) / 2)
+        cap_terminals += found
+        keep_outs += kept
+        x += CAPS[name][0] + 0.4 + gap
+    channels.append({"tracks": tracks, "terminals": cap_terminals, "layer": "met3"})
+
+    # plates drop to their tracks on met3
+    occupied = list(keep_outs)
+    for net, x, top, role in cap_terminals:
+        low = tracks[net] - 0.2
+        drawing.box("met3", x - 0.3, low, x + 0.3, top)
+        occupied.append(((x - 0.3, low, x + 0.3, top), PLATE_CLEAR if role == "plate" else TRUNK_SPACE))
+
+    connect(drawing, channels, occupied, PORTS + PROBED)
     drawing.save(path)
 
 
