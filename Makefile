@@ -1,9 +1,12 @@
 PYTHON ?= python3
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS ?= ss_cold ss_hot ff_hot_low ff_cold_high ss_passives_low ff_passives_high
+CROSSING_BENCHES ?= startup ota_ac settling cmp cmpnet clk dc
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-.PHONY: sim test pytest signoff pending plots layout picture
+.PHONY: sim test pytest signoff pending plots layout picture crossings
 
 # modulator at typical on a DC input of +0.5 FS
 sim:
@@ -37,3 +40,15 @@ layout:
 # layout picture of the OTA with its bias for the documents
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/ambef_ota.gds,build/gds/ambef_bias.gds -rd png=doc/ota_layout.png
+
+# each block's shortest bench once at every crossing of the ranges, outside CI;
+# make -j2 crossings runs two at a time, and a run is made again only once its log is removed
+crossings: $(CROSSING_LOGS)
+	@cat $(CROSSING_LOGS)
+	@! grep -l "^exit status" $(CROSSING_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	@$(SIGNOFF) sim benches/crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+		--out build/crossings/$* > $@ 2>&1 || echo "exit status $$?" >> $@
+	@echo "== $* done"

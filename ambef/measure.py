@@ -11,6 +11,7 @@ DISCARD_BITS = 16
 WINDOW_CENTRE = (WINDOW_TAPS - 1) // 2
 DC_BITS = DISCARD_BITS + WINDOW_TAPS
 HELD_SAMPLES = 128
+LOOP_GAIN = 0.25
 SWING_GAIN_DB = 66.0
 
 _META_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -199,6 +200,49 @@ def largest_held(time, held, first, period, count=HELD_SAMPLES):
     return float(np.max(np.abs(values)))
 
 
+# loop equation
+
+def chop_signs(count):
+    return np.where(np.arange(count) % 2 == 0, 1.0, -1.0)
+
+
+def loop_residual(held, bits, u, fs_volts=FS_VOLTS, gain=LOOP_GAIN):
+    held = np.asarray(held, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    u = np.asarray(u, dtype=float)
+    if not len(held) == len(bits) == len(u):
+        raise MeasureError(
+            f"{len(held)} held samples, {len(bits)} bits and {len(u)} input samples differ in number")
+    if not np.all(np.abs(bits) == 1):
+        raise MeasureError("bits must be +1 or -1")
+
+    # the held errors are cleared by reset, so s[-1] = s[-2] = 0
+    previous = np.concatenate(([0.0], held[:-1]))
+    before = np.concatenate(([0.0, 0.0], held[:-2]))[:len(held)]
+    wanted = chop_signs(len(held)) * gain * fs_volts * (u - bits) - 2 * previous - before
+    return held - wanted
+
+
+def loop_error_pct(held, bits, u, fs_volts=FS_VOLTS, gain=LOOP_GAIN):
+    residual = loop_residual(held, bits, u, fs_volts, gain)
+    if len(residual) < DC_BITS:
+        raise MeasureError(f"{len(residual)} cycles, the loop error needs {DC_BITS}")
+
+    # the residual adds to the bit unshaped once the chop is taken off
+    referred = chop_signs(len(residual)) * residual / (gain * fs_volts)
+    means = _window_means(referred)[DISCARD_BITS:]
+    return 100.0 * float(np.sqrt(np.mean(means ** 2)))
+
+
+def loop_residual_rms(held, bits, u, fs_volts=FS_VOLTS, gain=LOOP_GAIN):
+    residual = loop_residual(held, bits, u, fs_volts, gain)[DISCARD_BITS:DC_BITS]
+    if len(residual) < WINDOW_TAPS:
+        raise MeasureError(f"{len(residual) + DISCARD_BITS} cycles, the residual needs {DC_BITS}")
+
+    # a constant residual is the ota's own offset, which the chop moves to fs/2
+    return float(np.std(residual))
+
+
 # settling
 
 def settling_time(time, values, start, end, tol):
@@ -289,3 +333,4 @@ def linear_swing(vid, vod, min_gain_db=SWING_GAIN_DB):
     if vod[low] * vod[high] > 0:
         return 0.0
     return float(min(abs(vod[low]), abs(vod[high])))
+

@@ -28,6 +28,7 @@ meas tran cycle0 when v(xdut.inj1)=$&vhalf rise=1
 let period = 390.625e-9
 let bit_first = cycle0 + 0.75*period
 let held_first = cycle0 + period - 8e-9
+let input_first = cycle0 - 6e-9
 let bit = v(bit_out)
 let srcp = v(srcp)
 let srcn = v(srcn)
@@ -36,6 +37,7 @@ wrdata run.dat bit srcp srcn held
 echo "period = $&period" > meta.txt
 echo "bit_first = $&bit_first" >> meta.txt
 echo "held_first = $&held_first" >> meta.txt
+echo "input_first = $&input_first" >> meta.txt
 echo "vdd = $&vdd_run" >> meta.txt
 echo "u_fs = $&u_dc" >> meta.txt
 echo "cycle0_s = $&cycle0"

@@ -119,6 +119,74 @@ def test_largest_held_outside_data():
         measure.largest_held(time, np.zeros(2), 0.0, 1e-8)
 
 
+# loop equation
+
+CHOP = np.where(np.arange(143) % 2 == 0, 1.0, -1.0)
+
+
+def test_loop_without_leak_has_no_residual(bench):
+    held, bits = bench.error_feedback_loop(np.full(143, 0.5))
+    u = np.full(143, 0.5)
+    assert np.max(np.abs(measure.loop_residual(held, bits, u))) < 1e-12
+    assert measure.loop_error_pct(held, bits, u) < 1e-9
+
+
+@pytest.mark.parametrize("leak_fs", [4e-3, -2e-3])
+def test_loop_error_of_chopped_leak(bench, leak_fs):
+    # a leak that follows the chop lands at DC, one that does not lands at fs/2
+    u = np.full(143, 0.3)
+    held, bits = bench.error_feedback_loop(u, CHOP * 0.15 * leak_fs)
+    assert measure.loop_error_pct(held, bits, u) == pytest.approx(100 * abs(leak_fs), rel=1e-9)
+    assert measure.loop_residual_rms(held, bits, u) == pytest.approx(0.15 * abs(leak_fs), rel=1e-4)
+
+    clean, clean_bits = bench.error_feedback_loop(u)
+    shift = measure.weighted_mean(bits) - measure.weighted_mean(clean_bits)
+    assert shift == pytest.approx(leak_fs, abs=2e-4)
+
+
+def test_loop_error_ignores_constant_leak(bench):
+    u = np.full(143, -0.5)
+    held, bits = bench.error_feedback_loop(u, np.full(143, 1e-3))
+    assert measure.loop_residual_rms(held, bits, u) < 1e-12
+    assert measure.loop_error_pct(held, bits, u) < 1e-3
+
+
+def test_loop_error_weights_by_window(bench):
+    rng = np.random.default_rng(7)
+    leak = 300e-6 * rng.standard_normal(143)
+    u = 0.7 * np.ones(143)
+    held, bits = bench.error_feedback_loop(u, leak)
+    referred = CHOP * leak / 0.15
+    expected = 100 * abs(np.dot(measure.sinc3_window(), referred[16:143]))
+    assert measure.loop_error_pct(held, bits, u) == pytest.approx(expected, rel=1e-9)
+
+
+def test_loop_error_of_other_full_scale(bench):
+    u = np.full(143, 0.5)
+    held, bits = bench.error_feedback_loop(u, CHOP * 0.3 * 1e-3, fs_volts=1.2)
+    assert measure.loop_error_pct(held, bits, u, fs_volts=1.2) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_loop_error_with_sign_swapped_held(bench):
+    u = np.full(143, 0.5)
+    held, bits = bench.error_feedback_loop(u)
+    residual = measure.loop_residual(-held, bits, u)
+    assert np.sqrt(np.mean(residual ** 2)) > np.sqrt(np.mean(held ** 2))
+
+
+@pytest.mark.parametrize("held, bits, u", [
+    (np.zeros(143), np.ones(142), np.zeros(143)),
+    (np.zeros(143), np.ones(143), np.zeros(144)),
+    (np.zeros(142), np.ones(142), np.zeros(142)),
+    (np.zeros(143), np.full(143, 0.5), np.zeros(143)),
+])
+def test_loop_error_rejects(held, bits, u):
+    with pytest.raises(MeasureError):
+        measure.loop_error_pct(held, bits, u)
+    with pytest.raises(MeasureError):
+        measure.loop_residual_rms(held, bits, u)
+
+
 # settling
 
 def exponential_step(start, end, tau, level, step=0.25e-9):
