@@ -261,3 +261,25 @@ capacitors fell off the 5 nm grid, and rounding each edge on its own shrank
 some squares to 0.165 or 0.195 um. Fix: every cut centre is snapped to the
 grid before it is drawn, and so are the row origins and the x of each met3
 run.
+
+Two supplies in one channel of the bias layout
+----------------------------------------------
+
+The first DRC of the drawn bias generator found met2.2 errors (0.10 um
+against 0.14 um) along the channel under the pmos row. The start-up pull-up
+has its gate on vss, so that channel carries both supplies, and two supply
+tracks of 0.5 um on the 0.6 um signal pitch leave only 0.10 um between them.
+The OTA never had this, because each of its channels holds one supply. Fix:
+adjacent supply tracks are moved apart by the extra width of a supply track,
+which leaves every channel of the OTA exactly where it was (the OTA's GDS is
+unchanged).
+
+Transmission gate subcircuit after the gate cell was dropped
+------------------------------------------------------------
+
+With the transmission gate cell removed from the OTA's sign-off
+configuration, LVS and extraction of the OTA stopped with an error, because
+the OTA's schematic instantiates the gate eight times and its subcircuit was
+read only as a cell of its own. Fix: the OTA cell reads the gate's schematic
+file with its own. The gates stay drawn flat in the OTA's layout, so LVS
+still compares every switch device.
