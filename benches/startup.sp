@@ -20,19 +20,21 @@ rp1 p1r p1 50
 rp1b p1br p1b 50
 
 * ota with its inputs at vcm and its outputs loaded
-xbias vddb 0 ib ambef_bias
+* the tail mirrors ib 36:1, so ib is timed; device currents of a drawn block are not probed
+xbias vddb 0 ibs ambef_bias
+vmib ibs ib 0
 xdut vdd 0 inp inn outp outn vcm ib p1 p1b p2 p2b ambef_ota
 rinp vcm inp 1k
 rinn vcm inn 1k
 cwoutp outp 0 2p
 cwoutn outn 0 2p
 
-.save @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id] i(vmota) i(vmbias)
+.save i(vmib) i(vmota) i(vmbias)
 
 .control
 set num_threads=1
 tran 5n 200u 0 5n
-let itail = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id]
+let itail = i(vmib)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat itail
@@ -57,11 +59,11 @@ if startup_est_us lt 0
 end
 meas tran ota_current avg i(vmota) from=190u to=200u
 meas tran bias_current avg i(vmbias) from=190u to=200u
-let itail_ua = itail_final*1e6
+let ib_ua = itail_final*1e6
 let ota_ua = ota_current*1e6
 let bias_ua = bias_current*1e6
 echo "startup_est_us = $&startup_est_us"
-echo "itail_ua = $&itail_ua"
+echo "ib_ua = $&ib_ua"
 echo "ota_ua = $&ota_ua"
 echo "bias_ua = $&bias_ua"
 .endc
