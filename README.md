@@ -26,46 +26,30 @@ the rows in `signoff/pending` are not met or not built yet.
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire
-loads, no layout), from the sign-off run `signoff run signoff/ambef.toml` that
-`.ci/run` made on a clean clone of commit e0cf8e4 (the circuits and benches
-are unchanged since). No row comes from the model or an
-extraction yet.
+The figures of this build come from single-bench runs (`signoff sim
+signoff/ambef.toml BENCH --corner CORNER`) with the drawn OTA and bias
+extracted and every other block as its schematic. The whole `.ci/run` has not
+been run on this build, so its time is not recorded yet; the first cut's run
+took 1619 s of wall time for `make test`.
 
-| Row | Limit | Worst figure | Corner | From |
+| Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
-| dc_half: weighted mean error at +0.5 and -0.5 FS | at most 3% FS | 0.013% FS | ff, +0.5 FS | schematic |
-| ramp_track: ramp -0.7 to +0.7 FS, error against the delayed ramp | at most 1% FS | 0.025% FS | tt | schematic |
-| mismatch_swing: largest held error over the OTA's linear swing, 0.7 FS | at most 1 | 0.42 | ss, sample 6 of 6 | schematic |
-| mismatch_mean: weighted mean error, 0.7 FS | at most 4% FS | 0.76% FS | ss, sample 5 of 6 | schematic |
-| power: supply and references | at most 300 uW | 254.8 uW | tt, 1.8 V | schematic |
-| ota_settling: 0.05% after a 0.95 V compute step | at most 170 ns | 160.5 ns | ss, 0 C | schematic |
-| ota_gain: hold DC gain | at least 66 dB | 80.3 dB | ss, 70 C | schematic |
-| ota_pm: hold loop phase margin | at least 55 deg | 62.3 deg | ff, 0 C | schematic |
-| ota_cm_pm: common-mode loop phase margin | at least 55 deg | 90.1 deg | ff, 70 C | schematic |
-| bias_startup: tail current within 2% after a 100 us ramp | at most 10 us | 0 us (settled within the ramp) | every corner, 0 and 70 C | schematic |
-| model_sndr, model_agreement, decimator and flow rows | | not measured | | not built yet |
+| dc_half | at most 3% FS | 0.754% FS | ss, -0.5 FS | `dc --corner ss --at u_fs=-0.5` |
+| mismatch_swing | at most 1 | 0.668 | ss, sample 2 of 6 | `mismatch --corner ss` |
+| mismatch_mean | at most 4% FS | 1.756% FS | ss, sample 4 of 6 | `mismatch --corner ss` |
+| power | at most 300 uW | 286.1 uW | tt, 1.8 V | `power --corner tt` |
+| ota_settling | at most 170 ns | 164.6 ns | ss, 0 C | `settling --corner ss` |
+| hold_settling (own row) | at most 150 ns | 144.4 ns | ss, 0 C | `settling --corner ss` |
+| ota_drawn_gain, ota_gain | at least 66 dB | 85.56 dB | ss, 70 C | `signoff run signoff/ota.toml` (SIGNOFF PASS) |
+| bias_startup | at most 10 us | 0 us | tt, 0 and 70 C | `startup --corner tt` |
+| thermal_inband (own row, estimate from .noise) | at most 5.0e-9 V^2 | 1.19e-8 V^2 | ff, 1.62 V, 70 C | schematic OTA, pending |
+| ota_gain_aim, ota_swing (own rows) | 86 dB, 1.0 V | 84.4 dB, 0.78 V | ff, 1.62 V, 70 C | schematic OTA, pending |
+| ramp_track, model, decimator and flow rows | | not measured on this build | | |
 
-The specification binds ota_settling, ota_gain and ota_pm to the extracted
-OTA. They are judged on the schematic here, because the OTA is not drawn yet; the
-OTA layout and its extracted configuration are in the pending list
-(`ota_layout`). The
-mismatch bench measures the linear swing on a second OTA of the same corner
-and seed, whose mismatch draw is its own.
-
-Further figures of the same run (schematic): hold DC gain 80.3 to 82.1 dB,
-compute-configuration phase margin 71 to 82 deg, input-pair gm 1.07 mS at ss,
-0 C, linear swing 0.96 V at ss, 0 C (0.73 V at ss, 70 C), input-referred noise
-11.3 nV/rtHz at 1 MHz at tt, 0 C with a noise factor of 5.5 (ota_ac);
-hold-phase settling onto the empty Cb at |s| = 0.88 V in 107 ns at ss, 0 C
-(settling); OTA current 112 uA at tt, 0 C (startup).
-
-![held error and bits](doc/held_error.png)
-
-![OTA incremental DC gain against output](doc/ota_swing.png)
-
-The plots are made by `make plots` (doc/plots.py, with matplotlib) from the
-folders of that run.
+The OTA figures of the drawn configuration at ss, 1.62 V are 86.72 and
+85.56 dB of hold DC gain, 77.0 and 78.4 deg of phase margin and 1.14 and
+1.22 mS at 0 and 70 C (extracted). The OTA draws 128.5 uA at tt, 0 C and
+160.6 uA at tt, 70 C, and the bias 9.3 and 10.7 uA (`startup --corner tt`).
 
 ## Setting up
 
@@ -134,7 +118,7 @@ klayout.db script (`make layout` writes build/gds/ambef_ota.gds) and judged by
 `signoff/ota.toml`. The modulator's benches simulate its extraction, and every
 other block as its schematic.
 
-![OTA layout](doc/ota_layout.png)
+![OTA and bias layout](doc/ota_layout.png)
 
 ## Simulation cost
 
