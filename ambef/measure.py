@@ -333,4 +333,3 @@ def linear_swing(vid, vod, min_gain_db=SWING_GAIN_DB):
     if vod[low] * vod[high] > 0:
         return 0.0
     return float(min(abs(vod[low]), abs(vod[high])))
-

@@ -1,10 +1,9 @@
 """In-band thermal noise of the modulator from .noise of the OTA's two configurations."""
 import math
 
-from ambef.measure import MeasureError
+from ambef.measure import LOOP_GAIN, MeasureError
 
 BOLTZMANN = 1.380649e-23
-K_INPUT = 0.25
 OSR = 128
 UNITS_CU = 1
 UNITS_CF = 4
@@ -19,7 +18,7 @@ def thermal_terms(noise_compute_v2, noise_hold_v2, cf_farad, temp_c):
         raise MeasureError(f"temperature {temp_c} C is out of range")
     kt = BOLTZMANN * (273.15 + temp_c)
     cu = cf_farad * UNITS_CU / UNITS_CF
-    scale = 1.0 / (K_INPUT ** 2 * OSR)
+    scale = 1.0 / (LOOP_GAIN ** 2 * OSR)
     return {
         "compute": noise_compute_v2 * scale,
         "hold": 4.0 * noise_hold_v2 * scale,
