@@ -261,6 +261,7 @@ let gdc = (v(cop) - v(con))/(v(scp) - v(scn))
 let gcc = 0.5*(v(cop) + v(con))/v(xc.cmc)
 
 * loop gains, positive at low frequency
+* the unity crossing is the last falling one, because below about 10 Hz the dc paths of the fixture can take a loop gain through 0 dB too
 let td = -gd*{$firstplot}.hd
 let tc = -gc*{$firstplot}.hc
 let tdc = -gdc*{$firstplot}.hdc
@@ -278,14 +279,14 @@ let ac_db = db(gdc)
 
 meas ac gain_hold find a_db at=10
 meas ac gain_comp find ac_db at=10
-meas ac fu_hold when td_db=0
-meas ac ph_hold find td_ph when td_db=0
-meas ac fu_cm when tc_db=0
-meas ac ph_cm find tc_ph when tc_db=0
-meas ac fu_comp when tdc_db=0
-meas ac ph_comp find tdc_ph when tdc_db=0
-meas ac fu_cmc when tcc_db=0
-meas ac ph_cmc find tcc_ph when tcc_db=0
+meas ac fu_hold when td_db=0 fall=last
+meas ac ph_hold find td_ph when td_db=0 fall=last
+meas ac fu_cm when tc_db=0 fall=last
+meas ac ph_cm find tc_ph when tc_db=0 fall=last
+meas ac fu_comp when tdc_db=0 fall=last
+meas ac ph_comp find tdc_ph when tdc_db=0 fall=last
+meas ac fu_cmc when tcc_db=0 fall=last
+meas ac ph_cmc find tcc_ph when tcc_db=0 fall=last
 let gm_lin = mag({$firstplot}.gmd)
 meas ac gm_s find gm_lin at=1000
 let cf_lin = {$firstplot}.cfm

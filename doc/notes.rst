@@ -283,3 +283,15 @@ the OTA's schematic instantiates the gate eight times and its subcircuit was
 read only as a cell of its own. Fix: the OTA cell reads the gate's schematic
 file with its own. The gates stay drawn flat in the OTA's layout, so LVS
 still compares every switch device.
+
+Common-mode phase margin read at 7 Hz
+-------------------------------------
+
+The clean-clone CI run of commit c0aefa5 failed row ota_cm_pm at tt, 0 C
+with -129.3 deg, while every other corner read about 90 deg. The
+hold configuration's common-mode loop gain crossed 0 dB at 7.0 Hz, where the
+fixture's DC paths (1e9 H inductors) take over, and the measure took that
+first crossing. The compute loop did the same at ss, 0 C (7.8 Hz, 64.5 deg).
+Fix: every unity crossing in ``ota_ac`` is the last falling one. ``signoff sim
+signoff/ambef.toml ota_ac --corner tt`` then read a crossing at 1.87 MHz and
+90.4 deg at 0 C (extracted OTA and bias).

@@ -28,9 +28,12 @@ the rows in `signoff/pending` are not met or not built yet.
 
 The figures of this build come from single-bench runs (`signoff sim
 signoff/ambef.toml BENCH --corner CORNER`) with the drawn OTA and bias
-extracted and every other block as its schematic. The whole `.ci/run` has not
-been run on this build, so its time is not recorded yet; the first cut's run
-took 1619 s of wall time for `make test`.
+extracted and every other block as its schematic. `.ci/run` on a clean clone
+of commit c0aefa5 with the lock beside it and HOME unset took 25 min 5 s of
+wall time and 166 CPU minutes (user time from `time`) on this 8-core machine,
+over the 150 CPU minutes that CI allows, and ended SIGNOFF FAIL on row
+ota_cm_pm alone (a measure that took a 7 Hz crossing, mended since, see the
+design notes). It has not been run again after that fix.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
