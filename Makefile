@@ -3,13 +3,13 @@ PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS ?= ss_cold ss_hot ff_hot_low ff_cold_high ss_passives_low ff_passives_high
-CROSSING_BENCHES ?= startup ota_ac settling cmp cmpnet clk dc
+CROSSING_BENCHES ?= startup ota_ac ota_swing settling cmp cmpnet clk dc
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-.PHONY: sim test pytest signoff pending plots layout picture crossings
+.PHONY: sim test pytest signoff pending plots layout extracted picture crossings
 
 # modulator at typical on a DC input of +0.5 FS
-sim:
+sim: extracted
 	$(SIGNOFF) sim signoff/ambef.toml dc --corner tt --at u_fs=0.5
 
 test: pytest signoff pending
@@ -17,7 +17,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit $$?; \
@@ -36,6 +36,15 @@ layout:
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/ambef_ota.py build/gds/ambef_ota.gds
 	$(PYTHON_EXE) layout/ambef_bias.py build/gds/ambef_bias.gds
+
+# netlists of the drawn OTA and bias that the modulator benches simulate: Magic's extraction
+# (signoff extract) with the parallel fingers of each transistor joined, see layout/merge_fingers.py
+DRAWN := ambef_ota ambef_bias
+extracted: layout
+	$(SIGNOFF) extract signoff/ota.toml $(DRAWN)
+	@for cell in $(DRAWN); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit $$?; \
+	done
 
 # layout picture of the OTA with its bias for the documents
 picture: layout
