@@ -295,3 +295,28 @@ first crossing. The compute loop did the same at ss, 0 C (7.8 Hz, 64.5 deg).
 Fix: every unity crossing in ``ota_ac`` is the last falling one. ``signoff sim
 signoff/ambef.toml ota_ac --corner tt`` then read a crossing at 1.87 MHz and
 90.4 deg at 0 C (extracted OTA and bias).
+
+Modulator transients on the drawn OTA
+-------------------------------------
+
+With the OTA and bias drawn, a ``dc`` run at ss, +0.5 FS took 21 min 6 s
+of CPU time (``signoff sim signoff/ambef.toml dc --corner ss --at
+u_fs=0.5``, while three crossing runs shared the machine), over half of the
+bench's 30 minutes. Magic writes each finger of a transistor as a device of
+its own: 189 in the OTA and 21 in the bias, against 38 and 9 in their
+schematics, so every Newton iteration evaluated about 150 more BSIM devices
+(3408 circuit equations against 2633). An 8 us cut of the same deck spent
+107 of its 152 s loading devices. Fix: the modulator configuration
+simulates the project's own netlist of each drawn cell,
+``layout/merge_fingers.py`` run by ``make extracted`` on Magic's: fingers
+with the same nets, model, w and l become one device with m fingers of the
+mean junction areas, which carries the same currents and charges, and every
+parasitic capacitor is kept. The 8 us cut then took 102 s of analysis
+instead of 153 s, accepted 4240 time points against 4239, and its held
+error at three sample times moved by 2 to 107 uV (the last one during the
+compute step). ``signoff/ota.toml`` still simulates Magic's netlist as
+written. Tried and not kept: ``option bypass=1`` (a further 10 to 15% but
+34 uV on a settled held sample), ``trtol=10`` and ``reltol=2e-3`` (fewer
+points, 170 uV and more on the held samples), and a 20 ns maximum step (no
+faster: two thirds of the 242 points of a cycle fall within 10 ns of the
+clock edges).
