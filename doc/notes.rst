@@ -316,7 +316,8 @@ instead of 153 s, accepted 4240 time points against 4239, and its held
 error at three sample times moved by 2 to 107 uV (the last one during the
 compute step). ``signoff/ota.toml`` still simulates Magic's netlist as
 written. Tried and not kept: ``option bypass=1`` (a further 10 to 15% but
-34 uV on a settled held sample), ``trtol=10`` and ``reltol=2e-3`` (fewer
-points, 170 uV and more on the held samples), and a 20 ns maximum step (no
-faster: two thirds of the 242 points of a cycle fall within 10 ns of the
-clock edges).
+34 uV on a settled held sample), ``trtol=10`` (13% fewer points, 170 uV on
+a settled held sample), ``reltol=2e-3`` (25% fewer points on the unjoined
+netlist; it loosens every tolerance and its held samples were not compared),
+and a 20 ns maximum step (no faster: about 190 of the 242 points of a cycle
+fall within 10 ns of the clock edges).
