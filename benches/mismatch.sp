@@ -13,6 +13,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* KLU solves the modulator's matrix in less time than the default solver (design notes)
+option klu
 
 * swing of a second ota of the same corner and seed; its mismatch draw is its own
 save v(sop) v(son) v(svid)

@@ -11,6 +11,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* KLU solves the modulator's matrix in less time than the default solver (design notes)
+option klu
 save v(vdd) i(vsupply) v(vrefp) v(rps) v(vrefn) v(rns) v(vcm) v(cms) v(xdut.inj1)
 tran 10n 17u
 

@@ -12,6 +12,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* KLU solves the modulator's matrix in less time than the default solver (design notes)
+option klu
 save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1)
 tran 10n 80u
 
