@@ -321,3 +321,17 @@ a settled held sample), ``reltol=2e-3`` (25% fewer points on the unjoined
 netlist; it loosens every tolerance and its held samples were not compared),
 and a 20 ns maximum step (no faster: about 190 of the 242 points of a cycle
 fall within 10 ns of the clock edges).
+
+Solver and contention in the modulator transients
+-------------------------------------------------
+
+On the same 8 us cut with the fingers joined, ``option klu`` took 11% less
+time than ngspice's default solver (75.4 s against 84.4 s of CPU with five
+runs sharing the machine; matrix factor time 7.6 s against 12.4 s), with the
+same number of time points. The modulator decks (dc, ramp, mismatch, power)
+set it; ``ota_ac`` cannot, because ngspice does not run .noise with KLU.
+``method=trap`` took 25% less time but followed another trajectory within
+the first cycles, so gear stays. The same cut took 47.0 s alone and 75.4 s
+with four other runs beside it: a run on this machine costs 1.6 times its
+CPU time alone when the machine is full, which is what CI's CPU minutes
+count.
