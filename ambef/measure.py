@@ -13,6 +13,7 @@ DC_BITS = DISCARD_BITS + WINDOW_TAPS
 HELD_SAMPLES = 128
 LOOP_GAIN = 0.25
 SWING_GAIN_DB = 66.0
+SWING_STEP_V = 0.01
 
 _META_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -307,6 +308,26 @@ def incremental_gain_db(vid, vod):
     slope = np.abs(np.gradient(vod, vid))
     with np.errstate(divide="ignore"):
         return 20.0 * np.log10(slope)
+
+
+def ramp_sweep(time, vt, vod, vid, start, end, step=SWING_STEP_V):
+    """The follower's input and output read at steps of its slowly ramped target vt,
+    as a DC sweep of vt would give them; the ramp runs from start to end."""
+    time, vt, vod, vid = (np.asarray(x, dtype=float) for x in (time, vt, vod, vid))
+    _check_time(time)
+    if not start < end:
+        raise MeasureError(f"swing ramp from {start} to {end} s is empty")
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"swing ramp from {start} to {end} s lies outside the data")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("the swing ramp holds fewer than 3 time points")
+    vt, vod, vid = vt[inside], vod[inside], vid[inside]
+    if np.any(np.diff(vt) <= 0):
+        raise MeasureError("vt does not rise along the swing ramp")
+    steps = int(math.floor((vt[-1] - vt[0]) / step + 1e-9))
+    grid = vt[0] + step * np.arange(steps + 1)
+    return np.interp(grid, vt, vid), np.interp(grid, vt, vod)
 
 
 def linear_swing(vid, vod, min_gain_db=SWING_GAIN_DB):

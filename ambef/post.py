@@ -63,10 +63,16 @@ def _loop_error(table, source, meta):
     ]
 
 
-def _swing(folder):
+def _swing(folder, meta):
     table, source = _table(folder, "swing.dat")
-    return measure.linear_swing(
-        measure.column(table, "vid", source), measure.column(table, "vod", source))
+    vid, vod = measure.ramp_sweep(
+        measure.column(table, "time", source),
+        measure.column(table, "vt", source),
+        measure.column(table, "vod", source),
+        measure.column(table, "vid", source),
+        measure.meta_value(meta, "swing_start", "meta.txt"),
+        measure.meta_value(meta, "swing_end", "meta.txt"))
+    return measure.linear_swing(vid, vod)
 
 
 # post kinds
@@ -101,7 +107,7 @@ def post_mismatch(folder):
         measure.column(table, "held", source),
         measure.meta_value(meta, "held_first", "meta.txt"),
         measure.meta_value(meta, "period", "meta.txt"))
-    swing = _swing(folder)
+    swing = _swing(folder, meta)
     if swing <= 0:
         raise MeasureError("swing.dat: linear swing is zero, the swing ratio is undefined")
     return [
@@ -173,7 +179,8 @@ def post_ota_ac(folder):
 
 
 def post_ota_swing(folder):
-    return [("swing_v", _swing(folder))]
+    meta, _ = _meta(folder)
+    return [("swing_v", _swing(folder, meta))]
 
 
 KINDS = {

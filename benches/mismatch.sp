@@ -4,6 +4,8 @@ ambef mismatch: held error against the ota's linear swing, and the weighted mean
 .csparam vdd_run = {vdd}
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/swing.spice
+.csparam t_swing_start = {swing_start}
+.csparam t_swing_end = {swing_end}
 
 vsrcp srcp 0 pwl(0 0 1u {vdd/2+0.3*u_fs})
 vsrcn srcn 0 pwl(0 0 1u {vdd/2-0.3*u_fs})
@@ -16,15 +18,14 @@ option numdgt=7
 * KLU solves the modulator's matrix in less time than the default solver (design notes)
 option klu
 
-* swing of a second ota of the same corner and seed; its mismatch draw is its own
-save v(sop) v(son) v(svid)
-dc vt -1.25 1.25 0.01
+* the swing of a second ota of the same corner and seed (its mismatch draw is its own) is read
+* from its ramp during the same transient
+save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1) v(sop) v(son) v(svid) v(vt)
+tran 10n 60u
 let vod = v(sop) - v(son)
 let vid = v(svid)/1000
-wrdata swing.dat vod vid
-
-save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1)
-tran 10n 60u
+let vt = v(vt)
+wrdata swing.dat vt vod vid
 let vhalf = vdd_run/2
 meas tran cycle0 when v(xdut.inj1)=$&vhalf rise=1
 let period = 390.625e-9
@@ -42,6 +43,8 @@ echo "held_first = $&held_first" >> meta.txt
 echo "input_first = $&input_first" >> meta.txt
 echo "vdd = $&vdd_run" >> meta.txt
 echo "u_fs = $&u_dc" >> meta.txt
+echo "swing_start = $&t_swing_start" >> meta.txt
+echo "swing_end = $&t_swing_end" >> meta.txt
 echo "cycle0_s = $&cycle0"
 .endc
 .end

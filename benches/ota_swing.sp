@@ -1,14 +1,19 @@
-ambef ota: linear swing of the hold configuration from a dc sweep
+ambef ota: linear swing of the hold configuration from a slow ramp of the follower's target
 .include $ROOT/benches/swing.spice
+.csparam t_swing_start = {swing_start}
+.csparam t_swing_end = {swing_end}
 
 .control
 set num_threads=1
-save v(sop) v(son) v(svid)
-dc vt -1.25 1.25 0.01
-let vod = v(sop) - v(son)
-let vid = v(svid)/1000
 set wr_singlescale
 set wr_vecnames
-wrdata swing.dat vod vid
+save v(sop) v(son) v(svid) v(vt)
+tran 10n 60u
+let vod = v(sop) - v(son)
+let vid = v(svid)/1000
+let vt = v(vt)
+wrdata swing.dat vt vod vid
+echo "swing_start = $&t_swing_start" > meta.txt
+echo "swing_end = $&t_swing_end" >> meta.txt
 .endc
 .end

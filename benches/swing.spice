@@ -1,4 +1,10 @@
 * ota in an ideal unity loop whose output follows vt, for the linear swing
+* vt ramps slowly during a transient and the post reads the loop at 10 mV steps of vt, as a dc
+* sweep would; a dc sweep of this loop needed gmin stepping at most points, because the
+* forced common-mode node below stalls newton's method, and in the mismatch bench every
+* such point solved the whole modulator again
+* the ramp's 46 mV/us puts a constant lag of about 40 uV on vid, which the incremental gain
+* does not see
 * the sc common-mode loop is replaced by its steady state, forced on the ota's own cmc node
 * vid is carried 1000 times larger on svid, so that the solver's tolerances resolve it
 vsws swvdd 0 {vdd}
@@ -6,7 +12,9 @@ vswhi swhi 0 {vdd}
 vswcm swcm 0 {vdd/2}
 xbs swvdd 0 ibs ambef_bias
 xs swvdd 0 sip sin sop son swcm ibs swhi 0 0 swhi ambef_ota
-vt vt 0 dc 0
+.param swing_start = 4u
+.param swing_end = 58u
+vt vt 0 pwl(0 -1.25 {swing_start} -1.25 {swing_end} 1.25)
 bsvid svid 0 v = 1000*(v(vt) - (v(sop) - v(son)))
 bsip sip 0 v = v(swcm) + v(svid)/2000
 bsin sin 0 v = v(swcm) - v(svid)/2000

@@ -39,9 +39,31 @@ def build_ramp(bench, folder, bits=None, fs_volts=None):
     bench.write_wrdata(folder / "run.dat", record)
 
 
-def write_swing(bench, path, high=1.2, low=1.0):
-    vid, vod = bench.tanh_sweep(1e4, high, low)
-    bench.write_wrdata(path, {"v-sweep": vid, "vod": vod, "vid": vid})
+SWING_START = 4e-6
+SWING_END = 58e-6
+
+
+def write_swing(bench, folder, high=1.2, low=1.0, gain=1e4):
+    # a follower whose target vt = vod + vid ramps from SWING_START to SWING_END, held flat
+    # before and after, on an uneven time grid as a transient gives it
+    vid, vod = bench.tanh_sweep(gain, high, low)
+    vt = vod + vid
+    steps = 1.0 + 0.3 * np.sin(np.arange(len(vt)))
+    fraction = np.cumsum(steps) - steps[0]
+    ramp = SWING_START + fraction / fraction[-1] * (SWING_END - SWING_START)
+    time = np.concatenate(([0.0, 1e-6], ramp, [59e-6, 60e-6]))
+    columns = {
+        "time": time,
+        "vt": np.concatenate(([vt[0]] * 2, vt, [vt[-1]] * 2)),
+        "vod": np.concatenate(([vod[0]] * 2, vod, [vod[-1]] * 2)),
+        "vid": np.concatenate(([vid[0]] * 2, vid, [vid[-1]] * 2)),
+    }
+    bench.write_wrdata(folder / "swing.dat", columns)
+
+
+def add_swing_meta(folder):
+    with open(folder / "meta.txt", "a") as meta:
+        meta.write(f"swing_start = {SWING_START:.6E}\nswing_end = {SWING_END:.6E}\n")
 
 
 def build_mismatch(bench, folder, u_bits=0.7, held_ends=(-0.83, 0.61), swing=(1.2, 1.0)):
@@ -52,7 +74,8 @@ def build_mismatch(bench, folder, u_bits=0.7, held_ends=(-0.83, 0.61), swing=(1.
     record = bench.run_record(bits, BIT_FIRST, held=held,
                               differential=lambda time: np.full_like(time, u_bits))
     bench.write_wrdata(folder / "run.dat", record)
-    write_swing(bench, folder / "swing.dat", *swing)
+    add_swing_meta(folder)
+    write_swing(bench, folder, *swing)
 
 
 def build_power(bench, folder):
@@ -89,7 +112,9 @@ def build_ota_ac(bench, folder):
 
 
 def build_ota_swing(bench, folder):
-    write_swing(bench, folder / "swing.dat")
+    (folder / "meta.txt").write_text("")
+    add_swing_meta(folder)
+    write_swing(bench, folder)
 
 
 BUILDERS = {
@@ -117,10 +142,12 @@ DATA_FILES = {
 NEEDED_KEYS = {
     "dc": ["period", "bit_first", "held_first", "input_first", "vdd", "u_fs"],
     "ramp": ["period", "bit_first", "bit_count", "input_first", "vdd"],
-    "mismatch": ["period", "bit_first", "held_first", "input_first", "vdd", "u_fs"],
+    "mismatch": ["period", "bit_first", "held_first", "input_first", "vdd", "u_fs", "swing_start",
+                 "swing_end"],
     "power": ["start", "end"],
     "settling": ["start_1", "end_1", "start_2", "end_2", "hold_start", "hold_end"],
     "startup": ["start_1", "end_1"],
+    "ota_swing": ["swing_start", "swing_end"],
 }
 
 NEEDED_COLUMNS = {
@@ -128,11 +155,11 @@ NEEDED_COLUMNS = {
            ("run.dat", "srcn")],
     "ramp": [("run.dat", "time"), ("run.dat", "bit"), ("run.dat", "srcp"), ("run.dat", "srcn")],
     "mismatch": [("run.dat", "bit"), ("run.dat", "held"), ("run.dat", "srcn"), ("swing.dat", "vod"),
-                 ("swing.dat", "vid")],
+                 ("swing.dat", "vid"), ("swing.dat", "vt"), ("swing.dat", "time")],
     "power": [("power.dat", "time"), ("power.dat", "i_refp"), ("power.dat", "v_vdd")],
     "settling": [("settle.dat", "time"), ("settle.dat", "vod")],
     "startup": [("startup.dat", "itail")],
-    "ota_swing": [("swing.dat", "vod"), ("swing.dat", "vid")],
+    "ota_swing": [("swing.dat", "vod"), ("swing.dat", "vid"), ("swing.dat", "vt")],
 }
 
 EXPECTED_NAMES = {
@@ -259,15 +286,29 @@ def test_mismatch(bench, tmp_path, held_ends, swing):
     assert values["mean_fs"] == pytest.approx(0.69, abs=1e-3)
     assert values["mean_error_pct"] == pytest.approx(1.0, abs=0.1)
     assert values["held_max_v"] == pytest.approx(0.83, abs=1e-6)
-    assert values["swing_v"] == pytest.approx(expected_swing, abs=1e-3)
-    assert values["swing_ratio"] == pytest.approx(0.83 / expected_swing, rel=2e-3)
+    # the ramp is read at 10 mV steps of vt, so the swing is known to a step
+    assert values["swing_v"] == pytest.approx(expected_swing, abs=0.011)
+    assert values["swing_ratio"] == pytest.approx(0.83 / values["swing_v"], rel=1e-6)
 
 
 def test_mismatch_without_swing(bench, tmp_path):
     build_mismatch(bench, tmp_path)
-    vid, vod = bench.tanh_sweep(1000, 1.2, 1.0)
-    bench.write_wrdata(tmp_path / "swing.dat", {"v-sweep": vid, "vod": vod, "vid": vid})
+    write_swing(bench, tmp_path, gain=1000)
     assert "swing" in failing(bench, "mismatch", tmp_path)
+
+
+def test_swing_ramp_that_falls(bench, tmp_path):
+    build_ota_swing(bench, tmp_path)
+    table = np.loadtxt(tmp_path / "swing.dat", skiprows=1)
+    table[:, 1] = table[::-1, 1]
+    bench.write_wrdata(tmp_path / "swing.dat", dict(zip(["time", "vt", "vod", "vid"], table.T)))
+    assert "does not rise" in failing(bench, "ota_swing", tmp_path)
+
+
+def test_swing_ramp_outside_data(bench, tmp_path):
+    build_ota_swing(bench, tmp_path)
+    replace_meta(tmp_path, "swing_end", "7.0E-05")
+    assert "outside the data" in failing(bench, "ota_swing", tmp_path)
 
 
 def test_power(bench, tmp_path):
@@ -350,7 +391,7 @@ def test_ota_ac_negative_noise(bench, tmp_path):
 def test_ota_swing(bench, tmp_path):
     build_ota_swing(bench, tmp_path)
     values = passing(bench, "ota_swing", tmp_path)
-    assert values["swing_v"] == pytest.approx(bench.tanh_swing(1e4, 1.0), abs=1e-3)
+    assert values["swing_v"] == pytest.approx(bench.tanh_swing(1e4, 1.0), abs=0.011)
 
 
 # missing and garbled inputs
