@@ -53,16 +53,26 @@ xmb8 cmref cmref vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.362 as=0.362 pd
 * switched-capacitor common-mode feedback
 * cs is charged to vcm - cmref in compute and joins cc in hold, which keeps it off the compute load
 * cc 9x9 (about 0.17 pF) against the sink gates, cs 6x6, switches at the smallest lvt bin
+* each switch is a transmission gate, lvt nmos and pmos of 2 um in four fingers, written out here
+* so that the OTA's netlist stands alone
 xccp outp cmc sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xcsp cap cbp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xsap cap vcm p2 p2_b vdd vss ambef_tgate wn=2 wp=2
-xsbp cbp cmref p2 p2_b vdd vss ambef_tgate wn=2 wp=2
-xscp cap outp p1 p1_b vdd vss ambef_tgate wn=2 wp=2
-xsdp cbp cmc p1 p1_b vdd vss ambef_tgate wn=2 wp=2
+xsapn cap p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsapp cap p2_b vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsbpn cbp p2 cmref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsbpp cbp p2_b cmref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xscpn cap p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xscpp cap p1_b outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsdpn cbp p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsdpp cbp p1_b cmc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
 xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xcsn can cbn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xsan can vcm p2 p2_b vdd vss ambef_tgate wn=2 wp=2
-xsbn cbn cmref p2 p2_b vdd vss ambef_tgate wn=2 wp=2
-xscn can outn p1 p1_b vdd vss ambef_tgate wn=2 wp=2
-xsdn cbn cmc p1 p1_b vdd vss ambef_tgate wn=2 wp=2
+xsann can p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsanp can p2_b vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsbnn cbn p2 cmref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsbnp cbn p2_b cmref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xscnn can p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xscnp can p1_b outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsdnn cbn p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
+xsdnp cbn p1_b cmc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.2 ps=4.2
 .ends ambef_ota
