@@ -335,3 +335,36 @@ the first cycles, so gear stays. The same cut took 47.0 s alone and 75.4 s
 with four other runs beside it: a run on this machine costs 1.6 times its
 CPU time alone when the machine is full, which is what CI's CPU minutes
 count.
+
+Swing sweep that solved the modulator at every point
+----------------------------------------------------
+
+The clean-clone CI run of commit d3b04fd took 33 min 45 s and 224 CPU
+minutes. Its six mismatch runs took 19 to 20 minutes each against 12 to 14
+for the dc runs, and sample 2 gave no figure ("vid is not strictly
+increasing along the sweep"). Both came from the swing sweep: the unity
+follower of ``benches/swing.spice`` fell back to gmin stepping at 217 of its
+251 points even alone (ota_swing at ss, 0 C), and in the mismatch bench each
+fallback solved the whole modulator again. Plain Newton steps converged once
+the forced common-mode node was replaced by a fixed source, and neither a
+tenth or a hundredth of the common-mode gain, a series resistor, gmin,
+rshunt, itl2 = 200 nor a smaller vid scale helped, so the forced node is
+the cause. Fix: the follower's target vt ramps from -1.25 to 1.25 V between
+4 and 58 us of a transient, and the post reads vod and vid at 10 mV steps of
+vt, as the sweep did. In the mismatch bench the ramp runs in the modulator's
+own transient. At ss the ramp read 1.040 V at 0 C and 0.830 V at 70 C against
+1.050 and 0.840 V from the sweep (``ota_swing`` on the drawn OTA), one step
+lower: the incremental gain near the edge reads up to 0.4 dB lower on the
+ramp, and the 40 uV lag of the ramp is constant where the gain is high. The
+ota_swing bench takes 4 s instead of 17 to 26 s.
+
+Planted fault that no longer ran
+--------------------------------
+
+In the same CI run the planted fault of the transmission gate ended with no
+figure: the modulator configuration now simulates its own netlist of the
+drawn OTA, which the command checks against the OTA's schematic, and the
+patched gate was part of that schematic through the OTA's common-mode
+switches. Fix: the OTA's eight switches are written out as transistors in
+its own netlist (the same devices, so LVS and the extraction are unchanged),
+and the gate cell belongs to the error network alone.
