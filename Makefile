@@ -1,6 +1,11 @@
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
+# simulations at a time: one short of the machine's cores where it has more than four, so that the
+# modulator's 14 long runs fall in two even waves of 7 on 8 cores; each run is slower the fuller
+# the machine is (design notes)
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell if [ $(CORES) -gt 4 ]; then echo $$(( $(CORES) - 1 )); else echo $(CORES); fi)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS ?= ss_cold ss_hot ff_hot_low ff_cold_high ss_passives_low ff_passives_high
 CROSSING_BENCHES ?= startup ota_ac ota_swing settling cmp cmpnet clk dc
@@ -20,7 +25,7 @@ pytest:
 signoff: layout extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit $$?; \
+		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit $$?; \
 	done
 
 pending:

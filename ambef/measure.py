@@ -323,7 +323,12 @@ def ramp_sweep(time, vt, vod, vid, start, end, step=SWING_STEP_V):
     if np.count_nonzero(inside) < 3:
         raise MeasureError("the swing ramp holds fewer than 3 time points")
     vt, vod, vid = vt[inside], vod[inside], vid[inside]
-    if np.any(np.diff(vt) <= 0):
+    if np.any(np.diff(vt) < 0):
+        raise MeasureError("vt does not rise along the swing ramp")
+    # time points closer than the printed digits resolve repeat vt; the first of each is kept
+    kept = np.concatenate(([True], np.diff(vt) > 0))
+    vt, vod, vid = vt[kept], vod[kept], vid[kept]
+    if len(vt) < 3 or vt[-1] <= vt[0]:
         raise MeasureError("vt does not rise along the swing ramp")
     steps = int(math.floor((vt[-1] - vt[0]) / step + 1e-9))
     grid = vt[0] + step * np.arange(steps + 1)

@@ -305,6 +305,16 @@ def test_swing_ramp_that_falls(bench, tmp_path):
     assert "does not rise" in failing(bench, "ota_swing", tmp_path)
 
 
+def test_swing_ramp_with_repeated_target(bench, tmp_path):
+    # two time points closer than the printed digits give the same vt twice
+    build_ota_swing(bench, tmp_path)
+    before = passing(bench, "ota_swing", tmp_path)["swing_v"]
+    table = np.loadtxt(tmp_path / "swing.dat", skiprows=1)
+    table = np.insert(table, 5000, table[5000] + [1e-13, 0.0, 1e-9, 0.0], axis=0)
+    bench.write_wrdata(tmp_path / "swing.dat", dict(zip(["time", "vt", "vod", "vid"], table.T)))
+    assert passing(bench, "ota_swing", tmp_path)["swing_v"] == pytest.approx(before, abs=1e-6)
+
+
 def test_swing_ramp_outside_data(bench, tmp_path):
     build_ota_swing(bench, tmp_path)
     replace_meta(tmp_path, "swing_end", "7.0E-05")
