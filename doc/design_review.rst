@@ -124,10 +124,15 @@ built yet and the case is listed in ``signoff/pending``.
        minutes: the swing sweeps fell back to gmin stepping at every point,
        and the transients cost about 12 ms a point at 270 points a cycle.
      - breaks CI
-     - swing sweep in a bench of its own (9 s at ss, 0 C); the compute
-       fixture of ``ota_ac`` on its own mid-rail source; clock generator
-       of 252 MOS, modulator of 484; dc at ss in 3.9 CPU minutes.
-     - the CI run recorded in the README.
+     - the compute fixture of ``ota_ac`` on its own mid-rail source; clock
+       generator of 252 MOS, modulator of 484; the drawn OTA and bias
+       simulated with their fingers joined (189 and 21 devices to 47 and 9);
+       KLU for the modulator transients; the linear swing read from a slow
+       ramp in a transient instead of a dc sweep that needed gmin stepping
+       at most points (in the mismatch bench, inside the modulator's own
+       transient); seven simulations at a time on 8 cores (design notes).
+     - the CI run recorded in the README; the CPU minutes stay listed
+       (``ci_cpu_budget``) where they are over.
    * - C1
      - Compute noise of the recycling OTA 4.8 times the budget, about 67 dB
        at a 0.7 FS sine.
