@@ -368,3 +368,13 @@ patched gate was part of that schematic through the OTA's common-mode
 switches. Fix: the OTA's eight switches are written out as transistors in
 its own netlist (the same devices, so LVS and the extraction are unchanged),
 and the gate cell belongs to the error network alone.
+
+Runs at a time
+--------------
+
+The modulator configuration has 14 long transients (six dc, six mismatch, the
+ramp and the power run), which on 8 cores ran as a wave of 8 and a wave of
+6. Since each run is slower the more runs share the machine (see the solver
+note above), ``make signoff`` gives the command one core fewer than the
+machine has where it has more than four, so that they run as two waves of 7.
+On a machine of 4 cores or fewer every core is used.
