@@ -7,26 +7,32 @@ SIGNOFF ?= signoff
 CORES := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell if [ $(CORES) -gt 4 ]; then echo $$(( $(CORES) - 1 )); else echo $(CORES); fi)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS := $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 CROSSINGS ?= ss_cold ss_hot ff_hot_low ff_cold_high ss_passives_low ff_passives_high
 CROSSING_BENCHES ?= startup ota_ac ota_swing settling cmp cmpnet clk dc
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-.PHONY: sim test pytest signoff pending plots layout extracted picture crossings
+.PHONY: sim test pytest signoff pending plots layout extracted picture crossings $(RUNS)
 
 # modulator at typical on a DC input of +0.5 FS
 sim: extracted
 	$(SIGNOFF) sim signoff/ambef.toml dc --corner tt --at u_fs=0.5
 
-test: pytest signoff pending
+# the tests and the small configurations run beside the modulator's first wave of transients,
+# whose length sets CI's time; their lines interleave in the log
+test: layout extracted
+	@$(MAKE) --no-print-directory -j $(words pytest $(RUNS)) pytest $(RUNS)
+	@$(MAKE) --no-print-directory pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout extracted
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit $$?; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(RUNS)) $(RUNS)
+
+run-%:
+	@echo "== signoff run signoff/$*.toml"
+	@$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/$*.toml
 
 pending:
 	@echo "== signoff/pending"
