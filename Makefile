@@ -30,7 +30,7 @@ pytest:
 signoff: layout extracted
 	@$(MAKE) --no-print-directory -j $(words $(RUNS)) $(RUNS)
 
-run-%:
+$(RUNS): run-%:
 	@echo "== signoff run signoff/$*.toml"
 	@$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/$*.toml
 

@@ -378,3 +378,13 @@ ramp and the power run), which on 8 cores ran as a wave of 8 and a wave of
 note above), ``make signoff`` gives the command one core fewer than the
 machine has where it has more than four, so that they run as two waves of 7.
 On a machine of 4 cores or fewer every core is used.
+
+Sign-off runs that make skipped
+-------------------------------
+
+The first cut of the parallel ``make test`` named the sign-off runs by a
+pattern rule (``run-%``) and listed them as phony, and GNU make does not look
+for an implicit rule for a phony target: a clean-clone ``.ci/run`` of commit
+8571f5a ran the tests, ran no sign-off at all and ended with status 0 after
+46 s. Fix: the runs are a static pattern rule (``$(RUNS): run-%:``), which a
+phony target keeps; ``make -n`` now lists both ``signoff run`` commands.
