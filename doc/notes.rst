@@ -388,3 +388,26 @@ for an implicit rule for a phony target: a clean-clone ``.ci/run`` of commit
 8571f5a ran the tests, ran no sign-off at all and ended with status 0 after
 46 s. Fix: the runs are a static pattern rule (``$(RUNS): run-%:``), which a
 phony target keeps; ``make -n`` now lists both ``signoff run`` commands.
+
+CI time: three attempts
+-----------------------
+
+CI is allowed 30 minutes and 150 CPU minutes on this 8-core machine.
+
+1. Clock generator of 252 MOS (from 384) and a swing bench of its own: the
+   clean-clone run of commit c0aefa5 took 25 min 5 s and 166 CPU minutes.
+2. The drawn cells' fingers joined, and KLU for the modulator transients:
+   the run of commit d3b04fd took 33 min 45 s and 224 CPU minutes on the same
+   machine, because the mismatch bench's swing sweep solved the whole
+   modulator at each of its points (19 to 20 minutes a mismatch run).
+3. The swing read from a ramp inside the transient, seven simulations at a
+   time, and the tests and the OTA's configuration beside the modulator's
+   sign-off: the run of commit 611e08e took 25 min 45 s and 173 CPU minutes.
+
+The CPU minutes stay over the budget, listed as ``ci_cpu_budget``. What is
+left is the 14 transients that the rows need (six dc, six mismatch, the
+ramp and the power run), about 240 time points a cycle of which about 190
+fall within a few ns of the clock edges, and a machine that runs each of
+them about 1.6 times slower when it is full. Not tried: a looser reltol or
+trtol (they moved the held samples, see above), bypass, and fewer MOS in the
+clock generator's switch drivers.

@@ -26,28 +26,35 @@ the rows in `signoff/pending` are not met or not built yet.
 
 ## Results
 
-The figures of this build come from single-bench runs (`signoff sim
-signoff/ambef.toml BENCH --corner CORNER`) with the drawn OTA and bias
-extracted and every other block as its schematic. `.ci/run` on a clean clone
-of commit c0aefa5 with the lock beside it and HOME unset took 25 min 5 s of
-wall time and 166 CPU minutes (user time from `time`) on this 8-core machine,
-over the 150 CPU minutes that CI allows, and ended SIGNOFF FAIL on row
-ota_cm_pm alone (a measure that took a 7 Hz crossing, mended since, see the
-design notes). It has not been run again after that fix.
+Every figure below is from one clean-clone run of `.ci/run` on commit 611e08e
+with the lock beside it and HOME unset, on this 8-core machine: 25 min 45 s
+of wall time and 173 CPU minutes (real and user time from `time`), over the
+150 CPU minutes that CI allows (listed as `ci_cpu_budget`). `signoff run
+signoff/ambef.toml` ended SIGNOFF OPEN and `signoff run signoff/ota.toml`
+SIGNOFF PASS. The modulator benches and every OTA row simulate the drawn OTA
+and bias from their extraction (fingers joined, see the design notes), and
+every other block as its schematic; the command labels a row "on the
+schematic" when any block of its run is a schematic.
 
-| Row | Limit | Worst figure | Corner | Run |
+| Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| dc_half | at most 3% FS | 0.754% FS | ss, -0.5 FS | `dc --corner ss --at u_fs=-0.5` |
-| mismatch_swing | at most 1 | 0.668 | ss, sample 2 of 6 | `mismatch --corner ss` |
-| mismatch_mean | at most 4% FS | 1.756% FS | ss, sample 4 of 6 | `mismatch --corner ss` |
-| power | at most 300 uW | 286.1 uW | tt, 1.8 V | `power --corner tt` |
-| ota_settling | at most 170 ns | 164.6 ns | ss, 0 C | `settling --corner ss` |
-| hold_settling (own row) | at most 150 ns | 144.4 ns | ss, 0 C | `settling --corner ss` |
-| ota_drawn_gain, ota_gain | at least 66 dB | 85.56 dB | ss, 70 C | `signoff run signoff/ota.toml` (SIGNOFF PASS) |
-| bias_startup | at most 10 us | 0 us | tt, 0 and 70 C | `startup --corner tt` |
-| thermal_inband (own row, estimate from .noise) | at most 5.0e-9 V^2 | 1.19e-8 V^2 | ff, 1.62 V, 70 C | schematic OTA, pending |
-| ota_gain_aim, ota_swing (own rows) | 86 dB, 1.0 V | 84.4 dB, 0.78 V | ff, 1.62 V, 70 C | schematic OTA, pending |
-| ramp_track, model, decimator and flow rows | | not measured on this build | | |
+| dc_half | at most 3% FS | 0.211% FS | ss, +0.5 FS | dc, OTA and bias extracted |
+| ramp_track | at most 1% FS | 0.028% FS | tt | ramp, OTA and bias extracted |
+| mismatch_swing | at most 1 | 0.612 | ss, sample 1 of 6 | mismatch, OTA and bias extracted |
+| mismatch_mean | at most 4% FS | 1.670% FS | ss, sample 3 of 6 | mismatch, OTA and bias extracted |
+| power | at most 300 uW | 288.2 uW | tt, 1.8 V | power, OTA and bias extracted |
+| ota_settling | at most 170 ns | 164.1 ns | ss, 0 C | settling, OTA extracted |
+| hold_settling (own row) | at most 150 ns | 143.6 ns | ss, 0 C | settling, OTA extracted |
+| ota_gain | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, OTA extracted |
+| ota_pm | at least 55 deg | 64.2 deg | ff, 0 C | ota_ac, OTA extracted |
+| ota_cm_pm | at least 55 deg | 89.7 deg | ff, 70 C | ota_ac, OTA extracted |
+| ota_drawn_gain (signoff/ota.toml) | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, Magic's extraction as written |
+| bias_startup | at most 10 us | 0 us | every corner, 0 and 70 C | startup, bias and OTA extracted |
+| thermal_inband (own row, estimate from .noise) | at most 5.0e-9 V^2 | 1.15e-8 V^2 | ff, 70 C | ota_ac, OTA extracted; missed, pending |
+| ota_gain_aim (own row) | at least 86 dB | 85.56 dB | ss, 70 C | ota_ac, OTA extracted; missed, pending |
+| ota_swing (own row) | at least 1.0 V | 0.83 V | ss, 70 C | ota_swing, OTA extracted; missed, pending |
+| ota_swing_low_supply (own row) | at least 1.0 V | 0.77 V | ff, 1.62 V, 70 C | ota_swing, OTA extracted; missed, pending |
+| model, decimator and flow rows | | not built yet | | pending |
 
 The OTA figures of the drawn configuration at ss, 1.62 V are 86.72 and
 85.56 dB of hold DC gain, 77.0 and 78.4 deg of phase margin and 1.14 and
@@ -125,15 +132,17 @@ other block as its schematic.
 
 ## Simulation cost
 
-The modulator has 616 MOS. A `dc` run at tt (60 us, 143 counted cycles after
-the supply ramp and reset) takes about 270 time points a cycle (41,735 points in the CI run's
-`dc` at tt, +0.5 FS) with gear
-integration and 8.5 CPU minutes on one thread (`signoff sim signoff/ambef.toml
-dc --corner tt --at u_fs=0.5`, timed while the CI run shared the machine).
-The whole CI run (`.ci/run` on a clean clone of commit e0cf8e4, with the lock
-beside it and HOME unset) took 1619 s of wall time for `make test` on this
-8-core machine: 29 s of tests, 1305 s for the spec check and 284 s for the
-planted fault. It ended `SIGNOFF OPEN`.
+The modulator has 484 MOS in its schematics; with the drawn OTA and bias it
+simulates 540 devices (Magic writes 210 for the two drawn cells, 56 once
+their fingers are joined). A run of 60 us (143 counted cycles after the
+supply ramp and reset) takes about 240 time points a cycle with gear
+integration, most of them within a few ns of the clock edges. In the CI run
+above the six dc runs took 10.5 to 11.6 minutes each, the six mismatch runs
+12.6 to 14.2 minutes and the ramp 14.9 minutes, against their benches' 30,
+30 and 40 minutes; an 8 us cut of such a run took 1.6 times its CPU time alone
+with four other runs beside it (design notes). `make test` runs the tests, the OTA's
+configuration and the modulator's at once, and the modulator's 14 long
+transients run seven at a time; its own part took 1540 s of the run.
 
 ## Not built yet
 
