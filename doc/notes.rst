@@ -408,6 +408,7 @@ The CPU minutes stay over the budget, listed as ``ci_cpu_budget``. What is
 left is the 14 transients that the rows need (six dc, six mismatch, the
 ramp and the power run), about 240 time points a cycle of which about 190
 fall within a few ns of the clock edges, and a machine that runs each of
-them about 1.6 times slower when it is full. Not tried: a looser reltol or
-trtol (they moved the held samples, see above), bypass, and fewer MOS in the
-clock generator's switch drivers.
+them about 1.6 times slower when it is full. Tried and not kept: a looser
+trtol and bypass (they moved the held samples, see above). Not tried: a
+looser reltol in sign-off runs, and fewer MOS in the clock generator's switch
+drivers.
