@@ -33,6 +33,10 @@ crossings`` on commit c2f8397, whose cells are those of the sign-off build.
 "Met" and "missed" are the verdicts that the command printed against a row's
 limit. Where a figure has no row there, the verdict names the plan's budget or
 the project's own row of the same name in the modulator configuration.
+Since that run the swing bench reads a slow ramp instead of a dc sweep (at
+ss one 10 mV step lower, see the design notes) and the OTA's switches are
+written out as transistors (the same devices); the crossings were not run
+again after either change.
 
 ================ ========= ================ =================================================== =========================
 Block            Bench     Crossing         Figure                                              Verdict
