@@ -412,3 +412,16 @@ them about 1.6 times slower when it is full. Tried and not kept: a looser
 trtol and bypass (they moved the held samples, see above). Not tried: a
 looser reltol in sign-off runs, and fewer MOS in the clock generator's switch
 drivers.
+
+Mismatch of the joined fingers
+------------------------------
+
+The first netlist of joined fingers gave each joined device ``m`` alone. The
+kit's transistor subcircuits scale their mismatch draw by
+1/sqrt(l*w*mult) and do not see ``m``, so in the mismatch bench a device of
+36 joined fingers drew the spread of one finger, six times its mean's
+(the CI run of 611e08e, whose mismatch figures are therefore pessimistic for
+the OTA and bias). Fix: each joined device also carries ``mult`` equal to its
+finger count, which gives one draw with the spread of the fingers' mean; it
+enters only the kit's mismatch terms, so the runs without mismatch are
+unchanged.

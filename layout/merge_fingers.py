@@ -6,7 +6,8 @@
 # Fingers with the same gate, bulk, model, w and l whose drain and source join the same two
 # nets are one device with m fingers: each finger carries the same current, and the junction
 # areas and perimeters enter the model linearly, so m copies of the mean finger have the
-# same currents and charges as the fingers apart. A finger drawn the other way round has its
+# same currents and charges as the fingers apart. Its mismatch is one draw for the m fingers,
+# with the spread of their mean (mult). A finger drawn the other way round has its
 # drain and source, and their areas and perimeters, exchanged before it joins its group.
 # Every other line (capacitors, resistors, MIM capacitors) is copied as Magic wrote it.
 # This file is generated at build time and is never committed.
@@ -70,7 +71,9 @@ def merge(lines):
         drain, gate, source, bulk, model, width, length = item
         count = group["count"]
         mean = " ".join(f"{key}={group['area'][key] / count:.9g}" for key in JUNCTION)
-        multiplier = f" m={count:g}" if count != 1 else ""
+        # m multiplies the device; the kit's subcircuit scales its mismatch draw by 1/sqrt(l*w*mult),
+        # so mult gives the joined device the spread of its fingers' mean
+        multiplier = f" m={count:g} mult={count:g}" if count != 1 else ""
         text.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} {mean} w={width} l={length}{multiplier}")
     return text, len(groups)
 

@@ -36,6 +36,8 @@ def test_parallel_fingers_join_with_their_areas_summed():
     assert float(params["as"]) * 3 == pytest.approx(0.4)
     assert float(params["pd"]) * 3 == pytest.approx(3.6)
     assert (params["w"], params["l"]) == ("1", "0.5")
+    # the kit scales the mismatch draw by 1/sqrt(l*w*mult)
+    assert params["mult"] == "3"
 
 
 def test_other_lines_are_kept():
