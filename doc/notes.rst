@@ -402,7 +402,9 @@ CI is allowed 30 minutes and 150 CPU minutes on this 8-core machine.
    modulator at each of its points (19 to 20 minutes a mismatch run).
 3. The swing read from a ramp inside the transient, seven simulations at a
    time, and the tests and the OTA's configuration beside the modulator's
-   sign-off: the run of commit 611e08e took 25 min 45 s and 173 CPU minutes.
+   sign-off: the run of commit 611e08e took 25 min 45 s and 173 CPU minutes,
+   and the run of 24db409 (the same runs, mismatch drawn right for the
+   joined fingers) 26 min 55 s and 183 CPU minutes.
 
 The CPU minutes stay over the budget, listed as ``ci_cpu_budget``. What is
 left is the 14 transients that the rows need (six dc, six mismatch, the

@@ -26,9 +26,9 @@ the rows in `signoff/pending` are not met or not built yet.
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on commit 611e08e
-with the lock beside it and HOME unset, on this 8-core machine: 25 min 45 s
-of wall time and 173 CPU minutes (real and user time from `time`), over the
+Every figure below is from one clean-clone run of `.ci/run` on commit 24db409
+with the lock beside it and HOME unset, on this 8-core machine: 26 min 55 s
+of wall time and 183 CPU minutes (real and user time from `time`), over the
 150 CPU minutes that CI allows (listed as `ci_cpu_budget`). `signoff run
 signoff/ambef.toml` ended SIGNOFF OPEN and `signoff run signoff/ota.toml`
 SIGNOFF PASS. The modulator benches and every OTA row simulate the drawn OTA
@@ -40,8 +40,8 @@ schematic" when any block of its run is a schematic.
 |---|---|---|---|---|
 | dc_half | at most 3% FS | 0.211% FS | ss, +0.5 FS | dc, OTA and bias extracted |
 | ramp_track | at most 1% FS | 0.028% FS | tt | ramp, OTA and bias extracted |
-| mismatch_swing | at most 1 | 0.612 | ss, sample 1 of 6 | mismatch, OTA and bias extracted |
-| mismatch_mean | at most 4% FS | 1.670% FS | ss, sample 3 of 6 | mismatch, OTA and bias extracted |
+| mismatch_swing | at most 1 | 0.494 | ss, sample 1 of 6 | mismatch, OTA and bias extracted |
+| mismatch_mean | at most 4% FS | 2.053% FS | ss, sample 1 of 6 | mismatch, OTA and bias extracted |
 | power | at most 300 uW | 288.2 uW | tt, 1.8 V | power, OTA and bias extracted |
 | ota_settling | at most 170 ns | 164.1 ns | ss, 0 C | settling, OTA extracted |
 | hold_settling (own row) | at most 150 ns | 143.6 ns | ss, 0 C | settling, OTA extracted |
@@ -137,12 +137,12 @@ simulates 540 devices (Magic writes 210 for the two drawn cells, 56 once
 their fingers are joined). A run of 60 us (143 counted cycles after the
 supply ramp and reset) takes about 240 time points a cycle with gear
 integration, most of them within a few ns of the clock edges. In the CI run
-above the six dc runs took 10.5 to 11.6 minutes each, the six mismatch runs
-12.6 to 14.2 minutes and the ramp 14.9 minutes, against their benches' 30,
+above the six dc runs took 11.2 to 12.4 minutes each, the six mismatch runs
+13.9 to 14.5 minutes and the ramp 16.6 minutes, against their benches' 30,
 30 and 40 minutes; an 8 us cut of such a run took 1.6 times its CPU time alone
 with four other runs beside it (design notes). `make test` runs the tests, the OTA's
 configuration and the modulator's at once, and the modulator's 14 long
-transients run seven at a time; its own part took 1540 s of the run.
+transients run seven at a time; its own part took 1611 s of the run.
 
 ## Not built yet
 
