@@ -291,6 +291,9 @@ let gm_lin = mag({$firstplot}.gmd)
 meas ac gm_s find gm_lin at=1000
 let cf_lin = {$firstplot}.cfm
 meas ac cf_f find cf_lin at=1000
+* compute feedback factor, for the model's summing-node capacitance
+let beta_lin = mag({$firstplot}.hdc)
+meas ac beta_c find beta_lin at=1000
 
 let gain_db = gain_hold
 * margins folded into -180 to 180, since leakage at 1 Hz can start the unwrapped phase a turn away
@@ -328,6 +331,7 @@ echo "noise_compute_v2 = $&noise_compute" > noise.txt
 echo "noise_hold_v2 = $&noise_hold" >> noise.txt
 echo "cf_pf = $&cf_pf" >> noise.txt
 echo "temp_c = $&temp_c" >> noise.txt
+echo "beta_compute = $&beta_c" >> noise.txt
 
 .endc
 .end
