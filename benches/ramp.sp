@@ -12,8 +12,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* KLU solves the modulator's matrix in less time than the default solver (design notes)
+* KLU, device bypass and a looser truncation-error limit cut the modulator's CPU time by a
+* third, and kept the dc bench's weighted mean to five digits (design notes)
 option klu
+option bypass=1 trtol=10
 save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1)
 tran 10n 80u
 
