@@ -12,7 +12,7 @@ CROSSINGS ?= ss_cold ss_hot ff_hot_low ff_cold_high ss_passives_low ff_passives_
 CROSSING_BENCHES ?= startup ota_ac ota_swing settling cmp cmpnet clk dc
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-.PHONY: sim test pytest signoff pending plots layout extracted picture crossings $(RUNS)
+.PHONY: sim test pytest signoff pending plots layout extracted picture crossings decimator flow $(RUNS)
 
 # modulator at typical on a DC input of +0.5 FS
 sim: extracted
@@ -72,3 +72,12 @@ build/crossings/%.log:
 	@$(SIGNOFF) sim benches/crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 		--out build/crossings/$* > $@ 2>&1 || echo "exit status $$?" >> $@
 	@echo "== $* done"
+
+# decimator benches in Icarus, into build/decimator and build/decimator_reset
+decimator:
+	$(PYTHON) benches/decimator/run.py words
+	$(PYTHON) benches/decimator/run.py reset
+
+# the decimator through the stock OpenROAD flow into build/flow, on two threads
+flow:
+	$(PYTHON) flow/run.py

@@ -1,24 +1,26 @@
+// word is two's complement, but no port is declared signed, because OpenSTA rejects a signed
+// port in the synthesised netlist
 module ambef_sinc3 (
-    input  logic               phi1,
-    input  logic               rst_n,
-    input  logic               bit_in,
-    output logic signed [23:0] word,
-    output logic               word_valid
+    input  logic        phi1,
+    input  logic        rst_n,
+    input  logic        bit_in,
+    output logic [23:0] word,
+    output logic        word_valid
 );
 
   localparam int WIDTH = 24;
-  localparam logic signed [WIDTH-1:0] PLUS_ONE = 1;
-  localparam logic signed [WIDTH-1:0] MINUS_ONE = -1;
+  localparam logic [WIDTH-1:0] PLUS_ONE = 1;
+  localparam logic [WIDTH-1:0] MINUS_ONE = {WIDTH{1'b1}};
 
   logic [1:0] reset_sync;
   logic       core_rst_n;
 
-  logic signed [WIDTH-1:0] integrator1, integrator2, integrator3;
-  logic signed [WIDTH-1:0] sum1, sum2, sum3;
-  logic signed [WIDTH-1:0] delay1, delay2, delay3;
-  logic signed [WIDTH-1:0] comb1, comb2, comb3;
-  logic [6:0]              phase;
-  logic                    last;
+  logic [WIDTH-1:0] integrator1, integrator2, integrator3;
+  logic [WIDTH-1:0] sum1, sum2, sum3;
+  logic [WIDTH-1:0] delay1, delay2, delay3;
+  logic [WIDTH-1:0] comb1, comb2, comb3;
+  logic [6:0]       phase;
+  logic             last;
 
   // reset synchroniser
   always_ff @(posedge phi1 or negedge rst_n) begin

@@ -16,10 +16,10 @@ class BenchError(Exception):
     pass
 
 
-def run(command, folder, what):
+def run(command, folder, what, cwd=None):
     try:
-        result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True,
-                                text=True, timeout=60 * MINUTES)
+        result = subprocess.run([str(part) for part in command], cwd=cwd or folder,
+                                capture_output=True, text=True, timeout=60 * MINUTES)
     except FileNotFoundError:
         raise BenchError(f"{what}: {command[0]} is not installed") from None
     except subprocess.TimeoutExpired:
@@ -50,7 +50,7 @@ def words_bench(folder, options):
         stale.unlink(missing_ok=True)
     run(["vvp", "-n", program, f"+params={params}", f"+bits={bits}", f"+words={words}"],
         folder, "simulate")
-    print(run([sys.executable, "-m", "ambef.sinc3", bits, words], ROOT, "compare"), end="")
+    print(run([sys.executable, "-m", "ambef.sinc3", bits, words], folder, "compare", ROOT), end="")
 
 
 def reset_bench(folder, options):
@@ -58,7 +58,11 @@ def reset_bench(folder, options):
     run(["iverilog", "-g2012", "-o", program, existing(RTL), existing(HERE / "tb_reset.sv")],
         folder, "compile")
     output = run(["vvp", "-n", program], folder, "simulate")
+    for name, value in reset_figures(output).items():
+        print(f"{name} = {value}")
 
+
+def reset_figures(output):
     figures = {}
     for name in ("unknown_bits", "checked_samples"):
         found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
@@ -67,8 +71,7 @@ def reset_bench(folder, options):
         figures[name] = int(found[0])
     if figures["checked_samples"] < 1:
         raise BenchError("simulate: no output was checked")
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    return figures
 
 
 BENCHES = {"words": words_bench, "reset": reset_bench}

@@ -2,16 +2,18 @@
 
 module tb_decimator;
 
+  // about eight edges of reset and synchroniser, and the last word's strobe within the run
   localparam int WORDS = 100;
+  localparam int EDGES = 128 * WORDS + 12;
   localparam real PI = 3.141592653589793;
 
-  logic              phi1 = 1'b0;
-  logic              rst_n;
-  real               u = 0.0;
-  logic              bit_out;
-  logic              bit_in;
-  logic signed [23:0] word;
-  logic              word_valid;
+  logic        phi1 = 1'b0;
+  logic        rst_n;
+  real         u = 0.0;
+  logic        bit_out;
+  logic        bit_in;
+  logic [23:0] word;
+  logic        word_valid;
 
   integer bits_file, words_file, edge_count = 0;
   reg [1023:0] bits_path, words_path;
@@ -57,7 +59,7 @@ module tb_decimator;
     #1 rst_n = 1'b0;
     #1999 rst_n = 1'b1;
 
-    wait (edge_count == 8 + 128 * WORDS + 4);
+    wait (edge_count == EDGES);
     #1;
     $fdisplay(bits_file, "end %0d", edge_count);
     $fdisplay(words_file, "end %0d", edge_count);

@@ -8,7 +8,7 @@ module tb_reset;
   logic               phi1;
   logic               rst_n;
   logic               bit_in;
-  logic signed [23:0] word;
+  logic        [23:0] word;
   logic               word_valid;
 
   logic [15:0] lfsr = 16'hace1;

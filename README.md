@@ -54,7 +54,9 @@ schematic" when any block of its run is a schematic.
 | ota_gain_aim (own row) | at least 86 dB | 85.56 dB | ss, 70 C | ota_ac, OTA extracted; missed, pending |
 | ota_swing (own row) | at least 1.0 V | 0.83 V | ss, 70 C | ota_swing, OTA extracted; missed, pending |
 | ota_swing_low_supply (own row) | at least 1.0 V | 0.77 V | ff, 1.62 V, 70 C | ota_swing, OTA extracted; missed, pending |
-| model, decimator and flow rows | | not built yet | | pending |
+| model rows | | not built yet | | pending |
+| decimator_bench, decimator_coverage | | not run, the model is not built yet | | pending |
+| decimator_reset, flow_route, flow_setup, flow_hold | | not in this CI run | | see doc/decimator.rst |
 
 The OTA figures of the drawn configuration at ss, 1.62 V are 86.72 and
 85.56 dB of hold DC gain, 77.0 and 78.4 deg of phase margin and 1.14 and
@@ -146,10 +148,12 @@ transients run seven at a time; its own part took 1611 s of the run.
 
 ## Not built yet
 
-The real-number model and its rows, the sinc3 decimator with its bench, reset
-test and flow, and the logic and model faults are listed in `signoff/pending`,
-which CI prints, together with the figures of this build that miss the
-project's own rows or the plan. The design review's table is in
+The real-number model and its rows and the model fault are listed in
+`signoff/pending`, which CI prints, together with the figures of this build
+that miss the project's own rows or the plan. The sinc3 decimator, its bench
+around the model, its reset test and its OpenROAD flow are described in
+`doc/decimator.rst` with their figures from `signoff sim`; its bench waits for
+the model. The design review's table is in
 `doc/design_review.rst`, the failures met during design in `doc/notes.rst`,
 the thermal noise estimate in `doc/noise.rst` and the crossings of the ranges
 in `doc/crossings.rst`.
