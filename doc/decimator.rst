@@ -122,9 +122,10 @@ Results
      - routed design, 5% derate, a removal check from the synchroniser
 
 The routed design has 1445 cells, 178 of them flip-flops, with fill and taps.
-The whole flow took 275 s of wall time and 425 s of CPU time alone on the
-machine, of which pin access took about a minute in global routing and again
-in detailed routing.
+In two runs through ``signoff sim`` the flow took 275 and 294 s of wall time
+and 425 and 464 s of CPU time, and the two timing runs a few seconds more. Pin
+access takes about a minute of it in global routing and again in detailed
+routing.
 
 With the first comb's delay register loaded on every bit (the planted fault
 tests/faults/sinc3_comb_delay.patch), the decimator bench gives 100 failures
