@@ -297,7 +297,8 @@ module ambef_model (
         solved = in_segment(ERROR, part, s);
       end
       if (!solved)
-        $fatal(1, "ambef_model: cycle %0d: no static solution near %g V in 8 segments", cycle, ideal);
+        $fatal(1, "ambef_model: cycle %0d: no static solution near %g V in 8 segments",
+               cycle, ideal);
 
       // settling from the output short
       s = s * (1.0 - residual(SETTLE, s < 0.0 ? -s : s));

@@ -15,7 +15,7 @@ module tb_model;
 
   always #(PERIOD_NS / 2) phi1 = ~phi1;
 
-  // plusargs, refused unless whole numbers
+  // plusargs, refused unless the whole value parses
   function automatic real real_arg(input string name);
     string text, rest;
     real value;
@@ -35,7 +35,7 @@ module tb_model;
   endfunction
 
   initial begin
-    string out_path, trace_path, text;
+    string out_path, trace_path;
     int    out, trace, cycles;
     bit    sine;
     real   level, amplitude, frequency;
@@ -58,7 +58,7 @@ module tb_model;
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace = $fopen(trace_path, "w");
       if (trace == 0) $fatal(1, "tb_model: cannot write %s", trace_path);
-      $fdisplay(trace, "cycle u held sampled decided bit");
+      $fdisplay(trace, "cycle u s h w bit");
     end
 
     // reset for two edges, released between edges so that the next edge is cycle 0

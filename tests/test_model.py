@@ -50,10 +50,11 @@ def test_sndr_of_two_tones():
     # a second tone in band is all the noise, so SNDR is the ratio of the amplitudes
     samples = 2 ** 14
     signal = tone(0.5, 13, samples)
-    assert model.sndr_db(signal + tone(0.5e-3, 41, samples, 1.0), 13, 128) == pytest.approx(60.0, abs=0.01)
-    assert model.sndr_db(signal + tone(0.25, 41, samples), 13, 128) == pytest.approx(6.0206, abs=0.01)
-    assert model.sndr_db(tone(0.25, 13, samples) + tone(0.5, 41, samples), 13, 128) == pytest.approx(
-        -6.0206, abs=0.01)
+    other = tone(0.5e-3, 41, samples, 1.0)
+    assert model.sndr_db(signal + other, 13, 128) == pytest.approx(60.0, abs=0.01)
+    other = tone(0.25, 41, samples)
+    assert model.sndr_db(signal + other, 13, 128) == pytest.approx(6.0206, abs=0.01)
+    assert model.sndr_db(signal / 2 + 2 * other, 13, 128) == pytest.approx(-6.0206, abs=0.01)
 
 
 def test_sndr_ignores_out_of_band_and_dc():
@@ -237,9 +238,9 @@ def test_ideal_model_is_the_logical_loop(tmp_path):
     assert np.max(np.abs(trace["u"] - u)) < 1e-12
     assert np.array_equal(bits, v)
     assert np.array_equal(trace["bit"], (v > 0).astype(float))
-    assert np.max(np.abs(trace["held"] / VFS - s)) < 1e-12
-    assert np.max(np.abs(trace["sampled"] - trace["held"])) == 0.0
-    assert np.max(np.abs(trace["decided"] - w)) < 1e-10
+    assert np.max(np.abs(trace["s"] / VFS - s)) < 1e-12
+    assert np.max(np.abs(trace["h"] - trace["s"])) == 0.0
+    assert np.max(np.abs(trace["w"] - w)) < 1e-10
     # both bits are met, and w reaches far past the quantizer's range
     assert 0 < np.count_nonzero(v > 0) < cycles
     assert np.max(np.abs(w)) > 4.0
@@ -279,8 +280,10 @@ def reference_loop(params, u):
         w = (x - c * (2 * h_last + h_before) / (K * vfs)
              + params["cmp_offset_v"] * params["cmp_attenuation"] / vfs)
         d = 1.0 if w >= 0 else -1.0
-        charge_p = c * (params["cu_p"] * x * vfs - params["cr_p"] * d * vfs) / 2 + params["cb_n"] * h_n + q_n[i]
-        charge_n = -c * (params["cu_n"] * x * vfs - params["cr_n"] * d * vfs) / 2 + params["cb_p"] * h_p + q_p[i]
+        charge_p = (c * (params["cu_p"] * x - params["cr_p"] * d) * vfs / 2
+                    + params["cb_n"] * h_n + q_n[i])
+        charge_n = (-c * (params["cu_n"] * x - params["cr_n"] * d) * vfs / 2
+                    + params["cb_p"] * h_p + q_p[i])
         ideal = charge_p / cf_p[j] - charge_n / cf_n[j]
         ratio = 0.5 * sum(
             (params[f"cu_{side}"] + params[f"cr_{side}"] + params[f"cb_{side}"] + cf[i] + cf[j]
@@ -332,11 +335,24 @@ def test_model_follows_the_loop_equations(tmp_path):
     s, h, w, d = reference_loop(params, trace["u"])
 
     assert np.array_equal(trace["bit"], (d > 0).astype(float))
-    assert trace["held"] == pytest.approx(s, rel=1e-9, abs=1e-13)
-    assert trace["sampled"] == pytest.approx(h, rel=1e-9, abs=1e-13)
-    assert trace["decided"] == pytest.approx(w, rel=1e-9, abs=1e-12)
+    assert trace["s"] == pytest.approx(s, rel=1e-9, abs=1e-13)
+    assert trace["h"] == pytest.approx(h, rel=1e-9, abs=1e-13)
+    assert trace["w"] == pytest.approx(w, rel=1e-9, abs=1e-12)
     # the end segments of the ota curve are reached
     assert np.count_nonzero(np.abs(s) > 0.5) > 3
+
+
+@needs_iverilog
+def test_cb_error_leaks_quantization_noise(tmp_path):
+    # Cb 0.05% large makes NTF(1) = -1e-3, which leaks the error unshaped into the band
+    params = model.read_params(IDEAL)
+    params["cb_p"] *= 1.0005
+    params["cb_n"] *= 1.0005
+    model.write_params(tmp_path / "leaky.params", params)
+    _, bin_, ideal = model.run_sweep(IDEAL, tmp_path / "ideal", amplitudes=[0.7])
+    _, _, leaky = model.run_sweep(tmp_path / "leaky.params", tmp_path / "leaky", amplitudes=[0.7])
+    loss = model.sndr_db(ideal[0], bin_) - model.sndr_db(leaky[0], bin_)
+    assert 11.0 < loss < 15.0
 
 
 @needs_iverilog
@@ -351,7 +367,7 @@ def test_noise_is_seeded_with_its_variances(tmp_path):
     assert np.array_equal(bits, again)
 
     trace = measure.read_table(tmp_path / "first.trace")
-    held, sampled = trace["held"], trace["sampled"]
+    held, sampled = trace["s"], trace["h"]
     assert np.std(sampled - held) == pytest.approx(2e-3, rel=0.1)
 
     # the held error less its noiseless value is compute noise plus k times the input noise
