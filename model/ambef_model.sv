@@ -9,6 +9,7 @@ module ambef_model (
 
   localparam real K = 0.25;
   localparam int ROWS = 64;
+  localparam int LINE = 4096;
   localparam int ERROR = 0;
   localparam int SETTLE = 1;
   localparam int HOLD = 2;
@@ -60,13 +61,15 @@ module ambef_model (
 
   task automatic split(input string line);
     int start;
+    bit comment;
     words.delete();
     start = -1;
-    for (int i = 0; i <= line.len(); i++) begin
-      if (i == line.len() || is_space(line[i]) || line[i] == "#") begin
+    comment = 0;
+    for (int i = 0; i <= line.len() && !comment; i++) begin
+      comment = i < line.len() && line[i] == "#";
+      if (i == line.len() || comment || is_space(line[i])) begin
         if (start >= 0) words.push_back(line.substr(start, i - 1));
         start = -1;
-        if (i < line.len() && line[i] == "#") break;
       end else if (start < 0) begin
         start = i;
       end
@@ -126,6 +129,7 @@ module ambef_model (
 
   task automatic read_params();
     int    file;
+    reg    [8*LINE-1:0] buffer;
     string line, key, rest;
     string required[$];
     real   x, y;
@@ -137,32 +141,35 @@ module ambef_model (
     if (file == 0) $fatal(1, "%s: cannot open", params_path);
 
     line_number = 0;
-    rows = '{0, 0, 0};
-    while ($fgets(line, file) > 0) begin
+    for (int curve = 0; curve < 3; curve++) rows[curve] = 0;
+    // Icarus 12 reads lines only into a vector
+    while ($fgets(buffer, file) > 0) begin
       line_number++;
+      line = buffer;
+      if (line.len() == LINE && line[LINE - 1] != 8'h0a)
+        refuse($sformatf("longer than %0d characters", LINE));
       split(line);
-      if (words.size() == 0) continue;
-      key = words[0];
-
-      if (key == "ota_error" || key == "settle" || key == "hold") begin
-        if (words.size() != 3) refuse($sformatf("expected '%s X Y'", key));
-        number(words[1], x);
-        number(words[2], y);
-        add_row(key, key == "ota_error" ? ERROR : key == "settle" ? SETTLE : HOLD, x, y);
-        continue;
+      if (words.size() > 0) begin
+        key = words[0];
+        if (key == "ota_error" || key == "settle" || key == "hold") begin
+          if (words.size() != 3) refuse($sformatf("expected '%s X Y'", key));
+          number(words[1], x);
+          number(words[2], y);
+          add_row(key, key == "ota_error" ? ERROR : key == "settle" ? SETTLE : HOLD, x, y);
+        end else begin
+          if (was_seen(key)) refuse($sformatf("'%s' is given twice", key));
+          seen.push_back(key);
+          if (words.size() != 2) refuse($sformatf("expected '%s VALUE'", key));
+          if (key == "seed") begin
+            if ($sscanf(words[1], "%d%s", seed, rest) != 1)
+              refuse($sformatf("'%s' is not a whole number", words[1]));
+          end else begin
+            number(words[1], x);
+            set_scalar(key, x, known);
+            if (!known) refuse($sformatf("unknown key '%s'", key));
+          end
+        end
       end
-
-      if (was_seen(key)) refuse($sformatf("'%s' is given twice", key));
-      seen.push_back(key);
-      if (words.size() != 2) refuse($sformatf("expected '%s VALUE'", key));
-      if (key == "seed") begin
-        if ($sscanf(words[1], "%d%s", seed, rest) != 1)
-          refuse($sformatf("'%s' is not a whole number", words[1]));
-        continue;
-      end
-      number(words[1], x);
-      set_scalar(key, x, known);
-      if (!known) refuse($sformatf("unknown key '%s'", key));
     end
     $fclose(file);
 
