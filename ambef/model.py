@@ -185,6 +185,8 @@ def hann(count):
 
 
 def band_bins(samples, osr):
+    if osr < 1:
+        raise ModelError(f"OSR {osr} is not positive")
     bins = samples // (2 * osr)
     if bins < 8:
         raise ModelError(f"{samples} samples at OSR {osr} leave {bins} bins in band")

@@ -104,6 +104,8 @@ def test_sndr_refuses_bad_input():
         model.sndr_db(np.full(samples, np.nan), 13, 128)
     with pytest.raises(ModelError):
         model.sndr_db(np.ones(10), 3, 1)
+    with pytest.raises(ModelError):
+        model.sndr_db(tone(0.5, 13, samples), 13, 0)
 
 
 def test_spectrum_reads_dbfs():
@@ -449,15 +451,15 @@ def test_sweep_command(tmp_path, monkeypatch, capsys):
     assert len(spectrum) == 1 + 2 ** 11 + 1
 
 
-def test_sweep_command_fails_without_simulator(tmp_path, monkeypatch, capsys):
+def test_sweep_command_fails_when_the_build_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(model, "SOURCES", (tmp_path / "none.sv",))
     assert model.main(["sweep", str(IDEAL), "--out", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
 
-# external check: chapter 6 of "Multi-path and error-feedback sigma-delta modulators",
-# section 6.2, Table 6.1, second-order DQEFM with a 1-bit quantizer and 65536 samples; the
-# table gives peak SNR, so harmonics are left out of the model's figure here
+# external check: "Multi-path and error-feedback sigma-delta modulators", section 6.2, whose
+# table gives the peak SNR and overload level of the second-order DQEFM with a 1-bit quantizer
+# and 65536 samples; harmonics are left out of the model's SNR figure here
 
 THESIS_SAMPLES = 65536
 THESIS_PEAK_DB = {64: 74.0, 128: 88.0, 256: 103.0}
