@@ -8,7 +8,7 @@ module ambef_model (
 );
 
   localparam real K = 0.25;
-  localparam int ROWS = 64;
+  localparam int ROWS = 512;
   localparam int LINE = 4096;
   localparam int ERROR = 0;
   localparam int SETTLE = 1;
@@ -28,6 +28,7 @@ module ambef_model (
   int  seed;
 
   real ratio[3];
+  real loaded[3][ROWS];
   real deviation_input, deviation_compute, deviation_hold;
 
   // loop state: charge that each Cf took in its own compute, Cb samples, comparator copy
@@ -221,6 +222,19 @@ module ambef_model (
            / (curve_x[curve][i + 1] - curve_x[curve][i]);
   endfunction
 
+  // segment of the static curve whose values of s + ratio*e(s) bracket x, end segments run on
+  function int bracket(input int cap, input real x);
+    int low, high, middle;
+    low = 0;
+    high = rows[ERROR] - 2;
+    while (low < high) begin
+      middle = (low + high + 1) / 2;
+      if (x > loaded[cap][middle]) low = middle;
+      else high = middle - 1;
+    end
+    return low;
+  endfunction
+
   // noise
   // ngspice's trnoise can't be seeded, so the noise is drawn here from the seed in the file.
   // Its variances are estimates from .noise of each phase's configuration.
@@ -237,6 +251,15 @@ module ambef_model (
       ratio[j] = 0.5 * (cu_p + cr_p + cb_p + cf_p[(j + 1) % 3] + cf_p[j] + cpar_p) / cf_p[j]
                + 0.5 * (cu_n + cr_n + cb_n + cf_n[(j + 1) % 3] + cf_n[j] + cpar_n) / cf_n[j];
 
+    // s + ratio*e(s) at each row, which must rise for the static solution to be unique
+    for (int j = 0; j < 3; j++)
+      for (int row = 0; row < rows[ERROR]; row++) begin
+        loaded[j][row] = curve_x[ERROR][row] + ratio[j] * curve_y[ERROR][row];
+        if (row > 0 && loaded[j][row] <= loaded[j][row - 1])
+          $fatal(1, "%s: ota_error row %0d: the loaded output s + ratio*e(s) falls", params_path,
+                 row + 1);
+      end
+
     deviation_input = $sqrt(noise_input_v2);
     deviation_compute = $sqrt(noise_compute_v2);
     deviation_hold = $sqrt(noise_hold_v2);
@@ -246,7 +269,6 @@ module ambef_model (
 
   always @(posedge phi1 or negedge rst_n) begin
     int  j, i, part;
-    bit  solved;
     real c, d, u_v, w, charge_p, charge_n, ideal, gradient, s, h;
     real input_noise, compute_noise, hold_noise;
 
@@ -290,22 +312,13 @@ module ambef_model (
       q_n[i] = 0.0;
 
       // static error of the ota
-      // s + ratio*e(s) = ideal is solved on one segment of the curve at a time, starting from
-      // the segment of the ideal value, until the solution lies in the segment it came from.
+      // s + ratio*e(s) = ideal, which rises with s, is solved on the segment whose ends bracket it
       ideal = charge_p / cf_p[j] - charge_n / cf_n[j];
-      s = ideal;
-      solved = 0;
-      for (int step = 0; step < 8 && !solved; step++) begin
-        part = segment(ERROR, s);
-        gradient = (curve_y[ERROR][part + 1] - curve_y[ERROR][part])
-                   / (curve_x[ERROR][part + 1] - curve_x[ERROR][part]);
-        s = (ideal - ratio[j] * (curve_y[ERROR][part] - gradient * curve_x[ERROR][part]))
-            / (1.0 + ratio[j] * gradient);
-        solved = in_segment(ERROR, part, s);
-      end
-      if (!solved)
-        $fatal(1, "ambef_model: cycle %0d: no static solution near %g V in 8 segments",
-               cycle, ideal);
+      part = bracket(j, ideal);
+      gradient = (curve_y[ERROR][part + 1] - curve_y[ERROR][part])
+                 / (curve_x[ERROR][part + 1] - curve_x[ERROR][part]);
+      s = (ideal - ratio[j] * (curve_y[ERROR][part] - gradient * curve_x[ERROR][part]))
+          / (1.0 + ratio[j] * gradient);
 
       // settling from the output short
       s = s * (1.0 - residual(SETTLE, s < 0.0 ? -s : s));
