@@ -180,6 +180,7 @@ def static_error(folder):
 COMPUTE_READ = 189.3125e-9
 HOLD_START = 195.3125e-9
 TAIL_STEP = 9.5e-9
+TAIL_RESOLUTION = 3e-5
 STEP_PAIRS = ((3, 4), (6, 7))
 
 
@@ -187,6 +188,9 @@ def settled_value(time, vod, end):
     # the compute tail is close to one exponential, so three reads a step apart give its end value
     v1, v2, v3 = measure.sample(time, vod, np.array([end - 2 * TAIL_STEP, end - TAIL_STEP, end]))
     d1, d2 = v2 - v1, v3 - v2
+    # a tail that moves less than the deck's tolerances resolve is settled
+    if max(abs(d1), abs(d2)) < TAIL_RESOLUTION * abs(v3):
+        return v3
     if d1 == 0 or d2 / d1 <= 0 or d2 / d1 >= 0.95:
         raise BenchError(f"settle.dat: the tail before {end:.6g} s is not a settling exponential "
                          f"({v1:.7g}, {v2:.7g}, {v3:.7g} V)")
