@@ -356,6 +356,11 @@ def bench_agreement(env):
     bits = post._bits(table, source, meta, measure.DC_BITS)
     loop = dict(post._loop_error(table, source, meta))
 
+    trace = read_trace(folder / "model_dc" / "bits.trace", measure.DC_BITS)
+    if not np.array_equal(np.where(trace["bit"] > 0, 1.0, -1.0), model_bits):
+        raise BenchError("model_dc: bits.trace and bits.txt disagree")
+    model_loop = measure.loop_error_pct(trace["s"], model_bits, trace["u"])
+
     count = min(len(bits), len(model_bits))
     differ = np.nonzero(bits[:count] != model_bits[:count])[0]
     first = int(differ[0]) if len(differ) else count
@@ -365,7 +370,34 @@ def bench_agreement(env):
         ("model_mean_fs", model_mean),
         ("first_differing_cycle", first),
         ("loop_error_pct", loop["loop_error_pct"]),
+        ("model_loop_error_pct", model_loop),
     ]
+
+
+TRACE_COLUMNS = ("cycle", "u", "s", "h", "w", "bit")
+
+
+def read_trace(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != TRACE_COLUMNS:
+        raise BenchError(f"{path}: line 1: expected the columns {' '.join(TRACE_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != len(TRACE_COLUMNS) or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path}: line {number}: expected {len(TRACE_COLUMNS)} numbers")
+        rows.append(values)
+    if len(rows) < count:
+        raise BenchError(f"{path}: {len(rows)} cycles, fewer than {count}")
+    table = np.array(rows[:count])
+    return {name: table[:, index] for index, name in enumerate(TRACE_COLUMNS)}
 
 
 def read_bits(path):

@@ -1,0 +1,202 @@
+import numpy as np
+import pytest
+
+from ambef import blocks, measure
+from conftest import write_wrdata
+
+
+# settled value of a compute tail
+
+def tail(final, residual, tau, end=200e-9):
+    time = np.linspace(0, end, 2001)
+    return time, final * (1 - residual * np.exp(-(time - end) / tau))
+
+
+@pytest.mark.parametrize("final", [0.95, -0.3])
+def test_settled_value_of_an_exponential(final):
+    time, vod = tail(final, 2e-4, 18e-9)
+    assert blocks.settled_value(time, vod, 200e-9) == pytest.approx(final, abs=2e-8)
+
+
+def test_settled_value_of_a_flat_tail():
+    time = np.linspace(0, 200e-9, 2001)
+    vod = 0.3 + 1e-6 * np.sin(time / 3e-9)
+    assert blocks.settled_value(time, vod, 200e-9) == pytest.approx(vod[-1], abs=1e-12)
+
+
+@pytest.mark.parametrize("shape", ["growing", "ringing"])
+def test_settled_value_refuses_other_tails(shape):
+    time = np.linspace(0, 200e-9, 2001)
+    if shape == "growing":
+        vod = 0.9 + 1e-3 * np.exp((time - 200e-9) / 20e-9)
+    else:
+        vod = 0.9 + 1e-3 * np.cos(2 * np.pi * time / 19e-9)
+    with pytest.raises(blocks.BenchError):
+        blocks.settled_value(time, vod, 200e-9)
+
+
+# compute and hold residuals from the settling deck's record
+
+def settling_record(folder, cycles, period=3.90625e-07, first=2e-6, offset=0.0):
+    # cycles: {cycle: (final, settle residual, hold residual)}; the offset adds to every value
+    time = np.linspace(first, first + 8 * period, 80001)
+    vod = np.full(len(time), offset)
+    for cycle, (final, settle, hold) in cycles.items():
+        start = first + cycle * period
+        end = start + blocks.COMPUTE_READ
+        compute = (time >= start) & (time < start + blocks.HOLD_START)
+        vod[compute] = offset + final * (1 - settle * np.exp(-(time[compute] - end) / 15e-9))
+        held = (time >= start + blocks.HOLD_START) & (time < start + period)
+        vod[held] = offset + final * (1 - settle) * (1 - hold)
+    write_wrdata(folder / "settle.dat", {"time": time, "vod": vod})
+    (folder / "meta.txt").write_text(f"model_cycle_first = {first}\nmodel_period = {period}\n")
+
+
+def test_step_residuals(tmp_path):
+    settling_record(tmp_path, {3: (0.95, 2e-4, -1e-4), 4: (-0.95, 2e-4, -1e-4),
+                               6: (0.3, 5e-4, 3e-4), 7: (-0.3, 5e-4, 3e-4)}, offset=3e-3)
+    settle, hold = blocks.step_residuals(tmp_path)
+    assert [step for step, _ in settle] == pytest.approx([0.3, 0.95], rel=1e-6)
+    assert [residual for _, residual in settle] == pytest.approx([5e-4, 2e-4], abs=2e-7)
+    assert [residual for _, residual in hold] == pytest.approx([3e-4, -1e-4], abs=2e-7)
+
+
+def test_step_residuals_refuse_swapped_signs(tmp_path):
+    settling_record(tmp_path, {3: (-0.95, 2e-4, 0), 4: (0.95, 2e-4, 0),
+                               6: (0.3, 5e-4, 0), 7: (-0.3, 5e-4, 0)})
+    with pytest.raises(blocks.BenchError):
+        blocks.step_residuals(tmp_path)
+
+
+def test_step_residuals_need_meta(tmp_path):
+    settling_record(tmp_path, {3: (0.95, 2e-4, 0), 4: (-0.95, 2e-4, 0),
+                               6: (0.3, 5e-4, 0), 7: (-0.3, 5e-4, 0)})
+    (tmp_path / "meta.txt").write_text("model_period = 3.90625e-07\n")
+    with pytest.raises(measure.MeasureError):
+        blocks.step_residuals(tmp_path)
+
+
+# capacitors of the error network
+
+ERRNET = """.subckt net a b
+xcb0p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb1p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb0n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xsw cbap outp p1 p1_b vdd vss ambef_tgate wn=24 wp=24
+.ends net
+"""
+
+
+def shown(values):
+    names = " ".join(f"c.xerr.{name}.c1" for name in values)
+    numbers = " ".join(f"{value:g}" for value in values.values())
+    return f" Capacitor: Fixed capacitor\n     device {names}\n      model C C C\ncapacitance {numbers}\n"
+
+
+def test_capacitors_grouped_by_nets(tmp_path, monkeypatch):
+    path = tmp_path / "errnet.spice"
+    path.write_text(ERRNET)
+    monkeypatch.setattr(blocks, "CAP_NETS", {"cb_p": ("cbbp", "cbap"), "cb_n": ("cbbn", "cban")})
+    text = shown({"xcb0p": 7.5e-13, "xcb1p": 7.4e-13, "xcb0n": 7.6e-13})
+    totals = blocks.loop_capacitors(text, "run.log", path)
+    assert totals["cb_p"] == pytest.approx(1.49e-12)
+    assert totals["cb_n"] == pytest.approx(7.6e-13)
+
+
+def test_capacitor_without_value_fails(tmp_path, monkeypatch):
+    path = tmp_path / "errnet.spice"
+    path.write_text(ERRNET)
+    monkeypatch.setattr(blocks, "CAP_NETS", {"cb_p": ("cbbp", "cbap")})
+    with pytest.raises(blocks.BenchError, match="xcb1p"):
+        blocks.loop_capacitors(shown({"xcb0p": 7.5e-13, "xcb0n": 7.6e-13}), "run.log", path)
+
+
+def test_capacitor_group_missing_fails(tmp_path, monkeypatch):
+    path = tmp_path / "errnet.spice"
+    path.write_text(ERRNET)
+    monkeypatch.setattr(blocks, "CAP_NETS", {"cu_p": ("cubp", "cuap")})
+    with pytest.raises(blocks.BenchError, match="cu_p"):
+        blocks.loop_capacitors(shown({"xcb0p": 7.5e-13}), "run.log", path)
+
+
+def test_garbled_capacitance_listing_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.shown_capacitances("     device c.a.c1 c.b.c1\ncapacitance 1e-12\n", "run.log")
+    with pytest.raises(blocks.BenchError):
+        blocks.shown_capacitances("no listing here\n", "run.log")
+
+
+def test_every_loop_capacitor_is_in_the_error_network():
+    groups = blocks.errnet_groups()
+    for key, nets in blocks.CAP_NETS.items():
+        assert any(set(joined) == set(nets) for joined in groups.values()), key
+
+
+# static error from the swing ramp
+
+def test_static_error_of_a_linear_ota(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    vt = np.clip((time - 4e-6) / 54e-6 * 2.5 - 1.25, -1.25, 1.25)
+    gain = 2e4
+    write_wrdata(tmp_path / "swing.dat", {"time": time, "vt": vt, "vod": vt, "vid": vt / gain + 1e-4})
+    (tmp_path / "meta.txt").write_text("swing_start = 4e-06\nswing_end = 5.8e-05\n")
+    vod, vid = blocks.static_error(tmp_path)
+    assert np.all(np.diff(vod) > 0)
+    assert vid == pytest.approx(vod / gain + 1e-4, abs=1e-9)
+
+
+# decks and printed figures
+
+def test_compose_sets_the_input_and_root(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.param u_fs = 0.5\n.include $ROOT/benches/harness.spice\n.end\n")
+    text = blocks.compose(deck, "/h.spice", "/n.spice", u_fs=-0.3)
+    lines = text.splitlines()
+    assert lines[:3] == ["title line", ".include /h.spice", ".include /n.spice"]
+    assert ".param u_fs = -0.3" in lines
+    assert f".include {blocks.ROOT}/benches/harness.spice" in lines
+
+
+def test_compose_refuses_a_deck_without_the_input(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.end\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.compose(deck, "/h.spice", "/n.spice", u_fs=0.7)
+
+
+def test_figures_need_every_name():
+    text = "offset_mv = -1.25\nstep = abc\n"
+    assert blocks.figures(text, ["offset_mv"], "log") == {"offset_mv": -1.25}
+    with pytest.raises(blocks.BenchError):
+        blocks.figures(text, ["offset_mv", "step"], "log")
+    with pytest.raises(blocks.BenchError):
+        blocks.figures("gain = nan\n", ["gain"], "log")
+
+
+# model's trace and bits
+
+def test_trace_read_and_refused(tmp_path):
+    path = tmp_path / "bits.trace"
+    rows = "\n".join(f"{n} 0.7 0.01 0.01 0.2 1" for n in range(measure.DC_BITS))
+    path.write_text("cycle u s h w bit\n" + rows + "\n")
+    trace = blocks.read_trace(path, measure.DC_BITS)
+    assert trace["s"] == pytest.approx(np.full(measure.DC_BITS, 0.01))
+
+    path.write_text("cycle u s h w\n" + rows + "\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_trace(path, measure.DC_BITS)
+    path.write_text("cycle u s h w bit\n0 0.7 x 0.01 0.2 1\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_trace(path, measure.DC_BITS)
+    with pytest.raises(blocks.BenchError):
+        blocks.read_trace(tmp_path / "none.trace", measure.DC_BITS)
+
+
+def test_bits_refused(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("1\n0\n2\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_bits(path)
+    path.write_text("1\n0\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_bits(path)
