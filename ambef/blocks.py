@@ -181,6 +181,7 @@ COMPUTE_READ = 189.3125e-9
 HOLD_START = 195.3125e-9
 TAIL_STEP = 9.5e-9
 TAIL_RESOLUTION = 3e-5
+TAIL_LIMIT = 1e-3
 STEP_PAIRS = ((3, 4), (6, 7))
 
 
@@ -191,10 +192,14 @@ def settled_value(time, vod, end):
     # a tail that moves less than the deck's tolerances resolve is settled
     if max(abs(d1), abs(d2)) < TAIL_RESOLUTION * abs(v3):
         return v3
-    if d1 == 0 or d2 / d1 <= 0 or d2 / d1 >= 0.95:
-        raise BenchError(f"settle.dat: the tail before {end:.6g} s is not a settling exponential "
-                         f"({v1:.7g}, {v2:.7g}, {v3:.7g} V)")
-    return v3 + d2 * d2 / (d1 - d2)
+    if d1 != 0 and 0 < d2 / d1 < 0.95:
+        return v3 + d2 * d2 / (d1 - d2)
+    # a slow doublet or an overshoot coming back: taken to move once more as far as it
+    # moved over the last two steps, an estimate
+    if max(abs(d1), abs(d2)) > TAIL_LIMIT * abs(v3):
+        raise BenchError(f"settle.dat: the tail before {end:.6g} s is neither settled nor a "
+                         f"settling exponential ({v1:.7g}, {v2:.7g}, {v3:.7g} V)")
+    return v3 + (v3 - v1)
 
 
 def step_residuals(folder):
@@ -333,6 +338,13 @@ def bench_model(env):
     write_parameters(params, path, _note(env))
     out = model_command("sweep", path, "--out", folder / "sweep")
     result = figures(out, ["peak_sndr_db", "overload_fs"], "ambef.model sweep")
+
+    # the same loop without thermal noise: what gain, settling, mismatch and offset leave
+    quiet = dict(params, noise_compute_v2=0.0, noise_hold_v2=0.0, noise_input_v2=0.0)
+    quiet_path = folder / "quiet.params"
+    write_parameters(quiet, quiet_path, _note(env) + "\nthermal noise left out")
+    out = model_command("sweep", quiet_path, "--out", folder / "quiet")
+    result["quiet_peak_sndr_db"] = figures(out, ["peak_sndr_db"], "ambef.model sweep")["peak_sndr_db"]
     return list(result.items()) + list(report.items())
 
 

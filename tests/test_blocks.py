@@ -24,13 +24,22 @@ def test_settled_value_of_a_flat_tail():
     assert blocks.settled_value(time, vod, 200e-9) == pytest.approx(vod[-1], abs=1e-12)
 
 
+def test_settled_value_of_an_overshoot_coming_back():
+    # a 0.3 V output turning back from an overshoot, whose motion still grows: the last motion
+    # is extrapolated once
+    time = np.linspace(0, 200e-9, 2001)
+    vod = 0.3 - 40e-6 * np.clip((time - 150e-9) / 50e-9, 0, None) ** 2
+    v1, v3 = np.interp([181e-9, 200e-9], time, vod)
+    assert blocks.settled_value(time, vod, 200e-9) == pytest.approx(2 * v3 - v1, abs=1e-12)
+
+
 @pytest.mark.parametrize("shape", ["growing", "ringing"])
 def test_settled_value_refuses_other_tails(shape):
     time = np.linspace(0, 200e-9, 2001)
     if shape == "growing":
-        vod = 0.9 + 1e-3 * np.exp((time - 200e-9) / 20e-9)
+        vod = 0.9 + 1e-2 * np.exp((time - 200e-9) / 20e-9)
     else:
-        vod = 0.9 + 1e-3 * np.cos(2 * np.pi * time / 19e-9)
+        vod = 0.9 + 1e-2 * np.cos(2 * np.pi * time / 19e-9)
     with pytest.raises(blocks.BenchError):
         blocks.settled_value(time, vod, 200e-9)
 
