@@ -61,7 +61,8 @@ def run_deck(name, deck, folder, env, u_fs=None):
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
     (run / "run.sp").write_text(compose(deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], u_fs))
-    child = dict(os.environ, SPICE_USERINIT_DIR=str(run))
+    # nested includes name $ROOT, which ngspice reads from the environment
+    child = dict(os.environ, SPICE_USERINIT_DIR=str(run), ROOT=str(ROOT))
     with open(run / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, env=child,
                               stdout=log, stderr=subprocess.STDOUT)

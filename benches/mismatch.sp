@@ -15,10 +15,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* KLU, device bypass and a looser truncation-error limit cut the modulator's CPU time by a
-* third, and kept the dc bench's weighted mean to five digits (design notes)
+* KLU and a looser truncation-error limit cut the modulator's CPU time; device bypass is left
+* out here, because it breaks the swing ramp's microvolt steps of vid (design notes)
 option klu
-option bypass=1 trtol=10
+option trtol=10
 
 * the swing of a second ota of the same corner and seed (its mismatch draw is its own) is read
 * from its ramp during the same transient
