@@ -427,3 +427,68 @@ the OTA and bias). Fix: each joined device also carries ``mult`` equal to its
 finger count, which gives one draw with the spread of the fingers' mean; it
 enters only the kit's mismatch terms, so the runs without mismatch are
 unchanged.
+
+Model bench: a long compute phase
+---------------------------------
+
+The first deck for the model's compute residual let each compute run 600 ns
+and read the output at 189 ns and at 599 ns, so that the late value stood for
+the settled one. The output common mode rose from 0.82 V to 1.30 V over the
+long compute at ss, 0 C (the switched-capacitor common-mode feedback is only
+refreshed by the phase change), the summing nodes drifted with it, and the
+differential steps came out 1% to 7% short of Cb/Cf times the precharge,
+with signs that depended on the case order. Fix: the model bench runs the
+settling deck itself, which keeps the modulator's 390.625 ns cycle, with two
+more cycles of +0.3 and -0.3 V steps after the ones its rows read. The
+settled value of each compute is taken from three reads 9.5 ns apart at its
+end (the tail of one exponential), a tail that moves less than 3e-5 of its
+value counts as settled, and one that turns back from an overshoot is taken
+to move once more by its last motion. Each step is run with both signs and
+the residuals come from the differences, because the OTA's offset enters the
+compute and the hold with different gains (at ss, sample 1 the offset alone
+made the hold look 1.5% larger than the compute).
+
+Comparator offset in the model bench
+------------------------------------
+
+The comparator's own bench (two ramps of 0.2 mV a strobe, 44 us of
+transient at 0.05 ns steps) took 193 s of the model bench's first run of
+about 250 s at ss. Fix: ``benches/model/offset.sp`` finds the trip point by
+bisection of single decisions from the operating point, 14 of them from
++-20 mV, in 2.6 s (-1.63 mV at ss, sample 1, where the ramps read -1.8 mV
+in steps of 0.4 mV).
+
+Static solution in the model
+----------------------------
+
+Fixed-point steps of s = ideal - ratio*e(s) diverge where the OTA's table
+has less than about 13 dB of incremental gain, which the static curve from
+the swing ramp reaches at its ends, and the first solver, which walked the
+table one segment at a time, stopped after 8 segments of a table of 10 mV
+rows. Fix: s + ratio*e(s) rises with s, so the model tabulates it once for
+each feedback cap and solves on the segment whose ends bracket the ideal
+value; a table on which it falls is refused.
+
+Modulator transients: bypass and truncation error
+-------------------------------------------------
+
+With the agreement bench's four transistor runs and the model's 18 runs,
+CI's CPU time would have grown by about 60 minutes. ``option bypass=1
+trtol=10`` in the dc deck took 404 s against 584 s for the same run at tt,
++0.5 FS (two runs side by side), with the same weighted mean to five digits
+(0.50045) and a loop residual of 313 uV rms against 295 uV, and the power
+bench read 288.1 uW against 288.2 uW. It is kept in the dc, ramp and power
+decks. In the mismatch deck the two ss samples then gave no figure ("vid is
+not strictly increasing along the sweep"): bypass holds devices whose
+voltages move by less than its tolerances, and the swing ramp's vid moves
+by microvolts a step. The mismatch deck keeps ``trtol=10`` alone.
+
+A model fault that model_sndr cannot catch
+------------------------------------------
+
+The planted model fault (one Cb unit left off the n side) takes the model's
+peak SNDR to 35 to 37 dB at every corner and sample, but signoff's faults
+check refuses it: model_sndr fails without the fault too (``signoff run
+--only faults`` on a copy whose configuration holds the model bench and its
+row alone: "fails without the fault too, so it can catch nothing"). It is
+listed in signoff/pending until model_sndr passes.
