@@ -1,11 +1,11 @@
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
-# simulations at a time: one short of the machine's cores where it has more than four, so that the
-# modulator's 14 long runs fall in two even waves of 7 on 8 cores; each run is slower the fuller
-# the machine is (design notes)
+# simulations at a time: the modulator's configuration takes every core, and the OTA's, which is
+# done within its first minutes, two beside it (design notes)
 CORES := $(shell nproc)
-SIGNOFF_JOBS ?= $(shell if [ $(CORES) -gt 4 ]; then echo $$(( $(CORES) - 1 )); else echo $(CORES); fi)
+SIGNOFF_JOBS ?= $(CORES)
+SMALL_JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 CROSSINGS ?= ss_cold ss_hot ff_hot_low ff_cold_high ss_passives_low ff_passives_high
@@ -32,7 +32,7 @@ signoff: layout extracted
 
 $(RUNS): run-%:
 	@echo "== signoff run signoff/$*.toml"
-	@$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/$*.toml
+	@$(SIGNOFF) run -j $(if $(filter ambef,$*),$(SIGNOFF_JOBS),$(SMALL_JOBS)) signoff/$*.toml
 
 pending:
 	@echo "== signoff/pending"

@@ -340,12 +340,6 @@ def bench_model(env):
     out = model_command("sweep", path, "--out", folder / "sweep")
     result = figures(out, ["peak_sndr_db", "overload_fs"], "ambef.model sweep")
 
-    # the same loop without thermal noise: what gain, settling, mismatch and offset leave
-    quiet = dict(params, noise_compute_v2=0.0, noise_hold_v2=0.0, noise_input_v2=0.0)
-    quiet_path = folder / "quiet.params"
-    write_parameters(quiet, quiet_path, _note(env) + "\nthermal noise left out")
-    out = model_command("sweep", quiet_path, "--out", folder / "quiet")
-    result["quiet_peak_sndr_db"] = figures(out, ["peak_sndr_db"], "ambef.model sweep")["peak_sndr_db"]
     return list(result.items()) + list(report.items())
 
 

@@ -492,3 +492,27 @@ check refuses it: model_sndr fails without the fault too (``signoff run
 --only faults`` on a copy whose configuration holds the model bench and its
 row alone: "fails without the fault too, so it can catch nothing"). It is
 listed in signoff/pending until model_sndr passes.
+
+Decimator flow under make test
+------------------------------
+
+In the clean-clone CI run of d630191 the flow bench gave no figure: ORFS
+stopped at "No rule to make target ... 2_1_floorplan.sdc". The flow had run
+clean from ``signoff sim``, but under ``make test`` its make inherited
+MAKEFLAGS, MAKELEVEL and the jobserver of the make that started the sign-off.
+Fix: ``flow/run.py`` starts the flow's make without them; a run through
+``make -j3`` then routed the decimator again.
+
+Slow OTAs among the slow corner's mismatch samples
+--------------------------------------------------
+
+In the same CI run the model bench read, at ss, 1.62 V, 0 C, a compute
+residual of 3.8e-3 and a hold residual of 3.2e-3 at 0.95 V for sample 1,
+1.1e-3 and 2.2e-3 for sample 3, and 7e-5 for sample 2, against 1.9e-4 in
+compute without mismatch. The OTAs of samples 1 and 3 settle late (the
+settling deck's own estimate at sample 1 was 186.6 ns against 164.1 ns
+without mismatch) and the loop leaks, so the model's peak SNDR is 66.3 and
+62.4 dB there against 71.4 dB for sample 2. Each block deck of the model
+draws its own mismatch from the sample's seed, so these are other OTAs than
+the modulator runs' of the same seed. The cause within the OTA is not found
+yet; model_sndr is listed.

@@ -109,8 +109,12 @@ def main():
         folder.mkdir(parents=True)
         start = time.monotonic()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # the flow's make must not join the jobserver of a make that started this script (make
+        # test): with its flags inherited, ORFS stopped at "No rule to make target 2_1_floorplan.sdc"
+        flow_env = {key: value for key, value in os.environ.items()
+                    if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
         run(["make", "-C", flow_home, f"DESIGN_CONFIG={HERE / 'config.mk'}", f"WORK_HOME={folder}",
-             f"NUM_CORES={THREADS}", "finish"], folder / "flow.log", FLOW_MINUTES)
+             f"NUM_CORES={THREADS}", "finish"], folder / "flow.log", FLOW_MINUTES, flow_env)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         print(f"flow: {time.monotonic() - start:.0f} s of wall time, {cpu:.0f} s of CPU time",
