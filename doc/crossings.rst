@@ -78,7 +78,7 @@ comparator       cmp       ff_hot_low       t_decide 1.10 ns                    
 comparator       cmp       ff_cold_high     t_decide 0.63 ns                                    met
 comparator       cmp       ss_passives_low  t_decide 1.55 ns                                    met
 comparator       cmp       ff_passives_high t_decide 1.16 ns                                    met
-comparator net.  cmpnet    ss_cold          gain error 82.6% at a 2 ns strobe, no wrong decision over plan (5%)
+comparator net.  cmpnet    ss_cold          gain error 82.6% (2 ns strobe), no wrong decision   over plan (5%)
 comparator net.  cmpnet    ss_hot           gain error 68.0%, no wrong decision                 over plan
 comparator net.  cmpnet    ff_hot_low       gain error 8.4%, no wrong decision                  over plan
 comparator net.  cmpnet    ff_cold_high     gain error 8.2%, no wrong decision                  over plan
@@ -123,5 +123,7 @@ each is listed in ``signoff/pending``:
   -0.52% of s[n] and +0.66% of the step, that is about -0.66% of s[n-1]: the
   path that injects -2 s[n-1] through Cb is 0.33% too strong when cold and
   slow (0.14% at ss_hot). The held errors reach 0.45 V there against 0.21 V at
-  ss_hot. Its cause is not found; the model's hold residual against |s| is
-  to take it from block simulations.
+  ss_hot. Its cause is not found. The model takes its hold residual from the
+  settling deck, which does not show it: at ss, +0.7 FS the agreement bench
+  reads a loop error of 0.88% on the transistors against 0.10% on the model
+  (CI run of c79cbb0).

@@ -106,8 +106,7 @@ Results
      - Source
    * - failures, checked_words
      - 0 of 100
-     - decimator bench, against a stand-in of the model's interface and an
-       unfinished copy of the model
+     - decimator bench around the model with its ideal parameters
    * - unknown_bits
      - 0 in 1635 samples of 25 bits
      - reset test
@@ -121,11 +120,12 @@ Results
      - 0.4316 ns (slow), 0.2077 ns (fast)
      - routed design, 5% derate, a removal check from the synchroniser
 
-The routed design has 1445 cells, 178 of them flip-flops, with fill and taps.
-In two runs through ``signoff sim`` the flow took 275 and 294 s of wall time
-and 425 and 464 s of CPU time, and the two timing runs a few seconds more. Pin
-access takes about a minute of it in global routing and again in detailed
-routing.
+The figures are those of the clean-clone CI run of c79cbb0, and equal those
+of two earlier runs through ``signoff sim``. The routed design has 1445 cells,
+178 of them flip-flops, with fill and taps. In those two runs the flow took
+275 and 294 s of wall time and 425 and 464 s of CPU time, and the two timing
+runs a few seconds more. Pin access takes about a minute of it in global
+routing and again in detailed routing.
 
 With the first comb's delay register loaded on every bit (the planted fault
 tests/faults/sinc3_comb_delay.patch), the decimator bench gives 100 failures

@@ -46,14 +46,18 @@ built yet and the case is listed in ``signoff/pending``.
        1e-3 at the limit, and the model falls to 68 to 69 dB.
      - breaks model_sndr
      - the output short of R3; residual budgeted at 2e-4.
-     - pending: the model takes the residual from the settling bench.
+     - the model takes the compute residual against step size from the
+       settling deck (model_sndr, missed and pending: up to 3.8e-3 at ss
+       with mismatch, none resolved at tt and ff).
    * - R5
      - Gain and settling errors of one sign were added in quadrature and
        the budget missed 7e-4 before mismatch.
      - risks model_sndr
      - NTF(1) budgeted linearly at 8e-4 with 1.5 sigma of Cb/Cf mismatch;
        86 dB gain aim; Cf = 3 pF.
-     - ota_ac gain at every corner; model_sndr pending.
+     - ota_ac gain at every corner; the model takes the static curve,
+       the residuals and the capacitor draws at each corner and sample
+       (model_sndr, missed and pending).
    * - R6
      - Thermal noise understated (alpha 8 against 8.5; ff not budgeted;
        the Cf charge returning under the chop and hold noise on Cb
@@ -61,7 +65,8 @@ built yet and the case is listed in ``signoff/pending``.
      - risks model_sndr
      - each Cf reset in its idle phi1; alpha about 11; Cf = 3 pF;
        budget closed at ff.
-     - pending: the model's .noise estimate at every corner.
+     - the model's .noise estimate at every corner (thermal_inband and
+       model_sndr, missed and pending).
    * - R7
      - Power: a folded cascode slewing large steps needs 4 Id, and the
        total came to 355 to 406 uW.
@@ -90,26 +95,27 @@ built yet and the case is listed in ``signoff/pending``.
      - The OTA's noise factor is measured by ota_ac (``noise_factor``)
        and goes into the model's alpha; capacitance, gm and power are
        closed again with it before the model is signed off.
-     - still open: measured noise factor printed by ota_ac; model
-       pending.
+     - still open: ota_ac measures a noise factor of 3.6 to 4.3, and
+       the model takes the .noise figures as they are; model_sndr misses
+       at ff, listed.
    * - S2
      - Hold-phase settling onto the empty Cb (2.9 pC a side at
-       |s| = 0.88 V) is in no budget or bench, and its residual enters
+       ``|s|`` = 0.88 V) is in no budget or bench, and its residual enters
        the 2 s[n-1] path at gain 2.
      - risks model_sndr
      - settling bench also times the hold phase with Cb and the
        comparator network joining empty (``hold_settle_est_ns``); the
        model takes that residual as a function of s.
-     - still open: hold settling printed, not yet a row or a model
-       input.
+     - hold_settling (own row, met); the model takes the hold residual
+       against ``|s|`` from the settling deck.
    * - S3
      - The OTA rows are judged on the schematic, while the specification
        binds settling, gain and phase margin to the extracted OTA.
      - breaks the binding OTA rows at release
      - a configuration of kind analog for the drawn OTA, running settling
        and ota_ac on its extraction, with DRC and LVS.
-     - pending: OTA layout and its configuration; the OTA rows stay on
-       the schematic until then and say so.
+     - signoff/ota.toml (DRC, LVS and ota_drawn_gain on the drawn OTA);
+       the modulator's benches and the OTA rows simulate its extraction.
    * - S4
      - The model uses one OTA gain, while the gain may fall by 20 dB
        within the used swing, so model_sndr can pass on a flat gain.
@@ -117,8 +123,8 @@ built yet and the case is listed in ``signoff/pending``.
      - the model takes the OTA's static error against output voltage
        over the held swing, from the same sweep that gives the linear
        swing, at each corner and sample.
-     - pending: the model; the swing sweep (``swing.dat``) is already
-       written by ota_ac and mismatch.
+     - the model bench takes the static error from the ota_swing ramp at
+       its corner and sample.
    * - C0
      - CI on a clean clone ended SIGNOFF FAIL after 55 minutes and 371 CPU
        minutes: the swing sweeps fell back to gmin stepping at every point,
@@ -130,9 +136,11 @@ built yet and the case is listed in ``signoff/pending``.
        KLU for the modulator transients; the linear swing read from a slow
        ramp in a transient instead of a dc sweep that needed gmin stepping
        at most points (in the mismatch bench, inside the modulator's own
-       transient); seven simulations at a time on 8 cores (design notes).
-     - the CI run recorded in the README; the CPU minutes stay listed
-       (``ci_cpu_budget``) where they are over.
+       transient); device bypass and a looser truncation-error limit in the
+       dc, ramp and power decks, the limit alone in the mismatch deck; the
+       longest runs first on every core (design notes).
+     - the CI run recorded in the README; the wall and CPU minutes stay
+       listed (``ci_cpu_budget``) where they are over.
    * - C1
      - Compute noise of the recycling OTA 4.8 times the budget, about 67 dB
        at a 0.7 FS sine.

@@ -26,7 +26,7 @@ loop's, at about 1.6 times the CPU time of a trapezoidal run of the same length
 about 2.1 times as long. Decisions were checked by comparing every
 bit with the sign of w computed from the held errors of the same run, with a
 script kept outside the project. In the sign-off runs that followed, tt made no
-wrong decision and ss and ff made a few, all at |w| under 0.1 FS at nominal
+wrong decision and ss and ff made a few, all at ``|w|`` under 0.1 FS at nominal
 mismatch, inside the 0.13 FS that the comparator's offset budget allows.
 
 Comparator network gain
@@ -208,7 +208,7 @@ A first version of the lean clock generator delayed the strobe's fall about
 20 ns into phi1, to keep the gap pulse out of the half cycle before phi1. The
 comparator was then still evaluating when its network reset and sampled at
 phi1, and sometimes flipped d: ``dc`` at tt read 0.365 for +0.5 FS, with 22
-wrong bits at |w| up to 2 FS. Fix: the strobe ends before phi1 (5.4 to 5.7 ns
+wrong bits at ``|w|`` up to 2 FS. Fix: the strobe ends before phi1 (5.4 to 5.7 ns
 early), and the gap has its own slow copy of phi2.
 
 Gap too short at the slow corner
@@ -516,3 +516,19 @@ without mismatch) and the loop leaks, so the model's peak SNDR is 66.3 and
 draws its own mismatch from the sample's seed, so these are other OTAs than
 the modulator runs' of the same seed. The cause within the OTA is not found
 yet; model_sndr is listed.
+
+CI time: a fourth attempt
+-------------------------
+
+The model and agreement benches add 4 transistor runs, 9 model runs, the
+flow and 9 model runs of the planted model fault to CI. With bypass and the
+looser truncation-error limit (above), the benches ordered longest first and
+every core given to the modulator's configuration (the OTA's takes two jobs
+beside it), the clean-clone CI run of c79cbb0 took 32 min 18 s and 205 CPU
+minutes, against 31 min 15 s and 195 CPU minutes for the run of d630191, on
+the order of the configuration and seven jobs, whose flow stopped at once
+(see the decimator flow above) and which had no model fault. The wall time
+and the CPU minutes stay over the 30 and 200 allowed and are listed as
+``ci_cpu_budget``. Not tried: fewer MOS in the clock generator's switch
+drivers, and a model fault that a passing row can catch, which would make
+its nine runs count.

@@ -103,7 +103,7 @@ def plot_settling():
     axis.plot(1e9 * (time[keep] - start), table["vod"][keep], lw=0.9)
     axis.set_xlabel("time from the compute phase (ns)")
     axis.set_ylabel("differential output (V)")
-    axis.set_title("OTA in the error path's load, ss, 1.62 V, 0 C: computes of +-0.95 V, then a hold",
+    axis.set_title("OTA in the error path's load, ss, 1.62 V, 0 C: computes of 0.95, -0.95 and 0.88 V, each with its hold",
                    fontsize=9)
     save(figure, "settling.png")
 

@@ -1,0 +1,505 @@
+AMBEF datasheet
+===============
+
+AMBEF is a fully differential, second-order error-feedback delta-sigma
+modulator core on SKY130 1.8 V devices, with a sinc3 decimator by 128. It
+serves the biopotential and PPG front end of a wearable sensor chip and
+converts a 10 kHz band at fs = 2.56 MHz (OSR 128) from a 1.62 to 1.98 V
+supply over 0 to 70 C.
+
+The loop has no integrator. In every cycle the OTA computes the quantization
+error afresh and holds it on one of three rotating feedback capacitors, and
+the held errors of the last two cycles are fed back as 2e[n-1] - e[n-2]. With
+the input u and the bit v = +-1 in units of full scale (FS, 0.6 V
+differential), k = Cu/Cf = 1/4 and the chop c[n] = (-1)^n, the held error
+s[n] = c[n] k q[n] follows
+
+.. code-block:: text
+
+   s[n] = c[n] k (u[n] - v[n]) - 2 s[n-1] - s[n-2]
+   w[n] = u[n] - c[n] (2 s[n-1] + s[n-2]) / k,   v[n] = sign(w[n])
+
+so that V(z) = U(z) - (1 - z^-1)^2 Q(z), with STF = 1 and NTF = (1 - z^-1)^2.
+The input and DAC charges alternate in polarity every cycle, which moves every
+constant error of the OTA and its switches to fs/2, where the decimator has a
+null. No integrator gain hides a coefficient error, so the OTA's gain, its
+settling and the capacitor ratios leak quantization noise into the band
+unshaped. Those leaks and the thermal noise set the limits of this design.
+
+.. image:: model_spectrum.png
+
+Performance
+-----------
+
+Every figure in this table is from one clean-clone run of ``.ci/run`` on commit
+c79cbb0 (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
+27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low),
+with the temperature or supply named where a row runs at both ends. Rows
+marked missed are listed in ``signoff/pending`` with their cause. The modulator's
+transistor runs simulate the drawn OTA and bias from their extraction and every
+other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 14 14 11 13
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - dc_half
+     - transistors, every corner: weighted mean error at +-0.5 FS DC
+     - at most 3% FS
+     - 0.651% FS
+     - ss, -0.5 FS
+     - schematic, OTA and bias extracted
+   * - ramp_track
+     - transistors, typical: ramp of -0.7 to +0.7 FS, error of the weighted means
+     - at most 1% FS
+     - 0.033% FS
+     - tt
+     - schematic, OTA and bias extracted
+   * - mismatch_swing
+     - transistors, ss, 1.62 V, 0 C, 6 samples: largest held error over the linear swing at 0.7 FS
+     - at most 1
+     - 0.639
+     - ss, sample 5
+     - schematic, OTA and bias extracted
+   * - mismatch_mean
+     - as mismatch_swing: weighted mean error
+     - at most 4% FS
+     - 1.791% FS
+     - ss, sample 5
+     - schematic, OTA and bias extracted
+   * - power
+     - transistors, typical, 1.8 V: total power with clock buffers and references
+     - at most 300 uW
+     - 288.1 uW
+     - tt
+     - schematic, OTA and bias extracted
+   * - ota_settling
+     - OTA in its error-path load: settling to 0.05% of a 0.95 V step
+     - at most 170 ns
+     - 164.1 ns
+     - ss, 0 C
+     - OTA extracted
+   * - ota_gain
+     - OTA, hold configuration: DC gain
+     - at least 66 dB
+     - 85.56 dB
+     - ss, 70 C
+     - OTA extracted
+   * - ota_pm
+     - OTA, hold configuration: phase margin
+     - at least 55 deg
+     - 64.2 deg
+     - ff, 0 C
+     - OTA extracted
+   * - ota_cm_pm
+     - OTA, hold configuration: common-mode loop phase margin
+     - at least 55 deg
+     - 89.7 deg
+     - ff, 70 C
+     - OTA extracted
+   * - bias_startup
+     - bias from a 100 us supply ramp: tail current within 2%
+     - at most 10 us
+     - 0 us
+     - every corner
+     - bias and OTA extracted
+   * - model_sndr
+     - model, 3 samples a corner: peak SNDR in 10 kHz
+     - at least 70 dB
+     - 62.39 dB (missed)
+     - ss, sample 3
+     - model
+   * - model_sndr_stretch
+     - as model_sndr, stretch goal
+     - at least 76 dB
+     - 62.39 dB (missed)
+     - ss, sample 3
+     - model
+   * - model_agreement
+     - model against transistors at 0.7 and -0.3 FS DC: difference of the weighted means
+     - at most 1% FS
+     - 0.800% FS
+     - ss, 0.7 FS
+     - model and schematic
+   * - decimator_bench
+     - decimator around the model: words that differ from the reference
+     - 0
+     - 0
+     - 
+     - Icarus
+   * - decimator_coverage
+     - decimator bench: words compared
+     - at least 64
+     - 100
+     - 
+     - Icarus
+   * - decimator_reset
+     - reset test: output bits unknown after reset
+     - 0
+     - 0
+     - 
+     - Icarus
+   * - flow_route
+     - decimator through ORFS on sky130hd: routing violations
+     - 0
+     - 0
+     - 
+     - routed
+   * - flow_setup
+     - routed decimator: worst setup slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 327.04 ns
+     - slow
+     - routed
+   * - flow_hold
+     - routed decimator: worst hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 0.208 ns
+     - fast
+     - routed
+   * - thermal_inband
+     - own row: in-band thermal noise, estimate from .noise
+     - at most 5.0e-9 V^2
+     - 1.15e-8 V^2 (missed)
+     - ff, 70 C
+     - OTA extracted
+   * - hold_settling
+     - own row: hold settling to 0.05% with the empty Cb joining
+     - at most 150 ns
+     - 143.6 ns
+     - ss, 0 C
+     - OTA extracted
+   * - ota_gain_aim
+     - own row: hold DC gain, the loop's leakage budget
+     - at least 86 dB
+     - 85.56 dB (missed)
+     - ss, 70 C
+     - OTA extracted
+   * - ota_swing
+     - own row: linear swing (incremental gain of 66 dB or more)
+     - at least 1.0 V
+     - 0.83 V (missed)
+     - ss, 70 C
+     - OTA extracted
+   * - ota_swing_low_supply
+     - own row: as ota_swing, fast devices at 1.62 V, 70 C
+     - at least 1.0 V
+     - 0.77 V (missed)
+     - ff, 70 C
+     - OTA extracted
+
+The model's peak SNDR is the best of a sweep of ten sine amplitudes from 0.1
+to 1.0 FS, each 2^15 samples long with a Hann window. Its parameters come
+from block simulations at the same corner and mismatch sample (see Model).
+
+.. image:: model_sndr.png
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - vcm + u*0.3 V and vcm - u*0.3 V for an input of u FS; the benches
+       drive them from 1 kohm per side
+   * - vrefp, vrefn
+     - input
+     - vcm + 0.3 V and vcm - 0.3 V (full scale 0.6 V differential), from
+       100 ohm in the benches
+   * - vcm
+     - input
+     - vdd/2, from 100 ohm in the benches
+   * - phi1, phi2
+     - input
+     - non-overlapping clock phases, 2.56 MHz, 188.3 ns high, 5 ns gaps,
+       1 ns edges, from 50 ohm in the benches
+   * - rst_n
+     - input
+     - active low, asserted asynchronously, released into the clock inside
+       the block
+   * - bit_out
+     - output
+     - v[n], 1 for +FS; changes after phi1 rises; 20 fF of load in the
+       benches
+
+The decimator's ports (phi1, rst_n, bit_in, word[23:0], word_valid) are
+given in the decimator's own document (doc/decimator.rst).
+
+Timing
+------
+
+A cycle is the gap, phi2 (compute) and the gap and phi1 (hold), 390.625 ns in
+all. In the gap before phi2 the OTA outputs are shorted, the ring of three
+advances and the chop toggles. In phi2 of cycle n the OTA computes s[n] into
+Cf(n) while Cu, Cb and Cf(n-2) inject, and Cr joins once the comparator has
+decided. In phi1 the OTA holds s[n], Cb and the comparator network sample it
+and the next input, and Cr and Cf(n-2) reset to vcm. bit_out changes after
+phi1 rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Delay after phi2 rises
+     - tt
+     - ss
+     - ff
+   * - comparator strobe (the comparator network shares at phi2 rising)
+     - 3.1 ns
+     - 5.9 ns
+     - 2.0 ns
+   * - DAC switches close
+     - 4.9 ns
+     - 8.9 ns
+     - 3.4 ns
+
+The delays come from the clock generator's own bench (``signoff sim
+benches/blocks/logic.toml clk`` at each corner, schematic).
+
+Reset and power-up
+------------------
+
+While rst_n is low every feedback capacitor is held at vcm on both plates,
+which also holds the summing nodes and outputs at vcm. rst_n is sampled at
+the end of each phi1 inside the clock generator, and the phi2 that follows
+the first phi1 to end with rst_n high is cycle 0 (chop +1). The first
+decision appears on bit_out at the next phi1 rising edge. The bias is a
+constant-gm reference with its own start-up circuit, which settles within
+10 us of a 100 us supply ramp (row bias_startup). The benches ramp the
+supply from 0 in 1 us with the references and vcm and hold rst_n low for
+2 us more.
+
+The decimator's rst_n asserts asynchronously and is released through two
+flip-flops in the phi1 domain. The bit at the third rising edge after the
+release is its first, and its third word is the first whose 382-tap window
+is full.
+
+Noise budget
+------------
+
+The in-band noise at a 0.7 FS sine (0.0882 V^2 of signal, differential and
+referred to the input) is budgeted at the fast corner, where the capacitors
+are low and the die is at 70 C. The thermal terms are the estimate from
+``.noise`` of the OTA's two configurations (doc/noise.rst, bench ota_ac), the
+leakage is what the model without thermal noise adds over the ideal loop,
+and the quantization noise is the ideal loop's own. The model figures are
+from ``doc/budget.py`` on the model bench's folders of the same CI run, which
+simulates each sample's parameters again without thermal noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 22 20
+
+   * - Term (V^2 in 10 kHz)
+     - Plan, ff
+     - Measured, ff, 70 C
+     - Source
+   * - OTA in compute, frozen on Cf(n)
+     -
+     - 7.97e-9
+     - .noise
+   * - OTA and Cb switches in hold, at gain 2
+     -
+     - 2.88e-9
+     - .noise
+   * - Cu and Cr sampling
+     -
+     - 0.22e-9
+     - kT/C
+   * - Cf reset
+     -
+     - 0.45e-9
+     - kT/C
+   * - thermal in all
+     - 4.9e-9
+     - 11.5e-9
+     - thermal_inband
+   * - leakage (gain, settling, capacitor mismatch, offset)
+     - 2.4e-9
+     - 1.8e-9 to 4.5e-9
+     - model, 3 samples
+   * - quantization (ideal loop)
+     - 0.2e-9
+     - 0.46e-9
+     - model
+   * - total
+     - 7.5e-9 (70.7 dB)
+     - 11.2e-9 to 18.3e-9 (66.8 to 69.0 dB peak)
+     - model, 3 samples
+
+The thermal noise is 2.3 times the plan's, because the OTA's noise factor
+against its input pair alone is 3.6 to 4.3 (ota_ac) where the plan assumed
+1.2, and it alone holds the peak under 70 dB at ff. At ss the leakage rules
+instead: the OTAs of samples 1 and 3 settle late in compute and hold
+(residuals of 1.1e-3 to 3.8e-3), and the loop without thermal noise reaches
+only 68.7 and 62.1 dB there, against 88.8 dB for sample 2 (in-band leakage of
+1.1e-8 and 5.6e-8 V^2). At tt the total is 7.2e-9 to 12.1e-9 V^2 and the peak
+69.1 to 72.7 dB.
+
+What the kit forced
+-------------------
+
+At 1.62 V the OTA's linear swing, where its hold gain stays at 66 dB or
+more, is 0.77 to 0.96 V differential at 70 C (ota_swing). The held error at a
+0.7 FS sine reaches 0.88 V with k = 1/4, so k cannot be larger. Every error
+that the OTA adds to s[n] reaches the input divided by k, so its thermal
+noise counts 16 times, and only capacitance and transconductance bring it
+down: Cf is 3 pF (four 0.75 pF cap_mim_m3_1 units) and the OTA takes about
+160 uA at 70 C, which with the clock generator and comparator gives
+288.1 uW at tt of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.1
+against the pair alone (the plan assumed 1.2) is why the thermal estimate is
+2.3 times the plan's, and there is no power left to buy it back.
+
+Model
+-----
+
+The real-number model (model/ambef_model.sv) is the loop above written per
+side in volts: the three rotating Cf, the injection of -2 s[n-1] through Cb
+and of -s[n-2] through the charge that Cf(n-2) took in its own compute, the
+polarity alternation, and the comparator deciding on the comparator
+network's copy of w plus its offset. Python (ambef/model.py) runs it in
+Icarus and measures the spectrum, the SNDR and the sinc3-weighted means. The
+model bench (``python3 -m ambef.blocks model``) takes every parameter from a
+block simulation at the bench's corner and mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Parameter
+     - Block simulation
+     - Use in the model
+   * - Cu, Cr, Cb and each Cf, each side
+     - benches/model/caps.sp: the error network's cap_mim_m3_1 instances
+       read after the operating point, with the kit's mismatch
+     - charges at the summing nodes
+   * - summing-node parasitic
+     - benches/ota_ac.sp: compute feedback factor (0.212 to 0.214)
+     - the OTA's static error enters with (Ct/Cf)
+   * - static error against output
+     - benches/ota_swing.sp: the follower's input error over the ramp
+       from -1.25 to +1.25 V, at 10 mV steps
+     - s + (Ct/Cf) e(s) solved on the bracketing segment
+   * - compute residual against step
+     - benches/settling.sp: +-0.3 V and +-0.95 V computes, settled value
+       from the tail
+     - s shortened by it
+   * - hold residual against amplitude
+     - the same deck: the sample of the empty Cb at the end of each hold
+     - h = s (1 - residual)
+   * - comparator offset
+     - benches/model/offset.sp: bisection of single decisions
+     - added to w through the comparator network's attenuation of 13
+   * - thermal noise
+     - benches/ota_ac.sp: integrated .noise of the compute and hold
+       configurations, with kT/C of Cu, Cr and the Cf reset
+     - seeded Gaussian samples each cycle, an estimate from .noise
+
+Each block deck draws its own mismatch from the sample's seed, so the
+model's OTA and capacitors are other instances than those of a transistor
+run of the same seed. The comparator network's weights are taken as exact.
+
+With ideal parameters the model gives a peak SNR of 71.7, 85.7 and 101.7 dB
+at OSR 64, 128 and 256 on 65536 samples, against 74, 88 and 103 dB in the
+DQEFM column of Table 6.1 of the thesis on multi-path and error-feedback
+sigma-delta modulators (section 6.2), and an overload level of 0.90 FS
+against the table's 0.8. The two lower OSRs and the overload level miss the
+2 dB and 0.1 FS of the project's test and are listed. The ideal loop's
+quantization error is not the uniform error of a linear model: its variance
+is 0.55 at 0.5 FS and 0.84 at 0.7 FS against 1/3, and a linear model with a
+uniform error gives the table's figures (73.2, 88.2 and 103.3 dB).
+
+The agreement bench (``python3 -m ambef.blocks agreement``) runs the
+transistor modulator and the model at the same corner and DC input, with the
+same sinc3 weighting after 16 discarded bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner, input
+     - Transistors
+     - Model
+     - Difference
+     - Bits differ from cycle
+     - Loop error, transistors and model
+   * - tt, +0.7 FS
+     - 0.70098
+     - 0.70000
+     - 0.098% FS
+     - 50
+     - 0.078% and 0.055%
+   * - tt, -0.3 FS
+     - -0.30026
+     - -0.29979
+     - 0.048% FS
+     - 3
+     - 0.013% and 0.017%
+   * - ss, +0.7 FS
+     - 0.70908
+     - 0.70108
+     - 0.800% FS
+     - 23
+     - 0.876% and 0.097%
+   * - ss, -0.3 FS
+     - -0.30009
+     - -0.29996
+     - 0.013% FS
+     - 15
+     - 0.034% and 0.008%
+
+The loop error is the sinc3-weighted mean of the held error's departure from
+the ideal recursion, in FS. At ss, +0.7 FS most of the difference is the
+transistor loop's own error at 0 C (listed as loop_residual_cold), which the
+model does not carry.
+
+Decimator
+---------
+
+The decimator ``ambef_sinc3`` (rtl/ambef_sinc3.sv) is a third-order
+cascaded integrator-comb filter by 128, clocked by phi1, which turns the
+bitstream into 24-bit two's complement words at 20 kS/s with a word_valid
+strobe. A bit of 1 on every cycle gives +2^21. Its benches, reset test and
+flow are described in doc/decimator.rst.
+
+.. image:: decimator_step.png
+
+In the same CI run the decimator bench compared 100 words with no failure,
+the reset test found no unknown output bit, and the routed decimator had no
+routing violation, 327.04 ns of setup slack (slow corner) and 0.208 ns of
+hold slack (fast corner, a removal check from the synchroniser), each with
+a 5% derate.
+
+Integration
+-----------
+
+The core expects the bench's conditions: inputs from no more than 1 kohm per
+side, references and vcm from 100 ohm or less, and clock phases with 1 ns
+edges. The drawn OTA and bias take 6218 and 2056 um2; the other blocks are
+not drawn yet. bit_out drives 20 fF. The 24-bit words of the decimator
+change on the phi1 edge that takes the last bit of each window, and the
+strobe follows one edge later.
+
+Curves
+------
+
+.. image:: ota_gain.png
+
+.. image:: settling.png
+
+.. image:: ota_layout.png
