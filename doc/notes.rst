@@ -514,8 +514,13 @@ settling deck's own estimate at sample 1 was 186.6 ns against 164.1 ns
 without mismatch) and the loop leaks, so the model's peak SNDR is 66.3 and
 62.4 dB there against 71.4 dB for sample 2. Each block deck of the model
 draws its own mismatch from the sample's seed, so these are other OTAs than
-the modulator runs' of the same seed. The cause within the OTA is not found
-yet; model_sndr is listed.
+the modulator runs' of the same seed. An operating point read in the hold
+before the first large step of each sample's settling deck (its own copy,
+outside CI) shows the OTA's PMOS loads at the edge of their headroom: their
+drains (fp, fn) sit at 1.470 V for sample 1 and 1.432 V for sample 3, 0.15
+and 0.19 V under the 1.62 V supply, against 1.418 V (0.20 V) for the fast
+sample 2, with the tail node at 0.231, 0.224 and 0.209 V. The cause within
+the OTA is not found yet; model_sndr is listed.
 
 CI time: a fourth attempt
 -------------------------
