@@ -9,7 +9,7 @@ import pytest
 from ambef import measure, model
 from ambef.model import ModelError
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, figures
 
 IDEAL = ROOT / "model" / "ideal.params"
 K = 0.25
@@ -405,15 +405,6 @@ def test_model_refuses_params(tmp_path):
 def run_command(*args):
     return subprocess.run([sys.executable, "-m", "ambef.model", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True)
-
-
-def figures(result):
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, number = line.split()
-        assert equals == "="
-        values[name] = float(number)
-    return values
 
 
 @needs_iverilog
