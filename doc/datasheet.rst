@@ -354,14 +354,14 @@ only 68.7 and 62.1 dB there, against 88.8 dB for sample 2 (in-band leakage of
 What the kit forced
 -------------------
 
-At 1.62 V the OTA's linear swing, where its hold gain stays at 66 dB or
-more, is 0.77 to 0.96 V differential at 70 C (ota_swing). The held error at a
-0.7 FS sine reaches 0.88 V with k = 1/4, so k cannot be larger. Every error
-that the OTA adds to s[n] reaches the input divided by k, so its thermal
-noise counts 16 times, and only capacitance and transconductance bring it
-down: Cf is 3 pF (four 0.75 pF cap_mim_m3_1 units) and the OTA takes about
-160 uA at 70 C, which with the clock generator and comparator gives
-288.1 uW at tt of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.1
+At 70 C the OTA's linear swing, where its hold gain stays at 66 dB or more,
+is 0.83 V differential at ss and 0.77 V with fast devices at 1.62 V
+(ota_swing, same CI run). The held error at a 0.7 FS sine reaches 0.88 V with
+k = 1/4, so k cannot be larger. Every error that the OTA adds to s[n] reaches
+the input divided by k, so its thermal noise counts 16 times, and only
+capacitance and transconductance bring it down: Cf is 3 pF (four 0.75 pF
+cap_mim_m3_1 units), and the OTA, which draws most of the modulator's
+288.1 uW at tt, leaves little of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.3
 against the pair alone (the plan assumed 1.2) is why the thermal estimate is
 2.3 times the plan's, and there is no power left to buy it back.
 
