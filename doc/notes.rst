@@ -532,8 +532,11 @@ every core given to the modulator's configuration (the OTA's takes two jobs
 beside it), the clean-clone CI run of c79cbb0 took 32 min 18 s and 205 CPU
 minutes, against 31 min 15 s and 195 CPU minutes for the run of d630191, on
 the order of the configuration and seven jobs, whose flow stopped at once
-(see the decimator flow above) and which had no model fault. The wall time
-and the CPU minutes stay over the 30 and 200 allowed and are listed as
-``ci_cpu_budget``. Not tried: fewer MOS in the clock generator's switch
+(see the decimator flow above) and which had no model fault. A run on 14c2282
+(documents only after c79cbb0) gave the same figures in 40 min 16 s and 252
+CPU minutes, each transistor run a quarter slower on the same machine, so the
+machine's own speed moves these totals by as much as the changes above. The
+wall time and the CPU minutes stay over the 30 and 200 allowed and are listed
+as ``ci_cpu_budget``. Not tried: fewer MOS in the clock generator's switch
 drivers, and a model fault that a passing row can catch, which would make
 its nine runs count.
