@@ -31,8 +31,8 @@ Every figure below is from one clean-clone run of `.ci/run` on commit c79cbb0
 with the lock beside it and HOME unset, on this 8-core machine: 32 min 18 s
 of wall time and 205 CPU minutes (real, and user plus sys time from `time`),
 over the 30 minutes and 200 CPU minutes that CI allows (listed as
-`ci_cpu_budget`). A second clean-clone run on 14c2282, whose later commits
-change only documents and the reasons in `signoff/pending`, gave every figure
+`ci_cpu_budget`). A second clean-clone run on 14c2282 (after c79cbb0 only
+documents and the reasons in `signoff/pending` had changed) gave every figure
 the same and took 40 min 16 s and 252 CPU minutes: each of its transistor runs
 took about a quarter longer on the same machine. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
 `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator benches and every
