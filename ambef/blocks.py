@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ambef import measure
+from ambef import measure, model, post
 from ambef.measure import MeasureError
 from ambef.noise import BOLTZMANN
 
@@ -358,7 +358,6 @@ def bench_agreement(env):
     model_bits = read_bits(folder / "model_dc" / "bits.txt")
 
     run, _ = run_deck("transistors", ROOT / "benches/dc.sp", folder, env, u_fs=u_fs)
-    from ambef import post
     meta, table, source, mean, _ = post._dc_mean(run)
     bits = post._bits(table, source, meta, measure.DC_BITS)
     loop = dict(post._loop_error(table, source, meta))
@@ -408,18 +407,11 @@ def read_trace(path, count):
 
 
 def read_bits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    bits = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if text not in ("0", "1"):
-            raise BenchError(f"{path}:{number}: expected 0 or 1, read '{text}'")
-        bits.append(1.0 if text == "1" else -1.0)
-    if len(bits) < measure.DC_BITS:
-        raise BenchError(f"{path}: {len(bits)} bits, fewer than {measure.DC_BITS}")
-    return np.array(bits)
+    # the model's dc command writes exactly the bits of the weighted mean
+    try:
+        return model.read_bits(path, measure.DC_BITS)
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
 
 
 BENCHES = {"model": bench_model, "agreement": bench_agreement}

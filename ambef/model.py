@@ -44,13 +44,17 @@ def _number(text, path, number):
     return float(text)
 
 
-def read_params(path):
-    path = Path(path)
+def _text_lines(path):
     try:
-        lines = path.read_text().splitlines()
+        return Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         reason = getattr(error, "strerror", None) or "not text"
         raise ModelError(f"{path}: cannot read ({reason})") from None
+
+
+def read_params(path):
+    path = Path(path)
+    lines = _text_lines(path)
 
     params = {name: [] for name in CURVES}
     for number, line in enumerate(lines, start=1):
@@ -139,11 +143,7 @@ def _tail(result, lines=6):
 
 def read_bits(path, count):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        reason = getattr(error, "strerror", None) or "not text"
-        raise ModelError(f"{path}: cannot read ({reason})") from None
+    lines = _text_lines(path)
     for number, line in enumerate(lines, start=1):
         if line not in ("0", "1"):
             raise ModelError(f"{path}: line {number}: expected 0 or 1, got '{line[:20]}'")
