@@ -475,7 +475,8 @@ Modulator transients: bypass and truncation error
 With the agreement bench's four transistor runs and the model's 18 runs,
 CI's CPU time would have grown by about 60 minutes. ``option bypass=1
 trtol=10`` in the dc deck took 404 s against 584 s for the same run at tt,
-+0.5 FS (two runs side by side), with the same weighted mean to five digits
++0.5 FS (two ``signoff sim`` runs side by side on clones of df0ddca, OTA and
+bias extracted, the rest schematic), with the same weighted mean to five digits
 (0.50045) and a loop residual of 313 uV rms against 295 uV, and the power
 bench read 288.1 uW against 288.2 uW. It is kept in the dc, ramp and power
 decks. In the mismatch deck the two ss samples then gave no figure ("vid is
@@ -540,3 +541,13 @@ wall time and the CPU minutes stay over the 30 and 200 allowed and are listed
 as ``ci_cpu_budget``. Not tried: fewer MOS in the clock generator's switch
 drivers, and a model fault that a passing row can catch, which would make
 its nine runs count.
+
+Nested includes in the agreement bench
+--------------------------------------
+
+The agreement bench's first transistor runs stopped at once ("Cannot read
+environmental variable ROOT"): the bench writes the dc deck on the sign-off
+netlist with ``$ROOT`` replaced in the deck itself, but the harness that the
+deck includes names ``$ROOT`` in its own includes, which ngspice reads from the
+environment. Fix: every block deck of ``ambef/blocks.py`` runs with ROOT set
+to the project's root.
