@@ -536,7 +536,9 @@ the order of the configuration and seven jobs, whose flow stopped at once
 (see the decimator flow above) and which had no model fault. A run on 14c2282
 (documents only after c79cbb0) gave the same figures in 40 min 16 s and 252
 CPU minutes, each transistor run a quarter slower on the same machine, so the
-machine's own speed moves these totals by as much as the changes above. The
+machine's own speed moves these totals by as much as the changes above (the
+run of 34aa050, the same figures again, took 36 min 10 s and 232 CPU
+minutes). The
 wall time and the CPU minutes stay over the 30 and 200 allowed and are listed
 as ``ci_cpu_budget``. Not tried: fewer MOS in the clock generator's switch
 drivers, and a model fault that a passing row can catch, which would make

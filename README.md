@@ -34,7 +34,9 @@ over the 30 minutes and 200 CPU minutes that CI allows (listed as
 `ci_cpu_budget`). A second clean-clone run on 14c2282 (after c79cbb0 only
 documents and the reasons in `signoff/pending` had changed) gave every figure
 the same and took 40 min 16 s and 252 CPU minutes: each of its transistor runs
-took about a quarter longer on the same machine. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
+took about a quarter longer on the same machine. The last, on 34aa050 (two
+readers of the model's files joined, with documents after it), gave the same
+figures again in 36 min 10 s and 232 CPU minutes. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
 `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator benches and every
 OTA row simulate the drawn OTA and bias from their extraction (fingers joined,
 see the design notes), and every other block as its schematic; the command
