@@ -183,6 +183,52 @@ def post_ota_swing(folder):
     return [("swing_v", _swing(folder, meta))]
 
 
+def post_switch(folder):
+    meta, _ = _meta(folder)
+    table, source = _table(folder, "switch.dat")
+    passed = measure.column(table, "passed", source)
+    vcm = measure.meta_value(meta, "vdd", "meta.txt") / 2
+    span = measure.meta_value(meta, "span", "meta.txt")
+    if not span > 0:
+        raise MeasureError(f"meta.txt: span = {span} is not positive")
+
+    low, high = vcm - span, vcm + span
+    slack = 1e-6
+    if passed.min() > low + slack or passed.max() < high - slack:
+        raise MeasureError(
+            f"{source}: the sweep ({passed.min():.6g} to {passed.max():.6g} V) does not cover "
+            f"{low:.6g} to {high:.6g} V")
+    inside = (passed >= low - slack) & (passed <= high + slack)
+    points = passed[inside]
+    points.sort()
+    if len(points) < 2:
+        raise MeasureError(f"{source}: fewer than 2 points between {low:.6g} and {high:.6g} V")
+    step = (points[1:] - points[:-1]).max()
+    if step > 0.005 + slack:
+        raise MeasureError(f"{source}: sweep step of {1e3 * step:.3g} mV, the peak needs 5 mV or less")
+
+    worst = {}
+    for name in ("cf", "cmp", "old"):
+        ron = measure.column(table, "ron_" + name, source)[inside]
+        if (ron <= 0).any():
+            raise MeasureError(f"{source}: ron_{name} is not positive over the whole range")
+        worst[name] = float(ron.max())
+
+    leak = max(abs(measure.meta_value(meta, "leak_high_a", "meta.txt")),
+               abs(measure.meta_value(meta, "leak_low_a", "meta.txt")))
+    idle = measure.meta_value(meta, "idle_s", "meta.txt")
+    plate = measure.meta_value(meta, "plate_f", "meta.txt")
+    if not idle > 0 or not plate > 0:
+        raise MeasureError("meta.txt: idle_s and plate_f must be positive")
+    return [
+        ("ron_cf_ohm", worst["cf"]),
+        ("ron_cmp_ohm", worst["cmp"]),
+        ("ron_old_ohm", worst["old"]),
+        ("ron_out_ohm", worst["cf"]),
+        ("leak_droop_uv", 1e6 * leak * idle / plate),
+    ]
+
+
 KINDS = {
     "dc": post_dc,
     "ramp": post_ramp,
@@ -192,6 +238,7 @@ KINDS = {
     "startup": post_startup,
     "ota_ac": post_ota_ac,
     "ota_swing": post_ota_swing,
+    "switch": post_switch,
 }
 
 

@@ -21,6 +21,17 @@ xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends ambef_clkgen_nand3
 
+.subckt ambef_clkgen_nand4 a b c d y vdd vss wn=0.42 wp=0.84
+xn1 y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn3 m2 c m3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xn4 m3 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xp4 y d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends ambef_clkgen_nand4
+
 .subckt ambef_clkgen_nor2 a b y vdd vss wn=0.42 wp=1.68
 xn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -62,7 +73,7 @@ xkn s sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps
 xkp s sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ambef_clkgen_latch
 
-.subckt ambef_clkgen vdd vss phi1 phi2 rst_n d bit_out stb p1 p1_b p1e p1e_b p2 p2_b gap gap_b insp insp_b insn insn_b dacp dacp_b dacn dacn_b fb0 fb0_b fb1 fb1_b fb2 fb2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b rs0 rs0_b rs1 rs1_b rs2 rs2_b yv0 yv0_b yv1 yv1_b yv2 yv2_b share0 share0_b share1 share1_b
+.subckt ambef_clkgen vdd vss phi1 phi2 rst_n d bit_out stb p1 p1_b p1e p1e_b p2 p2_b gap gap_b insp insp_b insn insn_b dacp dacp_b dacn dacn_b fb0 fb0_b fb1 fb1_b fb2 fb2_b fx0 fx0_b fx1 fx1_b fx2 fx2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b rs0 rs0_b rs1 rs1_b rs2 rs2_b yv0 yv0_b yv1 yv1_b yv2 yv2_b share0 share0_b share1 share1_b
 
 * phase buffers
 xa1 phi1 phase1_n vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
@@ -80,9 +91,6 @@ xp1g phase1_n p1e_late_n p1_pre vdd vss ambef_clkgen_nand2 wn=0.84 wp=1.68
 xp1b p1_pre p1_b vdd vss ambef_clkgen_inv wn=1.2 wp=2.4
 xp1d p1_b p1 vdd vss ambef_clkgen_inv wn=1.5 wp=3
 
-* either phase for the feedback caps: p1 at the depth of p1_pre, p2 from its driver so the feedback
-* switches close after the gap has ended
-xppg phase1_n p1e_late_n p2_b p12 vdd vss ambef_clkgen_nand3 wn=1.26 wp=1.26
 
 * compute phase
 xp2b phase2 p2_b vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
@@ -98,6 +106,14 @@ xst2 strobe_a phase2_late vdd vss ambef_clkgen_inv wn=0.42 wp=0.42 lenp=1
 xst2c phase2_late vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xst3 phase2 phase2_late stb_n vdd vss ambef_clkgen_nand2
 xst4 stb_n stb vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
+
+* feedback cap in the loop from p2 until the end of phi1, across the gap after phi2, where an open
+* cap would share its output plate's channel charge with the summing node
+* the summing side (fx) opens with p1e_late and the output side (fb) after p1, so the output
+* plate's signal charge never reaches the held charge
+xl2n phase2_late phase2_late_n vdd vss ambef_clkgen_inv
+xpxg phase1_n p1e_late_n p2_b phase2_late_n p12x vdd vss ambef_clkgen_nand4 wn=1.26 wp=0.84
+xpyg p1_b p2_b phase2_late_n p12 vdd vss ambef_clkgen_nand3 wn=1.26 wp=1.26
 
 * gap pulse, only between p1 falling and phi2 rising, never before phi1
 * p1 is taken late through a slow pmos, so the short waits for every p1 and fb switch to open
@@ -156,9 +172,12 @@ xdacnd dacn_b dacn vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
 * injection phase, off in reset
 xp2r phase2_n reset p2_run vdd vss ambef_clkgen_nor2 wn=0.84 wp=2.52
 
-* ring slot 0: fb0 = ring0 and (p1 or p2), or reset; yv1 = fb0; rs1 = ring0 and p1, or reset; inj1 = ring0 and p2
+* ring slot 0: fb0 = ring0 and (p1, p2 or the gap after phi2), or reset; fx0 = fb0 until p1e_late ends;
+* yv1 = fb0; rs1 = ring0 and p1, or reset; inj1 = ring0 and p2
 xfb0g ring0 p12 reset fb0_b vdd vss ambef_clkgen_aoi21 wn=1.5 wp=3
 xfb0d fb0_b fb0 vdd vss ambef_clkgen_inv wn=2 wp=4
+xfx0g fb0 p12x fx0_b vdd vss ambef_clkgen_nand2 wn=0.84 wp=0.84
+xfx0d fx0_b fx0 vdd vss ambef_clkgen_inv wn=1 wp=2
 xyv1d fb0_b yv1 vdd vss ambef_clkgen_inv wn=1 wp=2
 xyv1b yv1 yv1_b vdd vss ambef_clkgen_inv
 xrs1g ring0 p1_pre reset rs1_b vdd vss ambef_clkgen_aoi21
@@ -169,6 +188,8 @@ xinj1d inj1_b inj1 vdd vss ambef_clkgen_inv wn=1 wp=2
 * ring slot 1
 xfb1g ring1 p12 reset fb1_b vdd vss ambef_clkgen_aoi21 wn=1.5 wp=3
 xfb1d fb1_b fb1 vdd vss ambef_clkgen_inv wn=2 wp=4
+xfx1g fb1 p12x fx1_b vdd vss ambef_clkgen_nand2 wn=0.84 wp=0.84
+xfx1d fx1_b fx1 vdd vss ambef_clkgen_inv wn=1 wp=2
 xyv2d fb1_b yv2 vdd vss ambef_clkgen_inv wn=1 wp=2
 xyv2b yv2 yv2_b vdd vss ambef_clkgen_inv
 xrs2g ring1 p1_pre reset rs2_b vdd vss ambef_clkgen_aoi21
@@ -179,6 +200,8 @@ xinj2d inj2_b inj2 vdd vss ambef_clkgen_inv wn=1 wp=2
 * ring slot 2
 xfb2g ring2 p12 reset fb2_b vdd vss ambef_clkgen_aoi21 wn=1.5 wp=3
 xfb2d fb2_b fb2 vdd vss ambef_clkgen_inv wn=2 wp=4
+xfx2g fb2 p12x fx2_b vdd vss ambef_clkgen_nand2 wn=0.84 wp=0.84
+xfx2d fx2_b fx2 vdd vss ambef_clkgen_inv wn=1 wp=2
 xyv0d fb2_b yv0 vdd vss ambef_clkgen_inv wn=1 wp=2
 xyv0b yv0 yv0_b vdd vss ambef_clkgen_inv
 xrs0g ring2 p1_pre reset rs0_b vdd vss ambef_clkgen_aoi21

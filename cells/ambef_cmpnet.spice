@@ -20,9 +20,9 @@ xcbp4 cbp vcm sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
 xcbp5 cbp vcm sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
 xcbp6 cbp vcm sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
 xcbp7 cbp vcm sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
-* 5 kohm against 0.38 pF settles in the 188 ns hold phase
-xsbp0 outn cbp insp insp_b vdd vss ambef_tgate wn=2 wp=2
-xsbp1 outp cbp insn insn_b vdd vss ambef_tgate wn=2 wp=2
+* 5.4 kohm at worst over the swing (ss, 1.62 V, 0 C) against 0.38 pF settles in the 188 ns hold phase
+xsbp0 outn cbp insp insp_b vdd vss ambef_tgate_out wn=2 wp=4
+xsbp1 outp cbp insn insn_b vdd vss ambef_tgate_out wn=2 wp=4
 * 3.5 kohm settles the share before the strobe, while its channel adds only about 1% to wp
 xhbp cbp wp p2 p2_b vdd vss ambef_tgate wn=3 wp=3
 
@@ -33,7 +33,7 @@ xcap1 cap vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcap2 cap vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcap3 cap vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * share switch kept small, its channel loads wp
-xsap outp cap insp insp_b vdd vss ambef_tgate wn=2 wp=2
+xsap outp cap insp insp_b vdd vss ambef_tgate_out wn=2 wp=4
 xhap cap wp share0 share0_b vdd vss ambef_tgate wn=1.68 wp=1.68
 
 * four-unit cap b, index 1: samples when chop = 1, shares when chop = 1
@@ -41,7 +41,7 @@ xccp0 ccp vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccp1 ccp vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccp2 ccp vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccp3 ccp vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xscp outn ccp insn insn_b vdd vss ambef_tgate wn=2 wp=2
+xscp outn ccp insn insn_b vdd vss ambef_tgate_out wn=2 wp=4
 xhcp ccp wp share1 share1_b vdd vss ambef_tgate wn=1.68 wp=1.68
 
 * summing node reset
@@ -66,9 +66,9 @@ xcbn4 cbn vcm sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
 xcbn5 cbn vcm sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
 xcbn6 cbn vcm sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
 xcbn7 cbn vcm sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
-* 5 kohm against 0.38 pF settles in the 188 ns hold phase
-xsbn0 outp cbn insp insp_b vdd vss ambef_tgate wn=2 wp=2
-xsbn1 outn cbn insn insn_b vdd vss ambef_tgate wn=2 wp=2
+* 5.4 kohm at worst over the swing (ss, 1.62 V, 0 C) against 0.38 pF settles in the 188 ns hold phase
+xsbn0 outp cbn insp insp_b vdd vss ambef_tgate_out wn=2 wp=4
+xsbn1 outn cbn insn insn_b vdd vss ambef_tgate_out wn=2 wp=4
 * 3.5 kohm settles the share before the strobe, while its channel adds only about 1% to wp
 xhbn cbn wn p2 p2_b vdd vss ambef_tgate wn=3 wp=3
 
@@ -79,7 +79,7 @@ xcan1 can vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcan2 can vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcan3 can vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * share switch kept small, its channel loads wp
-xsan outn can insp insp_b vdd vss ambef_tgate wn=2 wp=2
+xsan outn can insp insp_b vdd vss ambef_tgate_out wn=2 wp=4
 xhan can wn share0 share0_b vdd vss ambef_tgate wn=1.68 wp=1.68
 
 * four-unit cap b, index 1: samples when chop = 1, shares when chop = 1
@@ -87,7 +87,7 @@ xccn0 ccn vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccn1 ccn vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccn2 ccn vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccn3 ccn vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xscn outp ccn insn insn_b vdd vss ambef_tgate wn=2 wp=2
+xscn outp ccn insn insn_b vdd vss ambef_tgate_out wn=2 wp=4
 xhcn ccn wn share1 share1_b vdd vss ambef_tgate wn=1.68 wp=1.68
 
 * summing node reset

@@ -1,7 +1,7 @@
 * ambef_errnet: error sample-and-hold and summing network
 .subckt ambef_errnet vdd vss vcm inp inn vrefp vrefn sump sumn outp outn
 + p1 p1_b p1e p1e_b p2 p2_b gap gap_b insp insp_b insn insn_b dacp dacp_b dacn dacn_b
-+ fb0 fb0_b fb1 fb1_b fb2 fb2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b
++ fb0 fb0_b fb1 fb1_b fb2 fb2_b fx0 fx0_b fx1 fx1_b fx2 fx2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b
 + rs0 rs0_b rs1 rs1_b rs2 rs2_b yv0 yv0_b yv1 yv1_b yv2 yv2_b
 
 * capacitor units are cap_mim_m3_1 19.2 x 19.2 um (0.749 pF), top plate (c0) on the summing side
@@ -60,9 +60,10 @@ xcb5n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcb6n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcb7n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 * sampling in phi1, 24 um: the two switches in series put 5.2 ns on 6 pF, below the hold loop's own time constant
-xsbop  cbap outp p1   p1_b   vdd vss ambef_tgate wn=24 wp=24
+* the output side takes the lvt pmos, 370 ohm at worst over the swing at ss, 1.62 V, 0 C
+xsbop  cbap outp p1   p1_b   vdd vss ambef_tgate_out wn=24 wp=48
 xsbbp  cbbp vcm  p1e  p1e_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsbon  cban outn p1   p1_b   vdd vss ambef_tgate wn=24 wp=24
+xsbon  cban outn p1   p1_b   vdd vss ambef_tgate_out wn=24 wp=48
 xsbbn  cbbn vcm  p1e  p1e_b  vdd vss ambef_tgate wn=24 wp=1.68
 * compute path, 24 um: 414 ohm at vcm, ss (500 ohm limit)
 xsbvp  cbap vcm  p2   p2_b   vdd vss ambef_tgate wn=24 wp=1.68
@@ -98,13 +99,13 @@ xcf23n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 
 * cf0 switches
 * summing side, output side, injection and far plate carry the compute charge: 24 um (414 ohm at vcm, ss)
-* the output side keeps its pmos for outputs up to vcm + 0.44 V
-xsf0sp cfx0p sump fb0  fb0_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsf0op cfy0p outp fb0  fb0_b  vdd vss ambef_tgate wn=24 wp=24
+* the summing side opens first, so the output side's channel charge stays off the held charge
+xsf0sp cfx0p sump fx0  fx0_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf0op cfy0p outp fb0  fb0_b  vdd vss ambef_tgate_out wn=24 wp=48
 xsf0ip cfx0p sumn inj0 inj0_b vdd vss ambef_tgate wn=24 wp=1.68
 xsf0yp cfy0p vcm  yv0  yv0_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsf0sn cfx0n sumn fb0  fb0_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsf0on cfy0n outn fb0  fb0_b  vdd vss ambef_tgate wn=24 wp=24
+xsf0sn cfx0n sumn fx0  fx0_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf0on cfy0n outn fb0  fb0_b  vdd vss ambef_tgate_out wn=24 wp=48
 xsf0in cfx0n sump inj0 inj0_b vdd vss ambef_tgate wn=24 wp=1.68
 xsf0yn cfy0n vcm  yv0  yv0_b  vdd vss ambef_tgate wn=24 wp=1.68
 * reset of the summing plate in phi1, 3 um: 25 ns with the far plate switch, on a residual that the
@@ -114,13 +115,13 @@ xsf0xn cfx0n vcm  rs0  rs0_b  vdd vss ambef_tgate wn=3 wp=1.68
 
 * cf1 switches
 * summing side, output side, injection and far plate carry the compute charge: 24 um (414 ohm at vcm, ss)
-* the output side keeps its pmos for outputs up to vcm + 0.44 V
-xsf1sp cfx1p sump fb1  fb1_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsf1op cfy1p outp fb1  fb1_b  vdd vss ambef_tgate wn=24 wp=24
+* the summing side opens first, so the output side's channel charge stays off the held charge
+xsf1sp cfx1p sump fx1  fx1_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf1op cfy1p outp fb1  fb1_b  vdd vss ambef_tgate_out wn=24 wp=48
 xsf1ip cfx1p sumn inj1 inj1_b vdd vss ambef_tgate wn=24 wp=1.68
 xsf1yp cfy1p vcm  yv1  yv1_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsf1sn cfx1n sumn fb1  fb1_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsf1on cfy1n outn fb1  fb1_b  vdd vss ambef_tgate wn=24 wp=24
+xsf1sn cfx1n sumn fx1  fx1_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf1on cfy1n outn fb1  fb1_b  vdd vss ambef_tgate_out wn=24 wp=48
 xsf1in cfx1n sump inj1 inj1_b vdd vss ambef_tgate wn=24 wp=1.68
 xsf1yn cfy1n vcm  yv1  yv1_b  vdd vss ambef_tgate wn=24 wp=1.68
 * reset of the summing plate in phi1, 3 um: 25 ns with the far plate switch, on a residual that the
@@ -130,13 +131,13 @@ xsf1xn cfx1n vcm  rs1  rs1_b  vdd vss ambef_tgate wn=3 wp=1.68
 
 * cf2 switches
 * summing side, output side, injection and far plate carry the compute charge: 24 um (414 ohm at vcm, ss)
-* the output side keeps its pmos for outputs up to vcm + 0.44 V
-xsf2sp cfx2p sump fb2  fb2_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsf2op cfy2p outp fb2  fb2_b  vdd vss ambef_tgate wn=24 wp=24
+* the summing side opens first, so the output side's channel charge stays off the held charge
+xsf2sp cfx2p sump fx2  fx2_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf2op cfy2p outp fb2  fb2_b  vdd vss ambef_tgate_out wn=24 wp=48
 xsf2ip cfx2p sumn inj2 inj2_b vdd vss ambef_tgate wn=24 wp=1.68
 xsf2yp cfy2p vcm  yv2  yv2_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsf2sn cfx2n sumn fb2  fb2_b  vdd vss ambef_tgate wn=24 wp=1.68
-xsf2on cfy2n outn fb2  fb2_b  vdd vss ambef_tgate wn=24 wp=24
+xsf2sn cfx2n sumn fx2  fx2_b  vdd vss ambef_tgate wn=24 wp=1.68
+xsf2on cfy2n outn fb2  fb2_b  vdd vss ambef_tgate_out wn=24 wp=48
 xsf2in cfx2n sump inj2 inj2_b vdd vss ambef_tgate wn=24 wp=1.68
 xsf2yn cfy2n vcm  yv2  yv2_b  vdd vss ambef_tgate wn=24 wp=1.68
 * reset of the summing plate in phi1, 3 um: 25 ns with the far plate switch, on a residual that the

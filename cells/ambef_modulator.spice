@@ -8,7 +8,7 @@ xota vdd vss sumn sump outp outn vcm ib p1 p1_b p2 p2_b ambef_ota
 * error sample-and-hold and summing network
 xerr vdd vss vcm inp inn vrefp vrefn sump sumn outp outn
 + p1 p1_b p1e p1e_b p2 p2_b gap gap_b insp insp_b insn insn_b dacp dacp_b dacn dacn_b
-+ fb0 fb0_b fb1 fb1_b fb2 fb2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b
++ fb0 fb0_b fb1 fb1_b fb2 fb2_b fx0 fx0_b fx1 fx1_b fx2 fx2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b
 + rs0 rs0_b rs1 rs1_b rs2 rs2_b yv0 yv0_b yv1 yv1_b yv2 yv2_b ambef_errnet
 
 * quantizer: passive copy of the sum, then the latch
@@ -19,6 +19,7 @@ xcmp vdd vss wp wn stb d d_b ambef_comparator
 * phases, ring, chop and switch drivers
 xclk vdd vss phi1 phi2 rst_n d bit_out stb p1 p1_b p1e p1e_b p2 p2_b gap gap_b
 + insp insp_b insn insn_b dacp dacp_b dacn dacn_b fb0 fb0_b fb1 fb1_b fb2 fb2_b
++ fx0 fx0_b fx1 fx1_b fx2 fx2_b
 + inj0 inj0_b inj1 inj1_b inj2 inj2_b rs0 rs0_b rs1 rs1_b rs2 rs2_b
 + yv0 yv0_b yv1 yv1_b yv2 yv2_b share0 share0_b share1 share1_b ambef_clkgen
 

@@ -117,6 +117,21 @@ def build_ota_swing(bench, folder):
     write_swing(bench, folder)
 
 
+def build_switch(bench, folder, peak=350.0, low=0.35, high=1.45, step=0.002):
+    (folder / "meta.txt").write_text(
+        "vdd = 1.8\nspan = 0.55\nleak_high_a = 1.0E-12\nleak_low_a = -2.0E-12\n"
+        "idle_s = 3.90625E-07\nplate_f = 3.0E-12\n")
+    passed = np.arange(low, high + step / 2, step)
+    bump = np.exp(-((passed - 0.95) / 0.05) ** 2)
+    bench.write_wrdata(folder / "switch.dat", {
+        "v-sweep": passed,
+        "passed": passed,
+        "ron_cf": 200 + (peak - 200) * bump,
+        "ron_cmp": 2000 + 3000 * bump,
+        "ron_old": 300 + 4000 * bump,
+    })
+
+
 BUILDERS = {
     "dc": build_dc,
     "ramp": build_ramp,
@@ -126,6 +141,7 @@ BUILDERS = {
     "startup": build_startup,
     "ota_ac": build_ota_ac,
     "ota_swing": build_ota_swing,
+    "switch": build_switch,
 }
 
 DATA_FILES = {
@@ -137,6 +153,7 @@ DATA_FILES = {
     "startup": ["startup.dat"],
     "ota_ac": [],
     "ota_swing": ["swing.dat"],
+    "switch": ["switch.dat"],
 }
 
 NEEDED_KEYS = {
@@ -148,6 +165,7 @@ NEEDED_KEYS = {
     "settling": ["start_1", "end_1", "start_2", "end_2", "hold_start", "hold_end"],
     "startup": ["start_1", "end_1"],
     "ota_swing": ["swing_start", "swing_end"],
+    "switch": ["vdd", "span", "leak_high_a", "leak_low_a", "idle_s", "plate_f"],
 }
 
 NEEDED_COLUMNS = {
@@ -160,6 +178,8 @@ NEEDED_COLUMNS = {
     "settling": [("settle.dat", "time"), ("settle.dat", "vod")],
     "startup": [("startup.dat", "itail")],
     "ota_swing": [("swing.dat", "vod"), ("swing.dat", "vid"), ("swing.dat", "vt")],
+    "switch": [("switch.dat", "passed"), ("switch.dat", "ron_cf"), ("switch.dat", "ron_cmp"),
+               ("switch.dat", "ron_old")],
 }
 
 EXPECTED_NAMES = {
@@ -173,6 +193,7 @@ EXPECTED_NAMES = {
     "ota_ac": ["thermal_inband_v2", "thermal_compute_v2", "thermal_hold_v2",
                "thermal_sampling_v2", "thermal_reset_v2"],
     "ota_swing": ["swing_v"],
+    "switch": ["ron_cf_ohm", "ron_cmp_ohm", "ron_old_ohm", "ron_out_ohm", "leak_droop_uv"],
 }
 
 
@@ -402,6 +423,38 @@ def test_ota_swing(bench, tmp_path):
     build_ota_swing(bench, tmp_path)
     values = passing(bench, "ota_swing", tmp_path)
     assert values["swing_v"] == pytest.approx(bench.tanh_swing(1e4, 1.0), abs=0.011)
+
+
+def test_switch(bench, tmp_path):
+    build_switch(bench, tmp_path)
+    values = passing(bench, "switch", tmp_path)
+    assert values["ron_out_ohm"] == pytest.approx(350.0, rel=1e-4)
+    assert values["ron_cmp_ohm"] == pytest.approx(5000.0, rel=1e-4)
+    assert values["ron_old_ohm"] == pytest.approx(4300.0, rel=1e-4)
+    # the larger leak of the two ends, over one idle cycle onto the plate
+    assert values["leak_droop_uv"] == pytest.approx(1e6 * 2e-12 * 390.625e-9 / 3e-12, rel=1e-4)
+
+
+@pytest.mark.parametrize("low, high", [(0.45, 1.45), (0.35, 1.30)])
+def test_switch_sweep_short_of_the_range(bench, tmp_path, low, high):
+    build_switch(bench, tmp_path, low=low, high=high)
+    assert "does not cover" in failing(bench, "switch", tmp_path)
+
+
+def test_switch_sweep_too_coarse(bench, tmp_path):
+    build_switch(bench, tmp_path, step=0.01)
+    assert "sweep step" in failing(bench, "switch", tmp_path)
+
+
+def test_switch_negative_resistance(bench, tmp_path):
+    build_switch(bench, tmp_path, peak=-10.0)
+    assert "ron_cf" in failing(bench, "switch", tmp_path)
+
+
+def test_switch_empty_plate(bench, tmp_path):
+    build_switch(bench, tmp_path)
+    replace_meta(tmp_path, "plate_f", "0")
+    assert "plate_f" in failing(bench, "switch", tmp_path)
 
 
 # missing and garbled inputs

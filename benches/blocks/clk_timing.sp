@@ -30,7 +30,7 @@ cinp inp 0 650f
 cinn inn 0 650f
 
 xdut vdd 0 phi1 phi2 rst_n d bit_out stb p1 p1_b p1e p1e_b p2 p2_b gap gap_b insp insp_b insn insn_b
-+ dacp dacp_b dacn dacn_b fb0 fb0_b fb1 fb1_b fb2 fb2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b
++ dacp dacp_b dacn dacn_b fb0 fb0_b fb1 fb1_b fb2 fb2_b fx0 fx0_b fx1 fx1_b fx2 fx2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b
 + rs0 rs0_b rs1 rs1_b rs2 rs2_b yv0 yv0_b yv1 yv1_b yv2 yv2_b share0 share0_b share1 share1_b ambef_clkgen
 xcmp vddc 0 inp inn stb d qb ambef_comparator
 cqb qb 0 5f
@@ -38,18 +38,25 @@ cbit bit_out 0 20f
 cwstb stb 0 10f
 cwd d 0 10f
 
-* loads: one switch a line with the summed widths of the error network, comparator network and ota
-xlp1 vcm vcm p1 p1_b vwell 0 ambef_tgate wn=74.72 wp=69.44
+* loads: one switch of each kind a line with the summed widths of the error network, comparator
+* network and ota
+xlp1 vcm vcm p1 p1_b vwell 0 ambef_tgate wn=26.72 wp=21.44
+xlp1o vcm vcm p1 p1_b vwell 0 ambef_tgate_out wn=48 wp=96
 xlp1e vcm vcm p1e p1e_b vwell 0 ambef_tgate wn=54 wp=6.72
 xlp2 vcm vcm p2 p2_b vwell 0 ambef_tgate wn=161.36 wp=34.16
 xlgap vcm vcm gap gap_b vwell 0 ambef_tgate wn=8 wp=8
-xlinsp vcm vcm insp insp_b vwell 0 ambef_tgate wn=14 wp=14
-xlinsn vcm vcm insn insn_b vwell 0 ambef_tgate wn=14 wp=14
+xlinsp vcm vcm insp insp_b vwell 0 ambef_tgate wn=6 wp=6
+xlinspo vcm vcm insp insp_b vwell 0 ambef_tgate_out wn=8 wp=16
+xlinsn vcm vcm insn insn_b vwell 0 ambef_tgate wn=6 wp=6
+xlinsno vcm vcm insn insn_b vwell 0 ambef_tgate_out wn=8 wp=16
 xldacp vcm vcm dacp dacp_b vwell 0 ambef_tgate wn=16 wp=9.68
 xldacn vcm vcm dacn dacn_b vwell 0 ambef_tgate wn=16 wp=9.68
-xlfb0 vcm vcm fb0 fb0_b vwell 0 ambef_tgate wn=96 wp=51.36
-xlfb1 vcm vcm fb1 fb1_b vwell 0 ambef_tgate wn=96 wp=51.36
-xlfb2 vcm vcm fb2 fb2_b vwell 0 ambef_tgate wn=96 wp=51.36
+xlfb0 vcm vcm fb0 fb0_b vwell 0 ambef_tgate_out wn=48 wp=96
+xlfx0 vcm vcm fx0 fx0_b vwell 0 ambef_tgate wn=48 wp=3.36
+xlfb1 vcm vcm fb1 fb1_b vwell 0 ambef_tgate_out wn=48 wp=96
+xlfx1 vcm vcm fx1 fx1_b vwell 0 ambef_tgate wn=48 wp=3.36
+xlfb2 vcm vcm fb2 fb2_b vwell 0 ambef_tgate_out wn=48 wp=96
+xlfx2 vcm vcm fx2 fx2_b vwell 0 ambef_tgate wn=48 wp=3.36
 xlinj0 vcm vcm inj0 inj0_b vwell 0 ambef_tgate wn=48 wp=3.36
 xlinj1 vcm vcm inj1 inj1_b vwell 0 ambef_tgate wn=48 wp=3.36
 xlinj2 vcm vcm inj2 inj2_b vwell 0 ambef_tgate wn=48 wp=3.36
@@ -82,7 +89,7 @@ let k_last = 27
 
 * sequence: expected levels in the middle of each phase and in the gap before phi2
 * cycles 1 to 4 and 17 to 19 are in reset, where every cf is held at vcm and no cap injects
-set singles = ( p1 p1e p2 gap insp insn dacp dacn share0 share1 fb0 fb1 fb2 inj0 inj1 inj2 rs0 rs1 rs2 yv0 yv1 yv2 )
+set singles = ( p1 p1e p2 gap insp insn dacp dacn share0 share1 fb0 fb1 fb2 fx0 fx1 fx2 inj0 inj1 inj2 rs0 rs1 rs2 yv0 yv1 yv2 )
 let violations = 0
 let checks = 0
 let k = 1
@@ -133,6 +140,9 @@ while k le k_last - 1
     let e_fb0 = held or ((ring eq 0) and (in1 or in2))
     let e_fb1 = held or ((ring eq 1) and (in1 or in2))
     let e_fb2 = held or ((ring eq 2) and (in1 or in2))
+    let e_fx0 = e_fb0 and ($phase ne 0)
+    let e_fx1 = e_fb1 and ($phase ne 0)
+    let e_fx2 = e_fb2 and ($phase ne 0)
     let e_inj0 = (not held) and (next eq 0) and in2
     let e_inj1 = (not held) and (next eq 1) and in2
     let e_inj2 = (not held) and (next eq 2) and in2
@@ -194,13 +204,13 @@ let violations = violations + wrong
 * non-overlap: for every pair that must never conduct together, the shortest time from one
 * switch opening to the other closing over cycles 8 to 16; a switch counts as closed once
 * its nmos gate passes 0.3 vdd or its pmos gate falls below 0.7 vdd
-set first = ( p1  p1e insp insn insp dacp dacn dacp dacn gap gap gap gap gap share0 fb0 fb1 fb2 fb0 fb1 fb2 fb0 fb1 fb2 inj0 inj1 inj2 )
-set second = ( p2 p2 p2 p2 insn dacn p1 p1 p1 p1 p2 fb0 fb1 fb2 share1 rs0 rs1 rs2 inj0 inj1 inj2 yv0 yv1 yv2 rs0 rs1 rs2 )
+set first = ( p1  p1e insp insn insp dacp dacn dacp dacn gap gap gap gap gap share0 fb0 fb1 fb2 fb0 fb1 fb2 fb0 fb1 fb2 inj0 inj1 inj2 fx0 fx1 fx2 fx0 fx1 fx2 )
+set second = ( p2 p2 p2 p2 insn dacn p1 p1 p1 p1 p2 fb0 fb1 fb2 share1 rs0 rs1 rs2 inj0 inj1 inj2 yv0 yv1 yv2 rs0 rs1 rs2 rs0 rs1 rs2 inj0 inj1 inj2 )
 let w0 = t_clk + (k_first + 3)*period - 10e-9
 let w1 = t_clk + (k_first + 11)*period
 let nonoverlap_min = 1
 let i = 1
-while i le 27
+while i le 33
   set a = $first[$&i]
   set b = $second[$&i]
   let on_a = (v($a) gt thn) or (v({$a}_b) lt thp)
@@ -255,8 +265,12 @@ meas tran p1_fall when v(p1)=$&vh fall=1 td=$&tw1
 meas tran insp_fall when v(insp)=$&vh fall=1 td=$&tw1
 meas tran insn_fall when v(insn)=$&vh fall=1 td=$&tw1
 meas tran gap_rise when v(gap)=$&vh rise=1 td=$&tw1
-meas tran fb_open when v(fb1)=$&vh fall=LAST from=$&tw1 to=$&gap_rise
-meas tran fb_open_b when v(fb1_b)=$&vh rise=LAST from=$&tw1 to=$&gap_rise
+* the first opening after the middle of phi1: fb_dips below holds fb and fx closed until then
+let tm1 = t2 + period/2 + 94e-9
+meas tran fb_open when v(fb1)=$&vh fall=1 td=$&tm1
+meas tran fb_open_b when v(fb1_b)=$&vh rise=1 td=$&tm1
+meas tran fx_open when v(fx1)=$&vh fall=1 td=$&tm1
+meas tran fx_open_b when v(fx1_b)=$&vh rise=1 td=$&tm1
 meas tran ring_move when v(xdut.ring1_n)=$&vh cross=1 td=$&tw1
 meas tran chop_move when v(xdut.chop)=$&vh cross=1 td=$&tw1
 meas tran phi2_next when v(phi2)=$&vh rise=1 td=$&tw1
@@ -267,9 +281,20 @@ let strobe_fall_before_phi1_ns = (phi1_rise - stb_fall)*1e9
 let late_fall_after_phi1_ns = (late_fall - phi1_rise)*1e9
 let p1e_lead_ns = (min(p1_fall, max(insp_fall, insn_fall)) - p1e_fall)*1e9
 let gap_end_before_p2_ns = (p2_rise - gap_fall)*1e9
+let fx_after_p1e_ns = (min(fx_open, fx_open_b) - p1e_fall)*1e9
+let fx_lead_ns = (min(fb_open, fb_open_b) - max(fx_open, fx_open_b))*1e9
 let gap_after_fb_ns = (gap_rise - max(max(fb_open, fb_open_b), p1_fall))*1e9
 let ring_after_gap_ns = (min(ring_move, chop_move) - gap_rise)*1e9
 let ring_before_phi2_ns = (phi2_next - max(ring_move, chop_move))*1e9
+* the feedback cap stays in the loop from the middle of phi2 to the middle of phi1
+let tc0 = t2 + 94e-9
+let tc1 = t2 + period/2 + 94e-9
+meas tran fb_low min v(fb1) from=$&tc0 to=$&tc1
+meas tran fb_b_high max v(fb1_b) from=$&tc0 to=$&tc1
+meas tran fx_low min v(fx1) from=$&tc0 to=$&tc1
+meas tran fx_b_high max v(fx1_b) from=$&tc0 to=$&tc1
+let fb_dips = (fb_low lt thp) + (fb_b_high gt thn) + (fx_low lt thp) + (fx_b_high gt thn)
+let violations = violations + fb_dips + (fx_lead_ns lt 0) + (fx_after_p1e_ns lt 0)
 let violations = violations + (strobe_fall_before_phi1_ns lt 0.5) + (late_fall_after_phi1_ns lt 0.5) + (dac_open_after_p2_ns lt 0) + (ring_after_gap_ns lt 0) + (ring_before_phi2_ns lt 0.5)
 
 * release of the second reset: inside the gap before cycle 20
@@ -282,7 +307,7 @@ let violations = violations + (release_after_gap_ns lt 0) + (release_before_phi2
 
 * complement skew at both edges of p1, p2 and fb in cycle 10
 let skew_max = 0
-foreach s p1 p2 p1e fb0 fb1 fb2 inj0 yv0
+foreach s p1 p2 p1e fb0 fb1 fb2 fx0 fx1 fx2 inj0 yv0
   meas tran ta when v($s)=$&vh rise=1 td=$&tw2
   meas tran tb when v({$s}_b)=$&vh fall=1 td=$&tw2
   let skew_max = max(skew_max, abs(ta - tb))
@@ -306,6 +331,9 @@ echo "checks = $&checks"
 echo "wrong_decisions = $&wrong"
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
 echo "p1e_lead_ns = $&p1e_lead_ns"
+echo "fx_after_p1e_ns = $&fx_after_p1e_ns"
+echo "fx_lead_ns = $&fx_lead_ns"
+echo "fb_dips = $&fb_dips"
 echo "gap_after_fb_ns = $&gap_after_fb_ns"
 echo "gap_end_before_p2_ns = $&gap_end_before_p2_ns"
 echo "strobe_delay_ns = $&strobe_delay_ns"

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 xerr vdd 0 vcm vcm vcm vcm vcm sump sumn outp outn
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
-+ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd ambef_errnet
 
 .control
