@@ -208,7 +208,7 @@ def post_switch(folder):
         raise MeasureError(f"{source}: sweep step of {1e3 * step:.3g} mV, the peak needs 5 mV or less")
 
     worst = {}
-    for name in ("cf", "cmp", "old"):
+    for name in ("cf", "cmp", "old", "cmfb"):
         ron = measure.column(table, "ron_" + name, source)[inside]
         if (ron <= 0).any():
             raise MeasureError(f"{source}: ron_{name} is not positive over the whole range")
@@ -224,6 +224,7 @@ def post_switch(folder):
         ("ron_cf_ohm", worst["cf"]),
         ("ron_cmp_ohm", worst["cmp"]),
         ("ron_old_ohm", worst["old"]),
+        ("ron_cmfb_ohm", worst["cmfb"]),
         ("ron_out_ohm", worst["cf"]),
         ("leak_droop_uv", 1e6 * leak * idle / plate),
     ]

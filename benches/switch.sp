@@ -19,6 +19,9 @@ vdcmp pass bcmp 1m
 xcmp pass bcmp on off vdd 0 ambef_tgate_out wn=2 wp=4
 vdold pass bold 1m
 xold pass bold on off vdd 0 ambef_tgate wn=24 wp=24
+* the ota's own common-mode switch onto its outputs, as drawn
+vdcmfb pass bcmfb 1m
+xcmfb pass bcmfb on off vdd 0 ambef_tgate wn=2 wp=2
 
 * open gates between the range's ends and a plate at vcm
 * the plate is held by a source and its current is taken from an .op, because a droop of well
@@ -42,7 +45,8 @@ let passed = v(pass)
 let ron_cf = -1m/i(vdcf)
 let ron_cmp = -1m/i(vdcmp)
 let ron_old = -1m/i(vdold)
-wrdata switch.dat passed ron_cf ron_cmp ron_old
+let ron_cmfb = -1m/i(vdcmfb)
+wrdata switch.dat passed ron_cf ron_cmp ron_old ron_cmfb
 
 op
 let leak_high = i(vlp)

@@ -129,6 +129,7 @@ def build_switch(bench, folder, peak=350.0, low=0.35, high=1.45, step=0.002):
         "ron_cf": 200 + (peak - 200) * bump,
         "ron_cmp": 2000 + 3000 * bump,
         "ron_old": 300 + 4000 * bump,
+        "ron_cmfb": 3000 + 30000 * bump,
     })
 
 
@@ -179,7 +180,7 @@ NEEDED_COLUMNS = {
     "startup": [("startup.dat", "itail")],
     "ota_swing": [("swing.dat", "vod"), ("swing.dat", "vid"), ("swing.dat", "vt")],
     "switch": [("switch.dat", "passed"), ("switch.dat", "ron_cf"), ("switch.dat", "ron_cmp"),
-               ("switch.dat", "ron_old")],
+               ("switch.dat", "ron_old"), ("switch.dat", "ron_cmfb")],
 }
 
 EXPECTED_NAMES = {
@@ -193,7 +194,8 @@ EXPECTED_NAMES = {
     "ota_ac": ["thermal_inband_v2", "thermal_compute_v2", "thermal_hold_v2",
                "thermal_sampling_v2", "thermal_reset_v2"],
     "ota_swing": ["swing_v"],
-    "switch": ["ron_cf_ohm", "ron_cmp_ohm", "ron_old_ohm", "ron_out_ohm", "leak_droop_uv"],
+    "switch": ["ron_cf_ohm", "ron_cmp_ohm", "ron_old_ohm", "ron_cmfb_ohm", "ron_out_ohm",
+               "leak_droop_uv"],
 }
 
 
@@ -431,6 +433,7 @@ def test_switch(bench, tmp_path):
     assert values["ron_out_ohm"] == pytest.approx(350.0, rel=1e-4)
     assert values["ron_cmp_ohm"] == pytest.approx(5000.0, rel=1e-4)
     assert values["ron_old_ohm"] == pytest.approx(4300.0, rel=1e-4)
+    assert values["ron_cmfb_ohm"] == pytest.approx(33000.0, rel=1e-4)
     # the larger leak of the two ends, over one idle cycle onto the plate
     assert values["leak_droop_uv"] == pytest.approx(1e6 * 2e-12 * 390.625e-9 / 3e-12, rel=1e-4)
 
