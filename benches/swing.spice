@@ -1,11 +1,13 @@
 * ota in an ideal unity loop whose output follows vt, for the linear swing
 * vt ramps slowly during a transient and the post reads the loop at 10 mV steps of vt, as a dc
-* sweep would; a dc sweep of this loop needed gmin stepping at most points, because the
-* forced common-mode node below stalls newton's method, and in the mismatch bench every
-* such point solved the whole modulator again
+* sweep would; a dc sweep of this loop needed gmin stepping at most points, and in the
+* mismatch bench every such point solved the whole modulator again
 * the ramp's 46 mV/us puts a constant lag of about 40 uV on vid, which the incremental gain
 * does not see
-* the sc common-mode loop is replaced by its steady state, forced on the ota's own cmc node
+* the sc common-mode loop is replaced by its steady state, which reaches the ota's own cmc node
+* through rscm and settles there against cc, cs and the sink gates
+* the steady state must not be forced on cmc directly, because that source, with cc and cs
+* across it from the outputs, stopped a mismatch run on timestep too small at a switch edge
 * vid is carried 1000 times larger on svid, so that the solver's tolerances resolve it
 vsws swvdd 0 {vdd}
 vswhi swhi 0 {vdd}
@@ -18,6 +20,7 @@ vt vt 0 pwl(0 -1.25 {swing_start} -1.25 {swing_end} 1.25)
 bsvid svid 0 v = 1000*(v(vt) - (v(sop) - v(son)))
 bsip sip 0 v = v(swcm) + v(svid)/2000
 bsin sin 0 v = v(swcm) - v(svid)/2000
-bscm xs.cmc 0 v = v(xs.cmref) + 0.5*(v(sop) + v(son)) - v(swcm)
+bscm swcmc 0 v = v(xs.cmref) + 0.5*(v(sop) + v(son)) - v(swcm)
+rscm swcmc xs.cmc 1meg
 cwsp sop swcm 1p
 cwsn son swcm 1p
