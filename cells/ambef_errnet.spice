@@ -59,12 +59,20 @@ xcb4n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcb5n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcb6n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcb7n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-* sampling in phi1, 24 um: the two switches in series put 5.2 ns on 6 pF, below the hold loop's own time constant
-* the output side takes the lvt pmos, 370 ohm at worst over the swing at ss, 1.62 V, 0 C
+* sampling in phi1: the output side takes the lvt pmos, 370 ohm at worst over the swing at ss, 1.62 V, 0 C
 xsbop  cbap outp p1   p1_b   vdd vss ambef_tgate_out wn=24 wp=48
-xsbbp  cbbp vcm  p1e  p1e_b  vdd vss ambef_tgate wn=24 wp=1.68
 xsbon  cban outn p1   p1_b   vdd vss ambef_tgate_out wn=24 wp=48
-xsbbn  cbbn vcm  p1e  p1e_b  vdd vss ambef_tgate wn=24 wp=1.68
+* the bottom plates are joined to each other, not each to vcm: the outputs' common mode still drifts at the
+* end of the hold at ss, and through plates held at vcm that drift drove a current through the output-side
+* switches, whose resistance differs between the high and the low output, so it left a difference on the
+* held charge (the 2 s[n-1] path 0.06% strong at ss); joined plates carry only the differential current
+* 8 um, 1.2 kohm at vcm, ss: 6.7 ns with both output-side switches on the two Cb in series; 3 um let the
+* loop's NTF(1) at ss run off to 1.7e-3, and 24 um or more takes the 2 s[n-1] path weak at ff
+xsbbj  cbbp cbbn p1e  p1e_b  vdd vss ambef_tgate wn=8 wp=1.68
+* weak common-mode pins, lvt 0.42/8 (about 0.2 Mohm each at ss): the joined plates follow the outputs'
+* common mode within one hold (1.2 us on the two Cb) and sit near vcm over many cycles
+xmbcp  cbbp p1e  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbcn  cbbn p1e  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * compute path, 24 um: 414 ohm at vcm, ss (500 ohm limit)
 xsbvp  cbap vcm  p2   p2_b   vdd vss ambef_tgate wn=24 wp=1.68
 xsbsp  cbbp sumn p2   p2_b   vdd vss ambef_tgate wn=24 wp=1.68
