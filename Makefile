@@ -9,10 +9,10 @@ SMALL_JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 CROSSINGS ?= ss_cold ss_hot ff_hot_low ff_cold_high ss_passives_low ff_passives_high
-CROSSING_BENCHES ?= startup ota_ac ota_swing settling cmp cmpnet clk dc
+CROSSING_BENCHES ?= startup ota_ac ota_swing settling cmp cmpnet clk switch dc
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-.PHONY: sim test pytest signoff pending plots layout extracted picture crossings decimator flow $(RUNS)
+.PHONY: sim test pytest signoff pending plots layout extracted picture crossings sine decimator flow $(RUNS)
 
 # modulator at typical on a DC input of +0.5 FS
 sim: extracted
@@ -72,6 +72,21 @@ build/crossings/%.log:
 	@$(SIGNOFF) sim benches/crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 		--out build/crossings/$* > $@ 2>&1 || echo "exit status $$?" >> $@
 	@echo "== $* done"
+
+# one 0.6 FS sine through the transistors, the model at the same corner without noise and the
+# ideal loop, into build/sine/CORNER, outside CI
+# the band keeps 16 bins at any CYCLES, which is OSR 128 at 4096 and OSR 8 at 256
+sine: CORNER ?= tt
+sine: CYCLES ?= 4096
+sine:
+	@test -f build/extracted/ambef_ota.merged.spice -a -f build/extracted/ambef_bias.merged.spice \
+		|| { echo "sine: the drawn OTA and bias are not extracted, run make extracted"; exit 1; }
+	@mkdir -p build/sine/$(CORNER)
+	$(SIGNOFF) sim benches/sine/sine.toml sine --corner $(CORNER) --at cycles=$(CYCLES) \
+		--out build/sine/$(CORNER)/transistors
+	$(SIGNOFF) sim benches/sine/sine.toml sine_model --corner $(CORNER) --at cycles=$(CYCLES) \
+		--out build/sine/$(CORNER)/model
+	$(PYTHON) -m ambef.sine report build/sine/$(CORNER) --corner $(CORNER) --cycles $(CYCLES)
 
 # decimator benches in Icarus, into build/decimator and build/decimator_reset
 decimator:

@@ -231,6 +231,44 @@ def step_residuals(folder):
     return sorted(settle), sorted(hold)
 
 
+# loop coefficients of the transistor modulator
+
+def held_record(table, source, meta, count):
+    bits = post._bits(table, source, meta, count)
+    held = post._cycle_samples(table, source, meta, "held_first", "held", count)
+    u = (post._cycle_samples(table, source, meta, "input_first", "srcp", count)
+         - post._cycle_samples(table, source, meta, "input_first", "srcn", count))
+    return held, bits, u / post._fs_volts(meta)
+
+
+def loop_coefficients(run):
+    meta = measure.read_meta(run / "meta.txt")
+    count = measure.meta_count(meta, "bit_count", "meta.txt")
+    table = measure.read_table(run / "run.dat")
+    held, bits, u = held_record(table, "run.dat", meta, count)
+    fit = measure.loop_fit(held, bits, u, post._fs_volts(meta), separate_input=True)
+    return fit, held[measure.LOOP_FIT_SKIP:]
+
+
+# curves less what the loop fit already holds
+# The fitted coefficients carry each curve's linear part as least squares over the fitted held
+# errors weighs it, so the same weighting takes it out here.
+
+def referred_static_error(curve, held):
+    vod, vid = np.array(curve, dtype=float).T
+    slope = np.polyfit(held, np.interp(held, vod, vid), 1)[0]
+    return [(x, y - slope * x) for x, y in curve]
+
+
+def referred_residual(curve, held):
+    amplitude, residual = np.array(curve, dtype=float).T
+    weight = np.asarray(held, dtype=float) ** 2
+    if not weight.sum() > 0:
+        raise BenchError("the fitted loop's held errors are all zero")
+    mean = np.dot(weight, np.interp(np.abs(held), amplitude, residual)) / weight.sum()
+    return [(x, y - mean) for x, y in curve]
+
+
 # parameters from every block
 
 def block_parameters(folder, env):
@@ -282,6 +320,23 @@ def block_parameters(folder, env):
     params["cmp_offset_v"] = 1e-3 * offset_mv
     params["cmp_attenuation"] = CMPNET_ATTENUATION
     report["cmp_offset_mv"] = offset_mv
+
+    run, _ = run_deck("loop", ROOT / "benches/model/loop.sp", folder, env)
+    fit, held = loop_coefficients(run)
+    params["loop_k"] = fit.k
+    params["loop_k_input"] = fit.k_input
+    params["loop_a1"] = fit.a1
+    params["loop_a2"] = fit.a2
+    params["ota_error"] = referred_static_error(params["ota_error"], held)
+    params["settle"] = referred_residual(params["settle"], held)
+    params["hold"] = referred_residual(params["hold"], held)
+    report["loop_k"] = fit.k
+    report["loop_k_input"] = fit.k_input
+    report["loop_a1"] = fit.a1
+    report["loop_a2"] = fit.a2
+    report["ntf1"] = fit.ntf1
+    report["loop_fit_rms_uv"] = 1e6 * fit.residual_v
+    report["loop_held_max_v"] = float(np.max(np.abs(held)))
 
     seed = env.get("SIGNOFF_SEED") or "0"
     params["seed"] = int(seed) if seed.isdigit() else 0
@@ -359,19 +414,23 @@ def bench_agreement(env):
 
     run, _ = run_deck("transistors", ROOT / "benches/dc.sp", folder, env, u_fs=u_fs)
     meta, table, source, mean, _ = post._dc_mean(run)
-    bits = post._bits(table, source, meta, measure.DC_BITS)
     loop = dict(post._loop_error(table, source, meta))
+    held, bits, u = held_record(table, source, meta, measure.DC_BITS)
+    fit = measure.loop_fit(held, bits, u, post._fs_volts(meta))
 
     trace = read_trace(folder / "model_dc" / "bits.trace", measure.DC_BITS)
     if not np.array_equal(np.where(trace["bit"] > 0, 1.0, -1.0), model_bits):
         raise BenchError("model_dc: bits.trace and bits.txt disagree")
-    model_loop = measure.loop_error_pct(trace["s"], model_bits, trace["u"])
+    model_loop = measure.loop_error_pct(trace["s"], model_bits, trace["u"], params["vfs"])
+    model_fit = measure.loop_fit(trace["s"], model_bits, trace["u"], params["vfs"])
 
     count = min(len(bits), len(model_bits))
     differ = np.nonzero(bits[:count] != model_bits[:count])[0]
     first = int(differ[0]) if len(differ) else count
     return [
         ("mean_diff_pct", 100 * abs(mean - model_mean)),
+        ("ntf1", fit.ntf1),
+        ("model_ntf1", model_fit.ntf1),
         ("transistor_mean_fs", mean),
         ("model_mean_fs", model_mean),
         ("first_differing_cycle", first),

@@ -1,6 +1,7 @@
 import math
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -14,6 +15,8 @@ HELD_SAMPLES = 128
 LOOP_GAIN = 0.25
 SWING_GAIN_DB = 66.0
 SWING_STEP_V = 0.01
+LOOP_FIT_SKIP = 4
+LOOP_FIT_LEAST = 24
 
 _META_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -242,6 +245,62 @@ def loop_residual_rms(held, bits, u, fs_volts=FS_VOLTS, gain=LOOP_GAIN):
 
     # a constant residual is the ota's own offset, which the chop moves to fs/2
     return float(np.std(residual))
+
+
+class LoopFit(NamedTuple):
+    k: float
+    k_input: float
+    a1: float
+    a2: float
+    held_offset_v: float
+    chopped_offset_v: float
+    residual_v: float
+
+    @property
+    def ntf1(self):
+        return 1.0 - self.a1 + self.a2
+
+
+def loop_fit(held, bits, u, fs_volts=FS_VOLTS, skip=LOOP_FIT_SKIP, separate_input=False):
+    """Least-squares fit of s'[n] = k*FS*(u - b) + a1*s'[n-1] - a2*s'[n-2] to the held errors
+    with the chop taken off (s' = c*s), so that k = 0.25, a1 = 2 and a2 = 1 in the ideal loop.
+    With separate_input the input has a coefficient of its own, k_input*FS*u, which needs an
+    input that varies; otherwise k_input is k."""
+    held = np.asarray(held, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    u = np.asarray(u, dtype=float)
+    if not len(held) == len(bits) == len(u):
+        raise MeasureError(f"{len(held)} held samples, {len(bits)} bits and {len(u)} inputs "
+                           "differ in number")
+    if len(held) - skip < LOOP_FIT_LEAST:
+        raise MeasureError(
+            f"{len(held)} cycles less {skip} skipped, the loop fit needs {LOOP_FIT_LEAST}")
+    if not np.all(np.abs(bits) == 1):
+        raise MeasureError("bits must be +1 or -1")
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(u))):
+        raise MeasureError("held errors or inputs contain NaN or infinity")
+
+    chop = chop_signs(len(held))
+    unchopped = chop * held
+    previous = np.concatenate(([0.0], unchopped[:-1]))
+    before = np.concatenate(([0.0, 0.0], unchopped[:-2]))[:len(held)]
+
+    # A constant in the physical held error (the ota's offset) alternates once the chop is off, and
+    # one that follows the chop (charge from the input switches) does not. Both are fitted.
+    columns = [-fs_volts * bits if separate_input else fs_volts * (u - bits),
+               previous, -before, chop, np.ones(len(held))]
+    if separate_input:
+        columns.append(fs_volts * u)
+    columns = np.column_stack(columns)[skip:]
+    solution, _, rank, _ = np.linalg.lstsq(columns, unchopped[skip:], rcond=None)
+    if rank < columns.shape[1]:
+        raise MeasureError("the held errors do not determine the loop coefficients "
+                           "(the bits, the input or the history repeat)")
+    residual = unchopped[skip:] - columns @ solution
+    k, a1, a2, held_offset, chopped_offset = map(float, solution[:5])
+    k_input = float(solution[5]) if separate_input else k
+    return LoopFit(k, k_input, a1, a2, held_offset, chopped_offset,
+                   float(np.sqrt(np.mean(residual ** 2))))
 
 
 # settling

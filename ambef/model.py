@@ -24,6 +24,7 @@ TONE_SPREAD_BINS = 1
 SCALARS = (
     "vfs", "cu_p", "cu_n", "cr_p", "cr_n", "cb_p", "cb_n",
     "cf0_p", "cf0_n", "cf1_p", "cf1_n", "cf2_p", "cf2_n", "cpar_p", "cpar_n",
+    "loop_k", "loop_k_input", "loop_a1", "loop_a2",
     "cmp_offset_v", "cmp_attenuation", "noise_compute_v2", "noise_hold_v2", "noise_input_v2",
 )
 CURVES = {"ota_error": 2, "settle": 1, "hold": 1}
@@ -103,6 +104,8 @@ def check_params(params, source="parameters"):
     for cap in ("cf0_p", "cf0_n", "cf1_p", "cf1_n", "cf2_p", "cf2_n"):
         if not params[cap] > 0:
             raise ModelError(f"{source}: {cap} must be positive")
+    if not params["loop_k"] > 0:
+        raise ModelError(f"{source}: loop_k must be positive")
     for key in ("noise_compute_v2", "noise_hold_v2", "noise_input_v2"):
         if params[key] < 0:
             raise ModelError(f"{source}: {key} is negative")

@@ -19,6 +19,9 @@ module ambef_model (
   real cu_p, cu_n, cr_p, cr_n, cb_p, cb_n, cpar_p, cpar_n;
   real cf_p[3], cf_n[3];
 
+  // loop coefficients fitted to the transistor loop's held errors
+  real loop_k, loop_k_input, loop_a1, loop_a2;
+
   // ota_error (vod, vid), settle (step, residual) and hold (amplitude, residual)
   real curve_x[3][ROWS], curve_y[3][ROWS];
   int  rows[3];
@@ -28,12 +31,14 @@ module ambef_model (
   int  seed;
 
   real ratio[3];
+  // each Cf as the sides' mean, and the ring's mean
+  real cf[3];
+  real cf_ring;
   real loaded[3][ROWS];
   real deviation_input, deviation_compute, deviation_hold;
 
-  // loop state: charge that each Cf took in its own compute, Cb samples, comparator copy
-  real q_p[3], q_n[3];
-  real h_p, h_n;
+  // loop state: held errors, and their samples on Cb and the comparator copy
+  real s_last, s_before;
   real h_last, h_before;
   int  cycle;
 
@@ -120,6 +125,10 @@ module ambef_model (
     else if (key == "cf2_n")            cf_n[2] = value;
     else if (key == "cpar_p")           cpar_p = value;
     else if (key == "cpar_n")           cpar_n = value;
+    else if (key == "loop_k")           loop_k = value;
+    else if (key == "loop_k_input")     loop_k_input = value;
+    else if (key == "loop_a1")          loop_a1 = value;
+    else if (key == "loop_a2")          loop_a2 = value;
     else if (key == "cmp_offset_v")     cmp_offset_v = value;
     else if (key == "cmp_attenuation")  cmp_attenuation = value;
     else if (key == "noise_compute_v2") noise_compute_v2 = value;
@@ -176,8 +185,9 @@ module ambef_model (
 
     // whole file
     required = '{"vfs", "cu_p", "cu_n", "cr_p", "cr_n", "cb_p", "cb_n", "cf0_p", "cf0_n",
-                 "cf1_p", "cf1_n", "cf2_p", "cf2_n", "cpar_p", "cpar_n", "cmp_offset_v",
-                 "cmp_attenuation", "noise_compute_v2", "noise_hold_v2", "noise_input_v2", "seed"};
+                 "cf1_p", "cf1_n", "cf2_p", "cf2_n", "cpar_p", "cpar_n", "loop_k",
+                 "loop_k_input", "loop_a1", "loop_a2", "cmp_offset_v", "cmp_attenuation",
+                 "noise_compute_v2", "noise_hold_v2", "noise_input_v2", "seed"};
     foreach (required[i]) begin
       key = required[i];
       if (!was_seen(key)) refuse_file($sformatf("no '%s' line", key));
@@ -188,6 +198,7 @@ module ambef_model (
     if (!(vfs > 0)) refuse_file("vfs must be positive");
     for (int j = 0; j < 3; j++)
       if (!(cf_p[j] > 0 && cf_n[j] > 0)) refuse_file("every Cf must be positive");
+    if (!(loop_k > 0)) refuse_file("loop_k must be positive");
     if (noise_compute_v2 < 0 || noise_hold_v2 < 0 || noise_input_v2 < 0)
       refuse_file("a noise variance is negative");
   endtask
@@ -251,6 +262,12 @@ module ambef_model (
       ratio[j] = 0.5 * (cu_p + cr_p + cb_p + cf_p[(j + 1) % 3] + cf_p[j] + cpar_p) / cf_p[j]
                + 0.5 * (cu_n + cr_n + cb_n + cf_n[(j + 1) % 3] + cf_n[j] + cpar_n) / cf_n[j];
 
+    cf_ring = 0.0;
+    for (int j = 0; j < 3; j++) begin
+      cf[j] = 0.5 * (cf_p[j] + cf_n[j]);
+      cf_ring = cf_ring + cf[j] / 3.0;
+    end
+
     // s + ratio*e(s) at each row, which must rise for the static solution to be unique
     for (int j = 0; j < 3; j++)
       for (int row = 0; row < rows[ERROR]; row++) begin
@@ -268,17 +285,13 @@ module ambef_model (
   // one cycle a phi1 edge: compute in phi2, then hold in the phi1 that ends here
 
   always @(posedge phi1 or negedge rst_n) begin
-    int  j, i, part;
-    real c, d, u_v, w, charge_p, charge_n, ideal, gradient, s, h;
+    int  j, part;
+    real c, d, u_v, w, linear, gradient, s, h;
     real input_noise, compute_noise, hold_noise;
 
     if (!rst_n) begin
-      for (int cap = 0; cap < 3; cap++) begin
-        q_p[cap] = 0.0;
-        q_n[cap] = 0.0;
-      end
-      h_p = 0.0;
-      h_n = 0.0;
+      s_last = 0.0;
+      s_before = 0.0;
       h_last = 0.0;
       h_before = 0.0;
       cycle = 0;
@@ -287,9 +300,8 @@ module ambef_model (
       decided = 0.0;
       bit_out <= 1'b0;
     end else begin
-      // feedback cap j, injecting cap i (feedback cap of cycle n-2), chop c
+      // feedback cap j, chop c
       j = cycle % 3;
-      i = (cycle + 1) % 3;
       c = (cycle % 2 == 0) ? 1.0 : -1.0;
 
       // noise, drawn in a fixed order
@@ -304,34 +316,35 @@ module ambef_model (
       w = u - c * (2.0 * h_last + h_before) / (K * vfs) + cmp_offset_v * cmp_attenuation / vfs;
       d = (w >= 0.0) ? 1.0 : -1.0;
 
-      // charges at the summing nodes
-      // Cb and Cf(n-2) inject into the opposite node, which gives -2 s[n-1] and -s[n-2].
-      charge_p =  c * (cu_p * u_v - cr_p * d * vfs) / 2.0 + cb_n * h_n + q_n[i];
-      charge_n = -c * (cu_n * u_v - cr_n * d * vfs) / 2.0 + cb_p * h_p + q_p[i];
-      q_p[i] = 0.0;
-      q_n[i] = 0.0;
+      // linear part of the loop
+      // loop_k_input scales the input, loop_k the DAC step, loop_a1 the Cb path (2 s[n-1]) and
+      // loop_a2 the charge of Cf(n-2) (s[n-2]). They are fitted to the transistor loop, so they
+      // carry the capacitor ratios, the ota's gain, the settling and hold residuals and the
+      // switches' charge, one value a path over the ring of three.
+      // The fit averages the three Cf of the ring; each Cf's own deviation from that mean, from the
+      // kit's capacitor mismatch, scales the charge that it turns into s, and Cf(n-2) brings its
+      // own value into the s[n-2] path.
+      linear = (cf_ring / cf[j]) * (c * (loop_k_input * u_v - loop_k * d * vfs) - loop_a1 * h_last)
+               - loop_a2 * (cf[(j + 1) % 3] / cf[j]) * s_before;
 
       // static error of the ota
-      // s + ratio*e(s) = ideal, which rises with s, is solved on the segment whose ends bracket it
-      ideal = charge_p / cf_p[j] - charge_n / cf_n[j];
-      part = bracket(j, ideal);
+      // The curve is the ota's offset and its bend over the swing. Its slope over the fitted loop's
+      // held errors has been taken out, because the coefficients already hold that slope.
+      // s + ratio*e(s) = linear, which rises with s, is solved on the segment whose ends bracket it
+      part = bracket(j, linear);
       gradient = (curve_y[ERROR][part + 1] - curve_y[ERROR][part])
                  / (curve_x[ERROR][part + 1] - curve_x[ERROR][part]);
-      s = (ideal - ratio[j] * (curve_y[ERROR][part] - gradient * curve_x[ERROR][part]))
+      s = (linear - ratio[j] * (curve_y[ERROR][part] - gradient * curve_x[ERROR][part]))
           / (1.0 + ratio[j] * gradient);
 
-      // settling from the output short
+      // settling from the output short, less the part that the coefficients hold
       s = s * (1.0 - residual(SETTLE, s < 0.0 ? -s : s));
       s = s + compute_noise;
 
-      // sides, whose mean the common-mode feedback holds at vcm
-      q_p[j] = cf_p[j] * s / 2.0;
-      q_n[j] = -cf_n[j] * s / 2.0;
-
-      // hold: Cb and the comparator copy sample s
+      // hold: Cb and the comparator copy sample s, residual referred in the same way
       h = s * (1.0 - residual(HOLD, s < 0.0 ? -s : s)) + hold_noise;
-      h_p = h / 2.0;
-      h_n = -h / 2.0;
+      s_before = s_last;
+      s_last = s;
       h_before = h_last;
       h_last = h;
 

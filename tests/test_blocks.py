@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from ambef import blocks, measure
-from conftest import write_wrdata
+from conftest import PERIOD, run_record, write_wrdata
+from test_measure import leaky_loop
 
 
 # settled value of a compute tail
@@ -152,6 +153,72 @@ def test_static_error_of_a_linear_ota(tmp_path):
     vod, vid = blocks.static_error(tmp_path)
     assert np.all(np.diff(vod) > 0)
     assert vid == pytest.approx(vod / gain + 1e-4, abs=1e-9)
+
+
+# loop coefficients of the transistor modulator
+
+def loop_record(folder, held, bits, u, first=3.2e-6, input_first=3.0e-6, count=None):
+    # a modulator record as the loop deck writes it, the input stepping between its reads
+    def differential(time):
+        index = np.floor((time - input_first) / PERIOD + 0.5).astype(int)
+        return np.asarray(u)[np.clip(index, 0, len(u) - 1)]
+
+    record = run_record(bits, first, held=held, differential=differential)
+    write_wrdata(folder / "run.dat", record)
+    (folder / "meta.txt").write_text(
+        f"period = {PERIOD}\nbit_first = {first}\nheld_first = {first}\n"
+        f"input_first = {input_first}\nvdd = 1.8\nbit_count = {count or len(bits)}\n")
+
+
+def test_loop_coefficients_of_a_leaky_record(tmp_path):
+    u = np.interp(np.arange(48), [0, 11, 39, 47], [-0.8, -0.8, 0.8, 0.8])
+    held, bits = leaky_loop(u, k=0.2497, k_input=0.2503, a1=2.0074, a2=1.0061)
+    loop_record(tmp_path, held, bits, u)
+    fit, fitted = blocks.loop_coefficients(tmp_path)
+    assert (fit.k, fit.k_input) == pytest.approx((0.2497, 0.2503), abs=1e-8)
+    assert (fit.a1, fit.a2) == pytest.approx((2.0074, 1.0061), abs=1e-7)
+    assert fit.ntf1 == pytest.approx(-1.3e-3, abs=1e-7)
+    assert fitted == pytest.approx(held[measure.LOOP_FIT_SKIP:], abs=1e-7)
+
+
+def test_loop_coefficients_refuse_a_short_record(tmp_path):
+    u = np.linspace(-0.8, 0.8, 48)
+    held, bits = leaky_loop(u)
+    loop_record(tmp_path, held, bits, u, count=60)
+    with pytest.raises(measure.MeasureError, match="outside the data"):
+        blocks.loop_coefficients(tmp_path)
+    (tmp_path / "meta.txt").write_text(f"period = {PERIOD}\n")
+    with pytest.raises(measure.MeasureError, match="bit_count"):
+        blocks.loop_coefficients(tmp_path)
+
+
+def test_static_error_loses_its_slope_over_the_held_errors():
+    # 80 dB and a 0.5 mV offset, compressing by 1 mV at 0.8 V
+    vod = np.linspace(-1.0, 1.0, 21)
+    vid = 5e-4 + 1e-4 * vod + 1e-3 * np.sign(vod) * np.clip(np.abs(vod) - 0.6, 0, None) ** 2 / 0.04
+    held = np.linspace(-0.3, 0.3, 61)
+    curve = blocks.referred_static_error(list(zip(vod, vid)), held)
+    x, y = np.array(curve).T
+    assert x == pytest.approx(vod)
+    # inside +-0.3 V the curve was straight, so only the offset is left there
+    inside = np.abs(x) <= 0.3
+    assert y[inside] == pytest.approx(5e-4, abs=1e-12)
+    assert (y[0], y[-1]) == pytest.approx((5e-4 - 4e-3, 5e-4 + 4e-3), abs=1e-12)
+
+    # a wider spread of held errors meets the bend, which steepens the slope taken out
+    wide = blocks.referred_static_error(list(zip(vod, vid)), np.linspace(-0.9, 0.9, 61))
+    assert np.array(wide)[-1, 1] < y[-1]
+
+
+def test_residual_loses_its_weighted_mean():
+    curve = [(0.3, 5e-4), (0.95, 2e-4)]
+    held = np.array([0.3, -0.3, 0.95, -0.95])
+    referred = blocks.referred_residual(curve, held)
+    mean = (2 * 0.09 * 5e-4 + 2 * 0.9025 * 2e-4) / (2 * 0.09 + 2 * 0.9025)
+    assert [x for x, _ in referred] == [0.3, 0.95]
+    assert [y for _, y in referred] == pytest.approx([5e-4 - mean, 2e-4 - mean], abs=1e-15)
+    with pytest.raises(blocks.BenchError):
+        blocks.referred_residual(curve, np.zeros(4))
 
 
 # decks and printed figures

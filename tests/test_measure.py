@@ -187,6 +187,120 @@ def test_loop_error_rejects(held, bits, u):
         measure.loop_residual_rms(held, bits, u)
 
 
+# loop coefficients
+
+def leaky_loop(u, k=0.25, a1=2.0, a2=1.0, offset=0.0, chopped=0.0, fs_volts=0.6, k_input=None):
+    # s[n] = c FS (k_input u - k b) - a1 s[n-1] - a2 s[n-2], the comparator's weights exact
+    k_input = k if k_input is None else k_input
+    held = np.zeros(len(u))
+    bits = np.zeros(len(u))
+    last = before = 0.0
+    for n, x in enumerate(u):
+        chop = 1.0 if n % 2 == 0 else -1.0
+        bits[n] = 1.0 if x - chop * (2 * last + before) / (0.25 * fs_volts) >= 0 else -1.0
+        held[n] = (chop * (fs_volts * (k_input * x - k * bits[n]) + chopped) - a1 * last
+                   - a2 * before + offset)
+        last, before = held[n], last
+    return held, bits
+
+
+SLOW_RAMP = np.linspace(-0.8, 0.8, 48)
+
+
+@pytest.mark.parametrize("k, a1, a2", [(0.2493, 2.0074, 1.0061), (0.251, 1.9985, 0.9992)])
+def test_loop_fit_recovers_the_coefficients(k, a1, a2):
+    held, bits = leaky_loop(SLOW_RAMP, k, a1, a2, offset=-60e-6, chopped=100e-6)
+    fit = measure.loop_fit(held, bits, SLOW_RAMP)
+    assert fit.k == pytest.approx(k, abs=1e-10)
+    assert fit.k_input == fit.k
+    assert fit.a1 == pytest.approx(a1, abs=1e-10)
+    assert fit.a2 == pytest.approx(a2, abs=1e-10)
+    assert fit.ntf1 == pytest.approx(1 - a1 + a2, abs=1e-10)
+    assert fit.held_offset_v == pytest.approx(-60e-6, abs=1e-12)
+    assert fit.chopped_offset_v == pytest.approx(100e-6, abs=1e-12)
+    assert fit.residual_v < 1e-12
+
+
+def test_loop_fit_with_an_input_coefficient_of_its_own():
+    held, bits = leaky_loop(SLOW_RAMP, k=0.2497, a1=2.0004, a2=1.0008, offset=-60e-6,
+                            chopped=20e-6, k_input=0.25)
+    fit = measure.loop_fit(held, bits, SLOW_RAMP, separate_input=True)
+    assert (fit.k, fit.k_input) == pytest.approx((0.2497, 0.25), abs=1e-10)
+    assert (fit.a1, fit.a2) == pytest.approx((2.0004, 1.0008), abs=1e-10)
+    assert fit.ntf1 == pytest.approx(4e-4, abs=1e-10)
+    assert fit.chopped_offset_v == pytest.approx(20e-6, abs=1e-12)
+
+    # fitted jointly, the difference is left over, mostly against the input
+    joint = measure.loop_fit(held, bits, SLOW_RAMP)
+    assert joint.residual_v > 1e-5
+
+
+def test_loop_fit_at_dc_takes_the_input_difference_as_an_offset():
+    u = np.full(143, 0.5)
+    held, bits = leaky_loop(u, k=0.2497, k_input=0.25)
+    fit = measure.loop_fit(held, bits, u)
+    assert fit.k == pytest.approx(0.2497, abs=1e-10)
+    assert fit.chopped_offset_v == pytest.approx(0.6 * 0.5 * 3e-4, abs=1e-12)
+    with pytest.raises(MeasureError, match="do not determine"):
+        measure.loop_fit(held, bits, u, separate_input=True)
+
+
+def test_loop_fit_of_the_ideal_loop_at_dc(bench):
+    u = np.full(143, 0.5)
+    held, bits = bench.error_feedback_loop(u)
+    fit = measure.loop_fit(held, bits, u)
+    assert (fit.k, fit.a1, fit.a2) == pytest.approx((0.25, 2.0, 1.0), abs=1e-10)
+    assert abs(fit.ntf1) < 1e-10
+
+
+def test_loop_fit_sign_of_the_leak():
+    # a strong s[n-1] path leaks with NTF(1) < 0, a strong s[n-2] path with NTF(1) > 0
+    held, bits = leaky_loop(SLOW_RAMP, a1=2.002)
+    assert measure.loop_fit(held, bits, SLOW_RAMP).ntf1 == pytest.approx(-2e-3, abs=1e-10)
+    held, bits = leaky_loop(SLOW_RAMP, a2=1.002)
+    assert measure.loop_fit(held, bits, SLOW_RAMP).ntf1 == pytest.approx(2e-3, abs=1e-10)
+
+
+def test_loop_fit_of_other_full_scale():
+    held, bits = leaky_loop(SLOW_RAMP, k=0.2493, fs_volts=1.2)
+    fit = measure.loop_fit(held, bits, SLOW_RAMP, fs_volts=1.2)
+    assert fit.k == pytest.approx(0.2493, abs=1e-10)
+    assert measure.loop_fit(held, bits, SLOW_RAMP).k == pytest.approx(2 * 0.2493, abs=1e-10)
+
+
+def test_loop_fit_with_the_chop_a_cycle_late_reads_a_negative_k():
+    held, bits = leaky_loop(SLOW_RAMP)
+    assert measure.loop_fit(-held, bits, SLOW_RAMP).k == pytest.approx(-0.25, abs=1e-10)
+
+
+@pytest.mark.parametrize("held, bits, u", [
+    (np.zeros(48), np.ones(47), SLOW_RAMP),
+    (np.zeros(48), np.ones(48), np.zeros(49)),
+    (np.zeros(48), np.full(48, 0.5), SLOW_RAMP),
+    (np.full(48, np.nan), np.ones(48), SLOW_RAMP),
+])
+def test_loop_fit_rejects(held, bits, u):
+    with pytest.raises(MeasureError):
+        measure.loop_fit(held, bits, u)
+
+
+def test_loop_fit_needs_24_cycles_after_the_skipped_ones():
+    held, bits = leaky_loop(SLOW_RAMP[:28], a1=2.001)
+    assert measure.loop_fit(held, bits, SLOW_RAMP[:28]).a1 == pytest.approx(2.001, abs=1e-10)
+    with pytest.raises(MeasureError, match="needs 24"):
+        measure.loop_fit(held[:27], bits[:27], SLOW_RAMP[:27])
+    with pytest.raises(MeasureError, match="needs 24"):
+        measure.loop_fit(held, bits, SLOW_RAMP[:28], skip=5)
+
+
+def test_loop_fit_rejects_a_loop_that_never_toggles():
+    # a saturated quantizer leaves u - b and the constants tied together
+    u = np.full(48, 0.3)
+    held = np.linspace(0.0, 1.0, 48) ** 2
+    with pytest.raises(MeasureError, match="do not determine"):
+        measure.loop_fit(held, np.ones(48), u)
+
+
 # settling
 
 def exponential_step(start, end, tau, level, step=0.25e-9):

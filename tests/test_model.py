@@ -166,6 +166,8 @@ def test_ideal_params():
     assert params["cu_p"] == params["cr_n"] == pytest.approx(UNIT)
     assert params["cb_n"] == pytest.approx(8 * UNIT)
     assert params["cf2_p"] == pytest.approx(4 * UNIT)
+    assert (params["loop_k"], params["loop_k_input"]) == (0.25, 0.25)
+    assert (params["loop_a1"], params["loop_a2"]) == (2.0, 1.0)
     assert params["ota_error"] == [(-2.0, 0.0), (2.0, 0.0)]
     assert params["seed"] == 1
 
@@ -189,16 +191,18 @@ def test_params_garbled_file():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("seed 1", "seed 1.5", "line 31: expected a whole seed"),
+    ("seed 1", "seed 1.5", "line 36: expected a whole seed"),
     ("cpar_n 0", "cpar_m 0", "line 17: unknown key 'cpar_m'"),
     ("cpar_n 0", "cpar_p 0", "line 17: 'cpar_p' is given twice"),
     ("cr_n 0.749e-12", "cr_n 0.749e-12 1", "line 7: expected 'cr_n VALUE'"),
-    ("ota_error 2 0", "ota_error -3 0", "line 20: ota_error rows must have strictly ascending"),
-    ("hold 2 0", "hold 2", "line 24: expected 'hold X Y'"),
+    ("ota_error 2 0", "ota_error -3 0", "line 25: ota_error rows must have strictly ascending"),
+    ("hold 2 0", "hold 2", "line 29: expected 'hold X Y'"),
     ("noise_hold_v2 0", "", "no 'noise_hold_v2' line"),
     ("ota_error 2 0", "", "fewer than 2 ota_error rows"),
     ("cf1_n 2.996e-12", "cf1_n 0", "cf1_n must be positive"),
     ("noise_input_v2 0", "noise_input_v2 -1e-9", "noise_input_v2 is negative"),
+    ("loop_a2 1", "", "no 'loop_a2' line"),
+    ("loop_k 0.25", "loop_k 0", "loop_k must be positive"),
 ])
 def test_params_refused(tmp_path, old, new, message):
     text = IDEAL.read_text()
@@ -257,7 +261,7 @@ def test_ideal_model_dc_mean(tmp_path):
 
 
 def reference_loop(params, u):
-    # the loop's equations per side without noise; the static error is found by bisection
+    # the model's equations without noise; the static error is found by bisection
     vfs = params["vfs"]
     cf_p = [params[f"cf{j}_p"] for j in range(3)]
     cf_n = [params[f"cf{j}_n"] for j in range(3)]
@@ -273,8 +277,7 @@ def reference_loop(params, u):
             return vid[-2] + (x - vod[-2]) * (vid[-1] - vid[-2]) / (vod[-1] - vod[-2])
         return float(np.interp(x, vod, vid))
 
-    q_p, q_n = [0.0] * 3, [0.0] * 3
-    h_p = h_n = h_last = h_before = 0.0
+    s_last = s_before = h_last = h_before = 0.0
     rows = []
     for n, x in enumerate(u):
         j, i = n % 3, (n + 1) % 3
@@ -282,28 +285,28 @@ def reference_loop(params, u):
         w = (x - c * (2 * h_last + h_before) / (K * vfs)
              + params["cmp_offset_v"] * params["cmp_attenuation"] / vfs)
         d = 1.0 if w >= 0 else -1.0
-        charge_p = (c * (params["cu_p"] * x - params["cr_p"] * d) * vfs / 2
-                    + params["cb_n"] * h_n + q_n[i])
-        charge_n = (-c * (params["cu_n"] * x - params["cr_n"] * d) * vfs / 2
-                    + params["cb_p"] * h_p + q_p[i])
-        ideal = charge_p / cf_p[j] - charge_n / cf_n[j]
+        # each Cf's deviation from the ring's mean scales its cycle, Cf(n-2) the s[n-2] path
+        cf = [0.5 * (p + q) for p, q in zip(cf_p, cf_n)]
+        ring = sum(cf) / 3
+        linear = ((ring / cf[j]) * (c * (params["loop_k_input"] * x - params["loop_k"] * d) * vfs
+                                     - params["loop_a1"] * h_last)
+                  - params["loop_a2"] * (cf[i] / cf[j]) * s_before)
         ratio = 0.5 * sum(
             (params[f"cu_{side}"] + params[f"cr_{side}"] + params[f"cb_{side}"] + cf[i] + cf[j]
              + params[f"cpar_{side}"]) / cf[j]
             for side, cf in (("p", cf_p), ("n", cf_n)))
 
-        low, high = ideal - abs(ideal) - 1.0, ideal + abs(ideal) + 1.0
+        low, high = linear - abs(linear) - 1.0, linear + abs(linear) + 1.0
         for _ in range(200):
             middle = 0.5 * (low + high)
-            if middle + ratio * ota_error(middle) > ideal:
+            if middle + ratio * ota_error(middle) > linear:
                 high = middle
             else:
                 low = middle
         s = 0.5 * (low + high)
         s *= 1 - float(np.interp(abs(s), settle_x, settle_y))
-        q_p[j], q_n[j] = cf_p[j] * s / 2, -cf_n[j] * s / 2
         h = s * (1 - float(np.interp(abs(s), hold_x, hold_y)))
-        h_p, h_n = h / 2, -h / 2
+        s_before, s_last = s_last, s
         h_before, h_last = h_last, h
         rows.append((s, h, w, d))
     return np.array(rows).T
@@ -316,6 +319,8 @@ def lossy_params():
         "cb_p": 8.04 * UNIT, "cb_n": 7.97 * UNIT,
         "cf0_p": 4.02 * UNIT, "cf0_n": 3.99 * UNIT, "cf1_p": 3.97 * UNIT, "cf1_n": 4.0 * UNIT,
         "cf2_p": 4.01 * UNIT, "cf2_n": 4.03 * UNIT, "cpar_p": 0.4e-12, "cpar_n": 0.35e-12,
+        # a1 0.37% and a2 0.61% strong
+        "loop_k": 0.2493, "loop_k_input": 0.2496, "loop_a1": 2.0074, "loop_a2": 1.0061,
         "cmp_offset_v": 3e-3, "cmp_attenuation": 13.0,
         # 60 dB and a 0.5 mV offset within +-0.5 V, 20 dB outside
         "ota_error": [(-1.5, -0.1), (-0.5, 0.0), (0.0, 0.0005), (0.5, 0.001), (1.5, 0.101)],
@@ -345,16 +350,34 @@ def test_model_follows_the_loop_equations(tmp_path):
 
 
 @needs_iverilog
-def test_cb_error_leaks_quantization_noise(tmp_path):
-    # Cb 0.05% large makes NTF(1) = -1e-3, which leaks the error unshaped into the band
+def test_history_error_leaks_quantization_noise(tmp_path):
+    # a1 0.05% strong makes NTF(1) = -1e-3, which leaks the error unshaped into the band
     params = model.read_params(IDEAL)
-    params["cb_p"] *= 1.0005
-    params["cb_n"] *= 1.0005
+    params["loop_a1"] *= 1.0005
     model.write_params(tmp_path / "leaky.params", params)
     _, bin_, ideal = model.run_sweep(IDEAL, tmp_path / "ideal", amplitudes=[0.7])
     _, _, leaky = model.run_sweep(tmp_path / "leaky.params", tmp_path / "leaky", amplitudes=[0.7])
     loss = model.sndr_db(ideal[0], bin_) - model.sndr_db(leaky[0], bin_)
     assert 11.0 < loss < 15.0
+
+
+@needs_iverilog
+def test_model_trace_gives_back_its_coefficients(tmp_path):
+    params = model.read_params(IDEAL)
+    params.update({"loop_k": 0.2493, "loop_k_input": 0.2496, "loop_a1": 2.0074,
+                   "loop_a2": 1.0061})
+    model.write_params(tmp_path / "leaky.params", params)
+    cycles = 200
+    frequency = model.tone_frequency(2 ** 8, 3)
+    bits = model.simulate(tmp_path / "leaky.params", tmp_path, "sine", cycles, amplitude=0.8,
+                          frequency=frequency, trace=True)
+    trace = measure.read_table(tmp_path / "sine.trace")
+    fit = measure.loop_fit(trace["s"], bits, trace["u"], VFS, separate_input=True)
+    assert fit.k == pytest.approx(0.2493, abs=1e-9)
+    assert fit.k_input == pytest.approx(0.2496, abs=1e-9)
+    assert fit.a1 == pytest.approx(2.0074, abs=1e-9)
+    assert fit.a2 == pytest.approx(1.0061, abs=1e-9)
+    assert fit.ntf1 == pytest.approx(-1.3e-3, abs=1e-9)
 
 
 @needs_iverilog
@@ -398,6 +421,9 @@ def test_model_refuses_params(tmp_path):
     (tmp_path / "missing.params").write_text(text.replace("seed 1\n", ""))
     with pytest.raises(ModelError, match="no 'seed' line"):
         model.simulate(tmp_path / "missing.params", tmp_path, "missing", 10, dc=0.5)
+    (tmp_path / "no_loop.params").write_text(text.replace("loop_k 0.25\n", "loop_k -0.25\n"))
+    with pytest.raises(ModelError, match="loop_k must be positive"):
+        model.simulate(tmp_path / "no_loop.params", tmp_path, "no_loop", 10, dc=0.5)
 
 
 # commands

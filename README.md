@@ -87,6 +87,8 @@ make test       # the tests, signoff run on each configuration, then signoff/pen
 make decimator  # the decimator's benches in Icarus
 make flow       # the decimator through the stock OpenROAD flow
 make plots      # the datasheet's plots from the last sign-off run (needs matplotlib)
+make sine CORNER=ss   # outside CI: a 0.6 FS sine of 4096 cycles through the transistors, the model
+                      # at the same corner without noise and the ideal loop; about 2 hours a corner
 ```
 
 `make test` is what `.ci/run` calls, after installing `make`, numpy, pytest
