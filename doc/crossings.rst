@@ -36,7 +36,13 @@ the project's own row of the same name in the modulator configuration.
 Since that run the swing bench reads a slow ramp instead of a dc sweep (at
 ss one 10 mV step lower, see the design notes) and the OTA's switches are
 written out as transistors (the same devices); the crossings were not run
-again after either change.
+again after either change. The switch and dc rows are from a later run,
+``make -j2 crossings CROSSING_BENCHES="switch dc"`` on commit f90e304, with the
+output-side gates of lvt pmos and Cb's bottom plates joined (design notes);
+the other benches were not run again on it, and their blocks (bias, OTA,
+comparator, comparator network, clock generator) are those of c2f8397 except
+the clock generator's feedback-cap phases (fx) and the comparator network's
+output-side gates, whose own benches ran at tt, ss and ff only.
 
 ================ ========= ================ =================================================== =========================
 Block            Bench     Crossing         Figure                                              Verdict
@@ -90,20 +96,26 @@ clock generator  clk       ff_hot_low       0 violations, 11.7 uW, strobe 3.1 ns
 clock generator  clk       ff_cold_high     0 violations, 15.9 uW, strobe 1.9 ns                met
 clock generator  clk       ss_passives_low  0 violations, 9.9 uW, strobe 4.6 ns                 met
 clock generator  clk       ff_passives_high 0 violations, 10.2 uW, strobe 4.1 ns                met
-modulator        dc        ss_cold          error 0.560% FS, loop error 0.545% FS               met
-modulator        dc        ss_hot           error 0.001% FS, loop error 0.016% FS               met
-modulator        dc        ff_hot_low       error 0.001% FS, loop error 0.025% FS               met
-modulator        dc        ff_cold_high     error 0.052% FS, loop error 0.049% FS               met
-modulator        dc        ss_passives_low  error 0.007% FS, loop error 0.003% FS               met
-modulator        dc        ff_passives_high error 0.025% FS, loop error 0.043% FS               met
+switch           switch    ss_cold          output-side gate 369.5 ohm, leak droop 0.0004 uV    met (500 ohm)
+switch           switch    ss_hot           output-side gate 282.7 ohm, leak droop 0.76 uV      met
+switch           switch    ff_hot_low       output-side gate 166.4 ohm, leak droop 199.2 uV     met
+switch           switch    ff_cold_high     output-side gate 100.2 ohm, leak droop 0.0003 uV    met
+switch           switch    ss_passives_low  output-side gate 282.7 ohm, leak droop 0.76 uV      met
+switch           switch    ff_passives_high output-side gate 169.0 ohm, leak droop 0.42 uV      met
+modulator        dc        ss_cold          error 0.038% FS, loop residual 99.0 uV              met (3% FS, 800 uV)
+modulator        dc        ss_hot           error 0.007% FS, loop residual 45.2 uV              met
+modulator        dc        ff_hot_low       error 0.035% FS, loop residual 107.1 uV             met
+modulator        dc        ff_cold_high     error 0.062% FS, loop residual 283.0 uV             met
+modulator        dc        ss_passives_low  error 0.045% FS, loop residual 78.9 uV              met
+modulator        dc        ff_passives_high error 0.014% FS, loop residual 123.0 uV             met
 ================ ========= ================ =================================================== =========================
 
 The modulator converts at every crossing (dc at +0.5 FS, limit 3% FS), and
 every row in the configuration is met. The clock bench counts no violation at
 any crossing and its strobe comes 1.9 to 5.9 ns after phi2 rises.
 
-Three cases miss the project's own rows or the plan, and none is mended here;
-each is listed in ``signoff/pending``:
+Two cases miss the project's own rows or the plan, and neither is mended
+here; each is listed in ``signoff/pending``:
 
 - The OTA's linear swing is under 1.0 V hot (0.73 to 0.83 V) and its thermal
   noise estimate is over 5.0e-9 V^2 at every crossing. The constant-gm bias
@@ -116,14 +128,16 @@ each is listed in ``signoff/pending``:
   4.6 to 5.9 ns after phi2 at the slow crossings (clock bench above). The
   decisions were right in every case; a late share only makes the held error
   larger, which the swing rows bound.
-- At ss_cold the loop residual is 1831 uV rms a cycle (the others 371 to
-  827 uV), and the weighted mean is 0.56% FS off. A least-squares fit of the
-  residual on the held error s[n], its step and the chop sign
-  (``build/crossings/dc.ss_cold``, fitted outside the repository's code) gives
-  -0.52% of s[n] and +0.66% of the step, that is about -0.66% of s[n-1]: the
-  path that injects -2 s[n-1] through Cb is 0.33% too strong when cold and
-  slow (0.14% at ss_hot). The held errors reach 0.45 V there against 0.21 V at
-  ss_hot. Its cause is not found. The model takes its hold residual from the
-  settling deck, which does not show it: at ss, +0.7 FS the agreement bench
-  reads a loop error of 0.88% on the transistors against 0.10% on the model
-  (CI run of c79cbb0).
+
+The leak droop of the output-side gates at ff_hot_low (199 uV over one idle
+cycle, an estimate from the open gate's current at vcm + 0.55 V) comes from
+the lvt pmos in weak inversion at 1.62 V and 70 C; the loop residual at the
+same crossing is 107 uV rms, and it is left as it is.
+
+At the run of c2f8397 the loop residual at ss_cold was 1831 uV rms a cycle and
+the weighted mean 0.56% FS off, as if the path that injects -2 s[n-1] through
+Cb were 0.33% too strong. Two causes were found and mended: the dead zone of
+the output-side gates at 0.9 to 1.1 V, and the outputs' common-mode drift at
+the end of the hold driving a current through those gates into Cb (design
+notes). On f90e304 the loop residual at ss_cold is 99 uV and the mean 0.038%
+FS off.

@@ -248,8 +248,10 @@ all. In the gap before phi2 the OTA outputs are shorted, the ring of three
 advances and the chop toggles. In phi2 of cycle n the OTA computes s[n] into
 Cf(n) while Cu, Cb and Cf(n-2) inject, and Cr joins once the comparator has
 decided. In phi1 the OTA holds s[n], Cb and the comparator network sample it
-and the next input, and Cr and Cf(n-2) reset to vcm. bit_out changes after
-phi1 rises.
+and the next input, and Cr and Cf(n-2) reset to vcm. Cb's two bottom plates
+are joined to each other in phi1, with weak pins to vcm, so that the outputs'
+common-mode drift drives no current through the output-side switches while
+Cb samples. bit_out changes after phi1 rises.
 
 .. list-table::
    :header-rows: 1
@@ -368,14 +370,17 @@ against the pair alone (the plan assumed 1.2) is why the thermal estimate is
 Model
 -----
 
-The real-number model (model/ambef_model.sv) is the loop above written per
-side in volts: the three rotating Cf, the injection of -2 s[n-1] through Cb
-and of -s[n-2] through the charge that Cf(n-2) took in its own compute, the
-polarity alternation, and the comparator deciding on the comparator
-network's copy of w plus its offset. Python (ambef/model.py) runs it in
-Icarus and measures the spectrum, the SNDR and the sinc3-weighted means. The
-model bench (``python3 -m ambef.blocks model``) takes every parameter from a
-block simulation at the bench's corner and mismatch sample.
+The real-number model (model/ambef_model.sv) is the loop above with the
+coefficients that the transistors show: each cycle it forms
+c[n] (k_u u[n] - k v[n]) FS - a1 h[n-1] - a2 s[n-2], scaled by the ring's
+feedback capacitor Cf(n) against the ring's mean (and a2 by Cf(n-2) against
+Cf(n)), solves the OTA's static error on it, shortens it by the compute
+residual and adds the compute noise; the hold residual and hold noise give the
+sample h[n] that Cb and the comparator network take. The comparator decides on
+the comparator network's copy of w plus its offset. Python (ambef/model.py)
+runs it in Icarus and measures the spectrum, the SNDR and the sinc3-weighted
+means. The model bench (``python3 -m ambef.blocks model``) takes every
+parameter from a block simulation at the bench's corner and mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -384,24 +389,31 @@ block simulation at the bench's corner and mismatch sample.
    * - Parameter
      - Block simulation
      - Use in the model
+   * - k, k_u, a1, a2 (the DAC, input, 2 s[n-1] and s[n-2] paths)
+     - benches/model/loop.sp: the transistor modulator on a slow sweep from
+       -0.8 to +0.8 FS, 48 cycles; least squares on the held errors with the
+       chop taken off, 4 cycles skipped, with a held and a chopped offset
+     - the loop's linear part; NTF(1) = 1 - a1 + a2
    * - Cu, Cr, Cb and each Cf, each side
      - benches/model/caps.sp: the error network's cap_mim_m3_1 instances
        read after the operating point, with the kit's mismatch
-     - charges at the summing nodes
+     - each Cf's deviation from the ring's mean; the loaded ratio of the
+       static error
    * - summing-node parasitic
      - benches/ota_ac.sp: compute feedback factor (0.212 to 0.214)
      - the OTA's static error enters with (Ct/Cf)
    * - static error against output
      - benches/ota_swing.sp: the follower's input error over the ramp
        from -1.25 to +1.25 V, at 10 mV steps
-     - s + (Ct/Cf) e(s) solved on the bracketing segment
+     - s + (Ct/Cf) e(s) solved on the bracketing segment, less the
+       straight line that the loop fit already holds
    * - compute residual against step
      - benches/settling.sp: +-0.3 V and +-0.95 V computes, settled value
        from the tail
-     - s shortened by it
+     - s shortened by it, less its mean over the fitted held errors
    * - hold residual against amplitude
      - the same deck: the sample of the empty Cb at the end of each hold
-     - h = s (1 - residual)
+     - h = s (1 - residual), less its mean over the fitted held errors
    * - comparator offset
      - benches/model/offset.sp: bisection of single decisions
      - added to w through the comparator network's attenuation of 13
@@ -409,6 +421,11 @@ block simulation at the bench's corner and mismatch sample.
      - benches/ota_ac.sp: integrated .noise of the compute and hold
        configurations, with kT/C of Cu, Cr and the Cf reset
      - seeded Gaussian samples each cycle, an estimate from .noise
+
+The loop fit holds what the capacitor ratios, the OTA's gain, its settling and
+the switches' charge do to each path on the transistors, averaged over the
+ring; what it leaves (155 uV rms a cycle at ss, 52 uV at tt and 41 uV at ff
+without mismatch, terms in s[n-1]^2 and s[n-2]^2) the model does not carry.
 
 Each block deck draws its own mismatch from the sample's seed, so the
 model's OTA and capacitors are other instances than those of a transistor

@@ -6,9 +6,16 @@ calculation against the specification, with an ideal model of the loop's
 difference equations. Nine findings (R1 to R9) were fixed in the plan. A second
 reading of the plan and the specification gave four more cases (S1 to S4),
 which were taken with the first transistor build. A review of that build
-gave eight more (C0 to C7), taken with the OTA layout. The table keeps each case,
-its fix and what now covers it. "Pending" means that the part or run is not
-built yet and the case is listed in ``signoff/pending``.
+gave eight more (C0 to C7), taken with the OTA layout. A review of the drawn
+build, which ran the transistor modulator on a sine outside CI, gave seven
+more (D1 to D7): D1, D6 and D7 are taken with the error network's switches and
+the model's loop fit below; D2 to D5 (the OTA's noise factor, slow OTAs among
+the slow corner's mismatch samples, the output common mode off vcm, and
+mismatch_swing on a second OTA) go with the OTA's next change and stand in
+``signoff/pending`` under the rows that they bear on (thermal_inband,
+model_sndr, mismatch_swing_instance). The table keeps each case, its fix and
+what now covers it. "Pending" means that the part or run is not built yet and
+the case is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +194,41 @@ built yet and the case is listed in ``signoff/pending``.
        terminal sits at vcm; 252 MOS and 12.6 uW at tt; a compact clock
        bench.
      - power row; clock bench (outside CI, 0 violations at tt, ss, ff).
+   * - D1
+     - Dead zone of the output-side switches at ss, 1.62 V, 0 C: the 24/24 um
+       gate (lvt nmos, standard pmos) reads 2.2 to 5.1 kohm at 0.9 to 1.0 V,
+       the Cb plate lags its output by up to 7.2 mV, and the loop residual
+       at -0.5 FS is 2141 uV rms.
+     - breaks loop_residual, risks model_sndr
+     - every gate that passes an output-side voltage takes the lvt pmos at
+       l = 0.35 (24/48 um on the Cf and Cb output plates, 2/4 um on the
+       comparator network); the summing-side switch of each Cf opens first.
+     - ``switch_ron`` (own row, at most 500 ohm over vcm +- 0.55 V at every
+       corner and temperature end) and ``loop_residual`` (own row, at most
+       800 uV at +-0.5 FS at every corner); the clock bench for the order.
+   * - D6
+     - The model does not carry what the transistors do: the agreement bench
+       compares DC means only, and the model reads 62.4 to 71.4 dB at ss
+       while the transistor loop leaks far more.
+     - weakens model_sndr
+     - the model bench fits k, the input's k, a1 and a2 to the transistor
+       loop at its corner and sample (benches/model/loop.sp), and the model
+       takes them; the agreement bench prints the NTF(1) of both sides; a
+       make target (``make sine``) runs the transistor sine and the model on
+       the same stimulus, outside CI.
+     - model bench (``loop_k``, ``loop_a1``, ``loop_a2``, ``ntf1`` printed);
+       agreement bench (``ntf1``, ``model_ntf1`` printed, not gated); the
+       sine target's figures in the datasheet.
+   * - D7
+     - A leak at ss that the switches alone do not close: with lvt gates the
+       loop fit reads NTF(1) = -1.0e-3 at ss (the 2 s[n-1] path 0.06%
+       strong) and the model on the sine 71.5 dB against 84.9 dB ideal.
+     - breaks the sine at ss, weakens model_sndr
+     - cause: the outputs' common mode still drifts at the end of the hold,
+       and through Cb plates held at vcm it drove a current through the
+       output-side switches, whose resistance differs between the high and
+       the low output; Cb's bottom plates are now joined to each other, with
+       weak pins to vcm (design notes).
+     - loop fit at every corner and sample in the model bench; the sine
+       target's transistor figures at tt, ss and ff in the datasheet.
+

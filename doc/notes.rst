@@ -553,3 +553,173 @@ netlist with ``$ROOT`` replaced in the deck itself, but the harness that the
 deck includes names ``$ROOT`` in its own includes, which ngspice reads from the
 environment. Fix: every block deck of ``ambef/blocks.py`` runs with ROOT set
 to the project's root.
+
+Dead zone of the output-side switches at the slow corner
+--------------------------------------------------------
+
+A review of the drawn build (main at 4e1e5a4) swept the error network's
+output-side transmission gate (24/24 um, nfet_01v8_lvt and standard
+pfet_01v8, l = 0.15) over the passed voltage at ss, 1.62 V, 0 C: 372 ohm at
+0.8 V, 2.2 kohm at 0.9 V, 5.1 kohm at 1.0 V, and the 24/1.68 um gate 32 kohm
+at 1.0 V. Between 0.9 and 1.1 V the lvt nmos is nearly off and the standard
+pmos not yet on, so the Cb top plate on the side whose output sat near 1.0 V
+stayed 4.5 to 7.2 mV off that output at the end of the hold, and the held
+errors of the ``dc`` run at ss, -0.5 FS fitted a cubic term of -0.146 s[n-1]^3
+on the 2 s[n-1] path; the loop residual there was 2141 uV rms. Fix: every
+switch that passes an output-side voltage takes the lvt pmos at its shortest
+bin, l = 0.35 (``ambef_tgate_out``, 24/48 um on the Cf and Cb output plates,
+2/4 um on the comparator network's samples). The switch bench
+(``signoff sim signoff/ambef.toml switch``, commit 6b2cbb2) reads at most
+369.5 ohm at ss, 0 C, 282.7 ohm at ss, 70 C, 158.9 ohm at tt and 108.6 ohm
+at ff over vcm +- 0.55 V, where the old 24/24 um gate reads 4043 ohm at ss,
+0 C. The ``dc`` bench at ss on the same commit read loop residuals of 205.8 and
+198.9 uV rms at +0.5 and -0.5 FS (from 366 and 2141 uV) and mean errors of
+0.035 and 0.020% FS. The OTA's own common-mode switches (2/2 um, standard
+pmos) read up to 35.2 kohm at ss, 0 C; they charge 0.07 pF, about 2.5 ns, and
+are kept.
+
+The larger gates leak more. At ff, 1.62 V, 70 C (crossing ff_hot_low) the
+switch bench's estimate of the droop that an open 24/48 um gate puts on a Cf
+plate over one idle cycle (its current from an .op, between vcm + 0.55 V and
+a plate at vcm) is 199 uV, through the lvt pmos in weak inversion (1.5 nA),
+against 0.6 uV at ff, 1.98 V, 70 C. It is left as it is; the ``dc`` bench's
+loop residual at the same crossing is in the crossings of the ranges.
+
+Clock order with the larger output-side gates
+---------------------------------------------
+
+The output-side gates carry about 160 fC of signal charge at 0.95 V, which
+stays off the held charge only if each capacitor's summing-side or vcm-side
+switch opens first. The feedback cap's summing-side switch (fx) now opens with
+the early phase and its output-side switch (fb) after p1, and the feedback cap
+stays in the loop across the gap after phi2. The clock bench (commit 6b2cbb2)
+reads at ss: fx 0.409 ns after p1e, 0.916 ns ahead of fb, no violation; at
+ff: 0.202 and 0.849 ns, no violation. Measured at half the supply, the output
+short (gap) starts 0.233 ns before fb has fallen at ff, while at the switches'
+own thresholds the two are 0.41 ns apart at ff and 0.70 ns at ss; the cap's
+summing plate is floating by then, so the overlap does not reach its charge,
+and it is left as it is.
+
+Common-mode drift at the end of the hold turned into a held difference
+----------------------------------------------------------------------
+
+With the lvt output-side switches (commit 6b2cbb2) the slow corner still
+leaked. A least-squares fit of the held errors to
+s'[n] = k FS (u - b) + a1 s'[n-1] - a2 s'[n-2] on the model bench's loop deck
+(``benches/model/loop.sp``, 48 cycles of a slow input sweep, nominal corners)
+read a1 = 2.00114, a2 = 1.00014, NTF(1) = 1 - a1 + a2 = -1.0e-3 at ss, against
+-6.7e-5 at tt and +5.5e-4 at ff. The model on the sine of the sine target
+(``make sine``) with those coefficients read 71.5 dB at ss against 84.9 dB for
+the ideal loop. On the plateaus the loop is exact; read through one cycle at
+ss with ``|s|`` = 0.77 V, the outputs' common mode rises 75 mV above its end
+value while the falling output slews in the hold, and 5 ns before the end of
+the hold it still drifts at 0.45 mV/ns, 19 mV below vcm.
+
+Copies of the error network of commit fda6fb1 with single parts replaced by
+ideal ones (outside the repository, the same loop deck at ss) located it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Change at ss
+     - a1
+     - NTF(1)
+   * - none
+     - 2.00114
+     - -1.0e-3
+   * - ideal OTA (5 mS, 20 Mohm, common mode held at vcm)
+     - 1.99994
+     - +8.5e-5
+   * - every switch ideal (200 ohm)
+     - 1.99943
+     - +3.5e-4
+   * - Cb's output-side switches ideal
+     - 1.99935
+     - +2.3e-4
+   * - Cb's bottom-plate switches ideal
+     - 2.00100
+     - -1.0e-3
+   * - Cf's output-side switches ideal
+     - 2.00103
+     - -9.5e-4
+   * - 20 pF from vcm to ground
+     - 2.00113
+     - -9.4e-4
+   * - Cb's output-side switches 48/96 um
+     - 2.00043
+     - -2.1e-4
+   * - Cb's bottom plates joined to each other (8 um), weak pins to vcm
+     - 1.99990
+     - +3.9e-4
+
+Cause: with each Cb bottom plate held at vcm, the drift of the outputs' common
+mode drives a current of Cb dVcm/dt through each output-side switch. That
+switch reads 47 ohm at 0.35 V, 195 ohm at 1.13 V and 366 ohm at 0.9 V at ss,
+0 C (a DC sweep of 24/48 um, 1 mV across it), so the high output's Cb plate
+lags its output by about 1 ns more than the low one's, and the sampled
+difference carries a part that grows with ``|s|`` and follows its sign: the
+2 s[n-1] path 0.06% strong. An ideal OTA holds the common mode, and an ideal
+switch has one resistance on both sides; either removes it. Fix: Cb's bottom
+plates are joined to each other by one switch in the hold, with two weak lvt
+pins (0.42/8 um) that keep them near vcm over many cycles, so only the
+differential current flows through the output-side switches. The join's width
+was chosen on the same deck at the three nominal corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Join switch (lvt nmos, with 1.68 um pmos)
+     - NTF(1) ss
+     - NTF(1) tt
+     - NTF(1) ff
+   * - bottom plates at vcm (before)
+     - -1.0e-3
+     - -6.7e-5
+     - +5.5e-4
+   * - 3 um
+     - +1.7e-3
+     -
+     -
+   * - 6 um
+     - +3.4e-4
+     - +4.7e-4
+     - +6.0e-4
+   * - 8 um
+     - +3.9e-4
+     - +4.4e-4
+     - +6.4e-4
+   * - 12 um
+     - +4.5e-4
+     - +5.1e-4
+     - +7.5e-4
+   * - 24 um
+     - +4.2e-4
+     - +6.1e-4
+     - +9.0e-4
+
+The ideal model with only these coefficients changed reads, on the sine
+target's stimulus, a median of 83 to 90 dB for NTF(1) from 0 to +6e-4, 80.5 dB
+at +8e-4, 79 dB at +1e-3 and 69 to 70 dB at -1e-3 (ten draws of a1 and k each,
+Icarus), so the aim is a small positive NTF(1) at every corner: the loop's two
+zeros then sit just inside the band. 8 um is kept, two steps from the 3 um
+that failed at ss; the committed cell (f90e304) reads +3.7e-4, +4.0e-4 and
++6.3e-4 at ss, tt and ff. The fit leaves 155 uV rms at ss (52 uV at tt, 41 uV
+at ff) that no linear term holds: terms in s[n-1]^2 and s[n-2]^2, which the
+model does not carry. The sine target's transistor runs give the figures that
+count (datasheet).
+
+The model takes the fitted loop
+-------------------------------
+
+The model used to build the loop from the capacitor ratios, the OTA's static
+curve and the settling and hold residuals; it read 62.4 to 71.4 dB at ss with
+noise while the transistors leaked far more, because none of those blocks
+carried what the switches and the common mode do. The model bench now runs the
+loop deck above at its corner and sample, fits k, the input's own k, a1 and a2,
+and the model takes them, with the ring's three Cf scaling each cycle by their
+own deviation from the ring's mean; the static curve and the residuals enter
+less the slope that the fit already holds. The agreement bench prints the
+NTF(1) fitted on both sides. The loop deck adds about 1.5 CPU minutes to each
+model run.
