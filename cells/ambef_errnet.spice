@@ -68,7 +68,9 @@ xsbon  cban outn p1   p1_b   vdd vss ambef_tgate_out wn=24 wp=48
 * held charge (the 2 s[n-1] path 0.06% strong at ss); joined plates carry only the differential current
 * 8 um, 1.35 kohm at vcm, ss: 7 ns with both output-side switches on the two Cb in series; 3 um let the
 * loop's NTF(1) at ss run off to 1.7e-3, and 24 and 48 um took the 2 s[n-1] path weak at ff
-xsbbj  cbbp cbbn p1e  p1e_b  vdd vss ambef_tgate wn=8 wp=1.68
+* pmos 8 um: its channel charge offsets the nmos's, which the two plates share unequally through the
+* output-side switches; with 1.68 um NTF(1) at ff read 6.3e-4, with 8 um 4.7e-4
+xsbbj  cbbp cbbn p1e  p1e_b  vdd vss ambef_tgate wn=8 wp=8
 * weak common-mode pins, lvt 0.42/8 (estimated 0.2 Mohm each at ss): the joined plates follow the outputs'
 * common mode within one hold (1.2 us on the two Cb) and sit near vcm over many cycles
 xmbcp  cbbp p1e  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
