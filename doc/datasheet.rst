@@ -424,7 +424,7 @@ parameter from a block simulation at the bench's corner and mismatch sample.
 
 The loop fit holds what the capacitor ratios, the OTA's gain, its settling and
 the switches' charge do to each path on the transistors, averaged over the
-ring; what it leaves (155 uV rms a cycle at ss, 52 uV at tt and 41 uV at ff
+ring; what it leaves (155 uV rms a cycle at ss, 40 uV at tt and 45 uV at ff
 without mismatch, terms in s[n-1]^2 and s[n-2]^2) the model does not carry.
 
 Each block deck draws its own mismatch from the sample's seed, so the

@@ -649,7 +649,7 @@ ideal ones (outside the repository, the same loop deck at ss) located it:
    * - Cb's output-side switches 48/96 um
      - 2.00043
      - -2.1e-4
-   * - Cb's bottom plates joined to each other (8 um), weak pins to vcm
+   * - Cb's bottom plates joined to each other (8 um nmos, 1.68 um pmos), weak pins to vcm
      - 1.99990
      - +3.9e-4
 
@@ -698,17 +698,28 @@ was chosen on the same deck at the three nominal corners:
      - +4.2e-4
      - +6.1e-4
      - +9.0e-4
+   * - 8 um, pmos 8 um (kept)
+     - +3.7e-4
+     - +4.1e-4
+     - +4.7e-4
+   * - 8 um, pmos 12 um
+     - +3.4e-4
+     -
+     - +3.2e-4
 
 The ideal model with only these coefficients changed reads, on the sine
 target's stimulus, a median of 83 to 90 dB for NTF(1) from 0 to +6e-4, 80.5 dB
 at +8e-4, 79 dB at +1e-3 and 69 to 70 dB at -1e-3 (ten draws of a1 and k each,
 Icarus), so the aim is a small positive NTF(1) at every corner: the loop's two
-zeros then sit just inside the band. 8 um is kept, two steps from the 3 um
-that failed at ss; the committed cell (f90e304) reads +3.7e-4, +4.0e-4 and
-+6.3e-4 at ss, tt and ff. The fit leaves 155 uV rms at ss (52 uV at tt, 41 uV
-at ff) that no linear term holds: terms in s[n-1]^2 and s[n-2]^2, which the
-model does not carry. The sine target's transistor runs give the figures that
-count (datasheet).
+zeros then sit just inside the band. An 8 um nmos is kept, two steps from the
+3 um that failed at ss. The wider the join, the weaker the 2 s[n-1] path at
+ff: its channel charge is shared unequally by the two plates through the
+output-side switches. A pmos of 8 um, whose channel charge offsets the nmos's,
+took NTF(1) at ff from +6.3e-4 (pmos 1.68 um, commit f90e304) to +4.7e-4; the
+committed cell (fe0140d) reads +3.7e-4, +4.1e-4 and +4.7e-4 at ss, tt and ff.
+The fit leaves 155 uV rms at ss (40 uV at tt and 45 uV at ff) that no linear
+term holds: terms in s[n-1]^2 and s[n-2]^2, which the model does not carry.
+The sine target's transistor runs give the figures that count (datasheet).
 
 The model takes the fitted loop
 -------------------------------
@@ -723,3 +734,17 @@ own deviation from the ring's mean; the static curve and the residuals enter
 less the slope that the fit already holds. The agreement bench prints the
 NTF(1) fitted on both sides. The loop deck adds about 1.5 CPU minutes to each
 model run.
+
+Swing fixture stopped on a timestep
+-----------------------------------
+
+In a trial of the lvt output-side gates the mismatch run at ss, sample 2
+stopped at 37.7 us with "timestep too small" on the swing fixture's forced
+common-mode source (``bscm`` in ``benches/swing.spice``), an ideal source on
+the second OTA's own cmc node with cc and cs across it from the outputs, which
+the changed time points of the modulator's switches ran into. Fix (commit
+fda6fb1): the steady state reaches cmc through 1 Mohm (``rscm``) and settles
+there against cc, cs and the sink gates. The swing figures at tt and ss, 0 and
+70 C are unchanged to the 10 mV step, and the mismatch run at ss, samples 1 and
+2, runs through (swing 1.04 to 1.07 V). The swing is still measured on a
+second OTA (``mismatch_swing_instance``).

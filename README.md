@@ -101,16 +101,17 @@ noise budget of the datasheet from a sign-off run's model folders.
 |---|---|---|
 | ambef_bias | constant-gm reference, lvt 1:4 pair in weak inversion, res_high_po, start-up | 8 |
 | ambef_ota | recycling folded cascode, lvt input pair at vcm, 1:2 crossed mirrors, SC common-mode feedback; drawn (layout/ambef_ota.py, 6218 um2) | 42 |
-| ambef_tgate | nfet_01v8_lvt with pfet_01v8, l = 0.15, four fingers, sized per instance | 2 |
-| ambef_errnet | Cu, Cr, Cb and three Cf a side in 0.749 pF cap_mim_m3_1 units (44 units), DAC switches, output short; Cf and Cb switches 24 um (414 to 431 ohm at vcm, ss, 1.62 V, 0 C), Cu and Cr compute switches 8 um, sampling and reset switches 3 um | 118 |
+| ambef_tgate | nfet_01v8_lvt with pfet_01v8, l = 0.15, four fingers, sized per instance; for nodes at vcm or a summing node | 2 |
+| ambef_tgate_out | nfet_01v8_lvt (l = 0.15) with pfet_01v8_lvt (l = 0.35), for output-side voltages: 24/48 um on the Cf and Cb output plates (at most 369.5 ohm over vcm +- 0.55 V, ss, 0 C) | 2 |
+| ambef_errnet | Cu, Cr, Cb and three Cf a side in 0.749 pF cap_mim_m3_1 units (44 units), DAC switches, output short; Cf and Cb switches 24 um (414 to 431 ohm at vcm, ss, 1.62 V, 0 C), output-side gates 24/48 um, Cb's bottom plates joined in the hold by an 8/8 um gate with weak lvt pins to vcm, Cu and Cr compute switches 8 um, sampling and reset switches 3 um | 118 |
 | ambef_cmpnet | passive copy of the summing network, 48 fF units | 40 |
 | ambef_comparator | StrongARM with SR latch | 24 |
-| ambef_clkgen | phase buffers, gap pulse, late DAC phase, two-bit ring of three, chop, reset synchroniser, switch drivers | 252 |
-| ambef_modulator | top level | 484 |
+| ambef_clkgen | phase buffers, gap pulse, late DAC phase, two-bit ring of three, chop, reset synchroniser, early summing-side phases of the feedback caps, switch drivers | 280 |
+| ambef_modulator | top level | 512 |
 | ambef_sinc3 | sinc3 decimator by 128, 24-bit words at 20 kS/s (rtl/, doc/decimator.rst) | 1445 cells on sky130hd |
 
-The clock generator is over its planned 200 MOS, because the 44 switch-control
-nets alone need 88 MOS of final stages. The OTA layout is drawn by a
+The clock generator is over its planned 200 MOS, because the 50 switch-control
+nets alone need 100 MOS of final stages. The OTA layout is drawn by a
 klayout.db script (`make layout` writes build/gds/ambef_ota.gds) and judged by
 `signoff/ota.toml`. The modulator's benches simulate its extraction, and every
 other block as its schematic.
