@@ -32,7 +32,7 @@ Performance
 -----------
 
 Every figure in this table is from one clean-clone run of ``.ci/run`` on commit
-c79cbb0 (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
+d5e081f (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low),
 with the temperature or supply named where a row runs at both ends. Rows
 marked missed are listed in ``signoff/pending`` with their cause. The modulator's
@@ -52,37 +52,37 @@ other block from its schematic.
    * - dc_half
      - transistors, every corner: weighted mean error at +-0.5 FS DC
      - at most 3% FS
-     - 0.651% FS
-     - ss, -0.5 FS
+     - 0.092% FS
+     - ff, +0.5 FS
      - schematic, OTA and bias extracted
    * - ramp_track
      - transistors, typical: ramp of -0.7 to +0.7 FS, error of the weighted means
      - at most 1% FS
-     - 0.033% FS
+     - 0.040% FS
      - tt
      - schematic, OTA and bias extracted
    * - mismatch_swing
      - transistors, ss, 1.62 V, 0 C, 6 samples: largest held error over the linear swing at 0.7 FS
      - at most 1
-     - 0.639
-     - ss, sample 5
+     - 0.596
+     - ss, sample 6
      - schematic, OTA and bias extracted
    * - mismatch_mean
      - as mismatch_swing: weighted mean error
      - at most 4% FS
-     - 1.791% FS
+     - 0.068% FS
      - ss, sample 5
      - schematic, OTA and bias extracted
    * - power
      - transistors, typical, 1.8 V: total power with clock buffers and references
      - at most 300 uW
-     - 288.1 uW
+     - 286.0 uW
      - tt
      - schematic, OTA and bias extracted
    * - ota_settling
      - OTA in its error-path load: settling to 0.05% of a 0.95 V step
      - at most 170 ns
-     - 164.1 ns
+     - 162.2 ns
      - ss, 0 C
      - OTA extracted
    * - ota_gain
@@ -112,19 +112,19 @@ other block from its schematic.
    * - model_sndr
      - model, 3 samples a corner: peak SNDR in 10 kHz
      - at least 70 dB
-     - 62.39 dB (missed)
-     - ss, sample 3
+     - 57.70 dB (missed)
+     - ss, sample 1
      - model
    * - model_sndr_stretch
      - as model_sndr, stretch goal
      - at least 76 dB
-     - 62.39 dB (missed)
-     - ss, sample 3
+     - 57.70 dB (missed)
+     - ss, sample 1
      - model
    * - model_agreement
      - model against transistors at 0.7 and -0.3 FS DC: difference of the weighted means
      - at most 1% FS
-     - 0.800% FS
+     - 0.040% FS
      - ss, 0.7 FS
      - model and schematic
    * - decimator_bench
@@ -172,9 +172,21 @@ other block from its schematic.
    * - hold_settling
      - own row: hold settling to 0.05% with the empty Cb joining
      - at most 150 ns
-     - 143.6 ns
+     - 146.6 ns
      - ss, 0 C
      - OTA extracted
+   * - switch_ron
+     - own row: output-side gate of the Cf and Cb plates, largest on-resistance over vcm +- 0.55 V
+     - at most 500 ohm
+     - 369.5 ohm
+     - ss, 0 C
+     - schematic
+   * - loop_residual
+     - own row: transistors, rms residual of the held errors against the loop equation at +-0.5 FS DC
+     - at most 800 uV
+     - 285.4 uV
+     - tt, +0.5 FS
+     - schematic, OTA and bias extracted
    * - ota_gain_aim
      - own row: hold DC gain, the loop's leakage budget
      - at least 86 dB
@@ -331,9 +343,9 @@ simulates each sample's parameters again without thermal noise.
      - 4.9e-9
      - 11.5e-9
      - thermal_inband
-   * - leakage (gain, settling, capacitor mismatch, offset)
+   * - leakage (the fitted loop, settling, offset)
      - 2.4e-9
-     - 1.8e-9 to 4.5e-9
+     - 0.2e-9 to 1.7e-9
      - model, 3 samples
    * - quantization (ideal loop)
      - 0.2e-9
@@ -341,17 +353,20 @@ simulates each sample's parameters again without thermal noise.
      - model
    * - total
      - 7.5e-9 (70.7 dB)
-     - 11.2e-9 to 18.3e-9 (66.8 to 69.0 dB peak)
+     - 9.3e-9 to 14.1e-9 (69.5 to 72.1 dB peak)
      - model, 3 samples
 
-The thermal noise is 2.3 times the plan's, because the OTA's noise factor
-against its input pair alone is 3.6 to 4.3 (ota_ac) where the plan assumed
-1.2, and it alone holds the peak under 70 dB at ff. At ss the leakage rules
-instead: the OTAs of samples 1 and 3 settle late in compute and hold
-(residuals of 1.1e-3 to 3.8e-3), and the loop without thermal noise reaches
-only 68.7 and 62.1 dB there, against 88.8 dB for sample 2 (in-band leakage of
-1.1e-8 and 5.6e-8 V^2). At tt the total is 7.2e-9 to 12.1e-9 V^2 and the peak
-69.1 to 72.7 dB.
+The model figures are from the CI run of d5e081f. The thermal noise is 2.3
+times the plan's, because the OTA's noise factor against its input pair alone
+is 3.6 to 4.3 (ota_ac) where the plan assumed 1.2, and it holds two of the
+three samples at ff just under 70 dB (69.5 and 69.6 dB). At ss the leakage
+rules in sample 1, whose OTA settles late in compute and hold (residuals of
+4.3e-3 and 5.4e-3 at 0.95 V): its loop without thermal noise reaches only
+57.6 dB (1.5e-7 V^2 in band), against 82.8 and 87.9 dB for samples 2 and 3.
+At tt the total is 6.8e-9 to 11.5e-9 V^2 and the peak 70.9 to 72.1 dB. The
+loop fit of each sample's transistor modulator reads NTF(1) of +2.1e-4 to
++7.5e-4 at every corner and sample, so the leakage of the loop's coefficients
+is small beside the thermal noise wherever the OTA settles.
 
 What the kit forced
 -------------------
@@ -363,7 +378,7 @@ k = 1/4, so k cannot be larger. Every error that the OTA adds to s[n] reaches
 the input divided by k, so its thermal noise counts 16 times, and only
 capacitance and transconductance bring it down: Cf is 3 pF (four 0.75 pF
 cap_mim_m3_1 units), and the OTA, which draws most of the modulator's
-288.1 uW at tt, leaves little of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.3
+286.0 uW at tt, leaves little of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.3
 against the pair alone (the plan assumed 1.2) is why the thermal estimate is
 2.3 times the plan's, and there is no power left to buy it back.
 
@@ -443,11 +458,13 @@ uniform error gives the table's figures (73.2, 88.2 and 103.3 dB).
 
 The agreement bench (``python3 -m ambef.blocks agreement``) runs the
 transistor modulator and the model at the same corner and DC input, with the
-same sinc3 weighting after 16 discarded bits.
+same sinc3 weighting after 16 discarded bits, and prints the NTF(1) fitted on
+the held errors of each side (printed, not gated). Figures from the CI run of
+d5e081f.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 16 14 14 14 12 16 14
 
    * - Corner, input
      - Transistors
@@ -455,35 +472,38 @@ same sinc3 weighting after 16 discarded bits.
      - Difference
      - Bits differ from cycle
      - Loop error, transistors and model
+     - NTF(1), transistors and model
    * - tt, +0.7 FS
-     - 0.70098
-     - 0.70000
-     - 0.098% FS
-     - 50
-     - 0.078% and 0.055%
+     - 0.70106
+     - 0.70088
+     - 0.018% FS
+     - 29
+     - 0.094% and 0.085%
+     - 4.4e-4 and 7.5e-4
    * - tt, -0.3 FS
-     - -0.30026
-     - -0.29979
-     - 0.048% FS
-     - 3
-     - 0.013% and 0.017%
+     - -0.30064
+     - -0.30064
+     - 0.00002% FS
+     - 143 (none)
+     - 0.028% and 0.039%
+     - 4.6e-4 and 7.4e-4
    * - ss, +0.7 FS
-     - 0.70908
-     - 0.70108
-     - 0.800% FS
-     - 23
-     - 0.876% and 0.097%
+     - 0.70033
+     - 0.70073
+     - 0.040% FS
+     - 50
+     - 0.017% and 0.047%
+     - 2.5e-4 and 5.8e-4
    * - ss, -0.3 FS
-     - -0.30009
-     - -0.29996
-     - 0.013% FS
-     - 15
-     - 0.034% and 0.008%
+     - -0.29984
+     - -0.30016
+     - 0.033% FS
+     - 58
+     - 0.009% and 0.020%
+     - 2.1e-4 and -0.2e-4
 
 The loop error is the sinc3-weighted mean of the held error's departure from
-the ideal recursion, in FS. At ss, +0.7 FS most of the difference is the
-transistor loop's own error at 0 C (listed as loop_residual_cold), which the
-model does not carry.
+the ideal recursion, in FS.
 
 Decimator
 ---------

@@ -12,8 +12,9 @@ more (D1 to D7): D1, D6 and D7 are taken with the error network's switches and
 the model's loop fit below; D2 to D5 (the OTA's noise factor, slow OTAs among
 the slow corner's mismatch samples, the output common mode off vcm, and
 mismatch_swing on a second OTA) go with the OTA's next change and stand in
-``signoff/pending`` under the rows that they bear on (thermal_inband,
-model_sndr, mismatch_swing_instance). The table keeps each case, its fix and
+``signoff/pending`` under the rows and keys that they bear on
+(thermal_inband, model_sndr, settling_mismatch, output_cm,
+mismatch_swing_instance). The table keeps each case, its fix and
 what now covers it. "Pending" means that the part or run is not built yet and
 the case is listed in ``signoff/pending``.
 

@@ -616,7 +616,9 @@ value while the falling output slews in the hold, and 5 ns before the end of
 the hold it still drifts at 0.45 mV/ns, 19 mV below vcm.
 
 Copies of the error network of commit fda6fb1 with single parts replaced by
-ideal ones (outside the repository, the same loop deck at ss) located it:
+ideal ones (outside the repository, the same loop deck at ss; every block from
+its schematic, the OTA and bias from their extraction, as in all the runs of
+this section) located it:
 
 .. list-table::
    :header-rows: 1

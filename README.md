@@ -27,16 +27,16 @@ the rows in `signoff/pending` are not met yet. The datasheet
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on commit c79cbb0
-with the lock beside it and HOME unset, on this 8-core machine: 32 min 18 s
-of wall time and 205 CPU minutes (real, and user plus sys time from `time`),
-over the 30 minutes and 200 CPU minutes that CI allows (listed as
-`ci_cpu_budget`). A second clean-clone run on 14c2282 (after c79cbb0 only
-documents and the reasons in `signoff/pending` had changed) gave every figure
-the same and took 40 min 16 s and 252 CPU minutes: each of its transistor runs
-took about a quarter longer on the same machine. The last, on 34aa050 (two
-readers of the model's files joined, with documents after it), gave the same
-figures again in 36 min 10 s and 232 CPU minutes. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
+Every figure below is from one clean-clone run of `.ci/run` on commit d5e081f
+with the lock beside it and HOME unset, on this 8-core machine: 23 min 25 s of
+wall time and 99.6 CPU minutes (real, and user plus sys time from `time`),
+with a load average of 3.0 at the start and 4.3 at the end, while three
+transistor sines of the sine target (`make sine`, outside CI) ran beside it on
+three cores. Earlier runs of this configuration on another machine of this
+kind took 32 to 40 minutes and 205 to 252 CPU minutes (commits c79cbb0,
+14c2282 and 34aa050, the model without its loop run and the error network
+before the switch change); machines of this kind differ about threefold in
+speed. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
 `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator benches and every
 OTA row simulate the drawn OTA and bias from their extraction (fingers joined,
 see the design notes), and every other block as its schematic; the command
@@ -44,21 +44,23 @@ labels a row "on the schematic" when any block of its run is a schematic.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| dc_half | at most 3% FS | 0.651% FS | ss, -0.5 FS | dc |
-| ramp_track | at most 1% FS | 0.033% FS | tt | ramp |
-| mismatch_swing | at most 1 | 0.639 | ss, sample 5 of 6 | mismatch |
-| mismatch_mean | at most 4% FS | 1.791% FS | ss, sample 5 of 6 | mismatch |
-| power | at most 300 uW | 288.1 uW | tt, 1.8 V | power |
-| ota_settling | at most 170 ns | 164.1 ns | ss, 0 C | settling, OTA extracted |
-| hold_settling (own row) | at most 150 ns | 143.6 ns | ss, 0 C | settling, OTA extracted |
+| dc_half | at most 3% FS | 0.092% FS | ff, +0.5 FS | dc |
+| ramp_track | at most 1% FS | 0.040% FS | tt | ramp |
+| mismatch_swing | at most 1 | 0.596 | ss, sample 6 of 6 | mismatch |
+| mismatch_mean | at most 4% FS | 0.068% FS | ss, sample 5 of 6 | mismatch |
+| power | at most 300 uW | 286.0 uW | tt, 1.8 V | power |
+| ota_settling | at most 170 ns | 162.2 ns | ss, 0 C | settling, OTA extracted |
+| hold_settling (own row) | at most 150 ns | 146.6 ns | ss, 0 C | settling, OTA extracted |
 | ota_gain | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, OTA extracted |
 | ota_pm | at least 55 deg | 64.2 deg | ff, 0 C | ota_ac, OTA extracted |
 | ota_cm_pm | at least 55 deg | 89.7 deg | ff, 70 C | ota_ac, OTA extracted |
 | ota_drawn_gain (signoff/ota.toml) | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, Magic's extraction as written |
 | bias_startup | at most 10 us | 0 us | every corner, 0 and 70 C | startup |
-| model_sndr | at least 70 dB | 62.39 dB | ss, sample 3 of 3 | model; missed, pending |
-| model_sndr_stretch | at least 76 dB | 62.39 dB | ss, sample 3 of 3 | model; stretch, missed |
-| model_agreement | at most 1% FS | 0.800% FS | ss, +0.7 FS | agreement |
+| switch_ron (own row) | at most 500 ohm | 369.5 ohm | ss, 0 C | switch |
+| loop_residual (own row) | at most 800 uV | 285.4 uV | tt, +0.5 FS | dc |
+| model_sndr | at least 70 dB | 57.70 dB | ss, sample 1 of 3 | model; missed, pending |
+| model_sndr_stretch | at least 76 dB | 57.70 dB | ss, sample 1 of 3 | model; stretch, missed |
+| model_agreement | at most 1% FS | 0.040% FS | ss, +0.7 FS | agreement |
 | decimator_bench, decimator_coverage | 0 failures, at least 64 words | 0 of 100 | | decimator, Icarus |
 | decimator_reset | 0 unknown bits | 0 | | decimator_reset, Icarus |
 | flow_route | 0 violations | 0 | | flow, ORFS on sky130hd |
@@ -69,11 +71,17 @@ labels a row "on the schematic" when any block of its run is a schematic.
 | ota_swing (own row) | at least 1.0 V | 0.83 V | ss, 70 C | ota_swing; missed, pending |
 | ota_swing_low_supply (own row) | at least 1.0 V | 0.77 V | ff, 1.62 V, 70 C | ota_swing; missed, pending |
 
-The planted faults are caught: the transmission gate with a standard nmos
+model_sndr reads 70.85 to 72.10 dB at tt, 69.47 to 72.13 dB at ff and 57.70,
+71.13 and 74.26 dB at ss: sample 1 at ss has an OTA that settles late, and at
+ff the thermal noise estimate holds two samples under 70 dB. The planted
+faults are caught: the transmission gate with a standard nmos
 (ota_settling), the drawn OTA's cascode gate (LVS, signoff/ota.toml) and the
 decimator's comb delay (decimator_bench). The fourth, one Cb unit left off the
-error network, takes the model's peak SNDR to 35 to 37 dB, but signoff cannot
-count it while model_sndr fails without it, and it is listed.
+error network, cannot be counted by signoff while model_sndr fails without it,
+and it is listed.
+
+The transistor sine of the sine target (`make sine`, outside CI) and the
+model on the same stimulus are in the datasheet.
 
 ## Setting up
 
@@ -120,21 +128,19 @@ other block as its schematic.
 
 ## Simulation cost
 
-The modulator has 484 MOS in its schematics; with the drawn OTA and bias it
-simulates 540 devices (Magic writes 210 for the two drawn cells, 56 once
-their fingers are joined). A run of 60 us (143 counted cycles after the
+The modulator has 512 MOS in its schematics; its OTA and bias are simulated
+from their extraction (Magic writes 210 devices for the two drawn cells, 56
+once their fingers are joined). A run of 60 us (143 counted cycles after the
 supply ramp and reset) takes about 240 time points a cycle with gear
 integration, most of them within a few ns of the clock edges. The dc, ramp and
 power decks run with device bypass and a looser truncation-error limit, which
 took a third off a dc run (design notes); the mismatch deck keeps only the
-latter. In the CI run above the six dc runs took 8.5 to 9.3 minutes each, the
-six mismatch runs 11.1 to 12.3 minutes, the ramp 11.0 minutes and the four
-agreement runs 7.6 to 8.9 minutes, against their benches' 30, 30, 40 and 30;
-each of the nine model runs took 1.1 to 1.6 minutes against 10. `make test`
-runs the tests, the OTA's configuration (on two jobs) and the modulator's (on
-every core) at once, and the modulator's longest runs start first. Its spec
-check took 1654 s and its faults 275 s, of which the model fault's nine runs
-catch nothing while model_sndr fails.
+latter. Each model run now also runs the transistor modulator for 48 cycles
+(the loop deck, about 1.5 CPU minutes), in the nine model runs and the nine of
+the planted model fault alike. In the CI run above the spec check took 950 s
+and the faults 450 s (275 s in the run of 34aa050, before the loop deck, on the other machine). `make test` runs the tests,
+the OTA's configuration (on two jobs) and the modulator's (on every core) at
+once, and the modulator's longest runs start first.
 
 ## Open items
 
