@@ -535,6 +535,11 @@ strobe follows one edge later.
 Curves
 ------
 
+The plots are written by ``doc/plots.py`` (``make plots``) from the folders of
+the clean-clone CI run of d5e081f: the model spectrum and SNDR against
+amplitude from the model bench, the OTA's gain from ota_swing and the settling
+waveform from the settling bench; the layout picture by ``make picture``.
+
 .. image:: ota_gain.png
 
 .. image:: settling.png
