@@ -142,11 +142,12 @@ xcs c_m_n chop_weak chop gap gap_b vdd vss ambef_clkgen_latch wn=0.84 wp=1.68
 xcf chop_weak reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xchn chop chop_n vdd vss ambef_clkgen_inv wn=0.84 wp=1.68
 
-* input sampling polarity for the next cycle
+* input sampling polarity for the next cycle; the inverted phase drives the 32 um of pmos of the input
+* switches
 xinspg p1_b chop insp vdd vss ambef_clkgen_nor2 wn=0.84 wp=2.52
-xinspb insp insp_b vdd vss ambef_clkgen_inv wn=0.42 wp=0.84
+xinspb insp insp_b vdd vss ambef_clkgen_inv wn=0.84 wp=2.52
 xinsng p1_b chop_n insn vdd vss ambef_clkgen_nor2 wn=0.84 wp=2.52
-xinsnb insn insn_b vdd vss ambef_clkgen_inv wn=0.42 wp=0.84
+xinsnb insn insn_b vdd vss ambef_clkgen_inv wn=0.84 wp=2.52
 
 * comparator network share of the four-unit caps
 xsh0g phase2_n chop share0 vdd vss ambef_clkgen_nor2

@@ -11,12 +11,14 @@
 * pmos widths of 1.68 um: with one side at vcm or a summing node the lvt nmos conducts alone at ss, cold
 xcup  cubp cuap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 xcun  cubn cuan sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-* input side, 3 um: 12.5 kohm at vcm + 0.21 V, ss, so 11 ns with the 1 kohm source, 17 time constants
-* in phi1; it opens after the bottom plate, so its charge does not reach cu
-xsuip  cuap inp  insp insp_b vdd vss ambef_tgate wn=3 wp=3
-xsuxp  cuap inn  insn insn_b vdd vss ambef_tgate wn=3 wp=3
-xsuin  cuan inn  insp insp_b vdd vss ambef_tgate wn=3 wp=3
-xsuxn  cuan inp  insn insn_b vdd vss ambef_tgate wn=3 wp=3
+* input side, 16/16 um; it opens after the bottom plate, so its own charge does not reach cu, but its
+* resistance sets how the bottom-plate switch's charge divides between vcm and cu: at 3/3 um (12.5 kohm at
+* vcm + 0.21 V, ss) that division followed the input, which gave a third harmonic of -78.5 dBc on the
+* 0.6 FS sine at ss, and the loop fit's residual at ss fell from 155 to 87 uV rms at 16 um (74 uV ideal)
+xsuip  cuap inp  insp insp_b vdd vss ambef_tgate wn=16 wp=16
+xsuxp  cuap inn  insn insn_b vdd vss ambef_tgate wn=16 wp=16
+xsuin  cuan inn  insp insp_b vdd vss ambef_tgate wn=16 wp=16
+xsuxn  cuan inp  insn insn_b vdd vss ambef_tgate wn=16 wp=16
 * compute path, 8 um: 1.35 kohm each at ss, 2 ns on 0.75 pF, well inside the loop's 20 ns
 xsuvp  cuap vcm  p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68
 xsusp  cubp sump p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68

@@ -42,12 +42,14 @@ cwd d 0 10f
 * network and ota
 xlp1 vcm vcm p1 p1_b vwell 0 ambef_tgate wn=26.72 wp=21.44
 xlp1o vcm vcm p1 p1_b vwell 0 ambef_tgate_out wn=48 wp=96
-xlp1e vcm vcm p1e p1e_b vwell 0 ambef_tgate wn=54 wp=6.72
+xlp1e vcm vcm p1e p1e_b vwell 0 ambef_tgate wn=14 wp=11.36
+* the two weak common-mode pins of Cb's bottom plates, lvt 0.42/8 each
+xlp1ep vcm p1e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.84 ps=2.84
 xlp2 vcm vcm p2 p2_b vwell 0 ambef_tgate wn=161.36 wp=34.16
 xlgap vcm vcm gap gap_b vwell 0 ambef_tgate wn=8 wp=8
-xlinsp vcm vcm insp insp_b vwell 0 ambef_tgate wn=6 wp=6
+xlinsp vcm vcm insp insp_b vwell 0 ambef_tgate wn=32 wp=32
 xlinspo vcm vcm insp insp_b vwell 0 ambef_tgate_out wn=8 wp=16
-xlinsn vcm vcm insn insn_b vwell 0 ambef_tgate wn=6 wp=6
+xlinsn vcm vcm insn insn_b vwell 0 ambef_tgate wn=32 wp=32
 xlinsno vcm vcm insn insn_b vwell 0 ambef_tgate_out wn=8 wp=16
 xldacp vcm vcm dacp dacp_b vwell 0 ambef_tgate wn=16 wp=9.68
 xldacn vcm vcm dacn dacn_b vwell 0 ambef_tgate wn=16 wp=9.68
