@@ -229,7 +229,10 @@ the case is listed in ``signoff/pending``.
        and through Cb plates held at vcm it drove a current through the
        output-side switches, whose resistance differs between the high and
        the low output; Cb's bottom plates are now joined to each other, with
-       weak pins to vcm (design notes).
+       weak pins to vcm. With that the sine at ss read 78.2 dB, set by a third
+       harmonic from the input switches, whose resistance steered Cu's
+       bottom-plate charge with the input; they are now 16/16 um (design
+       notes).
      - loop fit at every corner and sample in the model bench; the sine
        target's transistor figures at tt, ss and ff in the datasheet.
 

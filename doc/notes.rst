@@ -750,3 +750,57 @@ there against cc, cs and the sink gates. The swing figures at tt and ss, 0 and
 70 C are unchanged to the 10 mV step, and the mismatch run at ss, samples 1 and
 2, runs through (swing 1.04 to 1.07 V). The swing is still measured on a
 second OTA (``mismatch_swing_instance``).
+
+Transistor sine at the slow corner: four attempts
+-------------------------------------------------
+
+The sine target (``make sine``: 4096 counted cycles of a 0.6 FS sine in bin 5,
+no device noise, Hann window, 16 bins in band, OSR 128) reads 84.93 dB for the
+ideal loop with the project's SNDR measure, so "within 4 dB of the ideal loop"
+is 80.9 dB. Each attempt below ran the transistor modulator (every block from
+its schematic, the OTA and bias from their extraction) at tt, ss and ff, and
+the model at the same corner without noise; the runs are the target's two
+runs and its report, into ``build/sine*/CORNER`` of the working copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Build
+     - ss
+     - tt
+     - ff
+   * - 1: output-side gates of lvt pmos (cells of fda6fb1)
+     - 66.29 (model 71.50)
+     - 83.03 (model 82.42)
+     - 80.99 (model 81.94)
+   * - 2: Cb's bottom plates joined, 8/1.68 um (f90e304)
+     - not run (model 93.04)
+     - not run (model 88.55)
+     - not run (model 80.60)
+   * - 3: the join's pmos 8 um (fe0140d)
+     - 78.21 (model 90.64)
+     - 84.12 (model 87.60)
+     - 83.53 (model 83.16)
+
+The transistor runs of build 2 were stopped for build 3 once the loop fit had
+shown its NTF(1) of +6.3e-4 at ff. In build 3 the in-band floor at ss is 90.2 dB
+under the tone, better than the ideal loop's, and the third harmonic at
+-78.5 dBc sets the SNDR (second harmonic -97.9 dBc); at tt the third is
+-86.3 dBc in build 1. The model carries no harmonic of the input path, which is
+why it reads 12 dB over the transistors at ss.
+
+Cause of the third harmonic: copies of the error network of fe0140d with one
+group of switches ideal (the loop deck at ss) cut the fit's residual from 155 uV
+rms to 74 uV with ideal input switches and to 90 uV with ideal Cu compute and
+bottom-plate switches, while ideal DAC (156 uV), Cb compute (129 uV) or Cf
+summing-side switches (161 uV) left it. The input switch (3/3 um, 12.5 kohm at
+vcm + 0.21 V, ss) opens after Cu's bottom plate, so its own charge does not
+reach Cu, but its resistance sets how the bottom-plate switch's channel charge
+divides between vcm and Cu, and that resistance follows the input. Widening it
+read 106, 87 and 81 uV at 8, 16 and 24 um. Fix (build 4, commit 1138ff3): 16/16
+um input switches, with the input-phase inverters raised to 0.84/2.52 um; the
+clock bench with its loads brought to the error network reads no violation at
+tt, ss and ff, and the input switches open 0.945 ns after p1e at ss and 0.686
+ns at ff. The loop fit reads NTF(1) of +4.6e-4, +4.0e-4 and +4.5e-4 at ss, tt
+and ff.
