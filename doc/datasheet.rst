@@ -32,7 +32,7 @@ Performance
 -----------
 
 Every figure in this table is from one clean-clone run of ``.ci/run`` on commit
-d5e081f (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
+1138ff3 (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low),
 with the temperature or supply named where a row runs at both ends. Rows
 marked missed are listed in ``signoff/pending`` with their cause. The modulator's
@@ -52,31 +52,31 @@ other block from its schematic.
    * - dc_half
      - transistors, every corner: weighted mean error at +-0.5 FS DC
      - at most 3% FS
-     - 0.092% FS
-     - ff, +0.5 FS
+     - 0.087% FS
+     - ff, -0.5 FS
      - schematic, OTA and bias extracted
    * - ramp_track
      - transistors, typical: ramp of -0.7 to +0.7 FS, error of the weighted means
      - at most 1% FS
-     - 0.040% FS
+     - 0.024% FS
      - tt
      - schematic, OTA and bias extracted
    * - mismatch_swing
      - transistors, ss, 1.62 V, 0 C, 6 samples: largest held error over the linear swing at 0.7 FS
      - at most 1
-     - 0.596
+     - 0.489
      - ss, sample 6
      - schematic, OTA and bias extracted
    * - mismatch_mean
      - as mismatch_swing: weighted mean error
      - at most 4% FS
-     - 0.068% FS
-     - ss, sample 5
+     - 0.063% FS
+     - ss, sample 6
      - schematic, OTA and bias extracted
    * - power
      - transistors, typical, 1.8 V: total power with clock buffers and references
      - at most 300 uW
-     - 286.0 uW
+     - 286.4 uW
      - tt
      - schematic, OTA and bias extracted
    * - ota_settling
@@ -112,20 +112,20 @@ other block from its schematic.
    * - model_sndr
      - model, 3 samples a corner: peak SNDR in 10 kHz
      - at least 70 dB
-     - 57.70 dB (missed)
+     - 58.91 dB (missed)
      - ss, sample 1
      - model
    * - model_sndr_stretch
      - as model_sndr, stretch goal
      - at least 76 dB
-     - 57.70 dB (missed)
+     - 58.91 dB (missed)
      - ss, sample 1
      - model
    * - model_agreement
      - model against transistors at 0.7 and -0.3 FS DC: difference of the weighted means
      - at most 1% FS
-     - 0.040% FS
-     - ss, 0.7 FS
+     - 0.035% FS
+     - tt, -0.3 FS
      - model and schematic
    * - decimator_bench
      - decimator around the model: words that differ from the reference
@@ -184,7 +184,7 @@ other block from its schematic.
    * - loop_residual
      - own row: transistors, rms residual of the held errors against the loop equation at +-0.5 FS DC
      - at most 800 uV
-     - 285.4 uV
+     - 282.0 uV
      - tt, +0.5 FS
      - schematic, OTA and bias extracted
    * - ota_gain_aim
@@ -345,7 +345,7 @@ simulates each sample's parameters again without thermal noise.
      - thermal_inband
    * - leakage (the fitted loop, settling, offset)
      - 2.4e-9
-     - 0.2e-9 to 1.7e-9
+     - 0.2e-9 to 1.1e-9
      - model, 3 samples
    * - quantization (ideal loop)
      - 0.2e-9
@@ -353,20 +353,21 @@ simulates each sample's parameters again without thermal noise.
      - model
    * - total
      - 7.5e-9 (70.7 dB)
-     - 9.3e-9 to 14.1e-9 (69.5 to 72.1 dB peak)
+     - 9.1e-9 to 14.9e-9 (69.2 to 71.9 dB peak)
      - model, 3 samples
 
-The model figures are from the CI run of d5e081f. The thermal noise is 2.3
+The model figures are from the CI run of 1138ff3. The thermal noise is 2.3
 times the plan's, because the OTA's noise factor against its input pair alone
 is 3.6 to 4.3 (ota_ac) where the plan assumed 1.2, and it holds two of the
-three samples at ff just under 70 dB (69.5 and 69.6 dB). At ss the leakage
+three samples at ff just under 70 dB (69.2 and 69.7 dB). At ss the leakage
 rules in sample 1, whose OTA settles late in compute and hold (residuals of
 4.3e-3 and 5.4e-3 at 0.95 V): its loop without thermal noise reaches only
-57.6 dB (1.5e-7 V^2 in band), against 82.8 and 87.9 dB for samples 2 and 3.
-At tt the total is 6.8e-9 to 11.5e-9 V^2 and the peak 70.9 to 72.1 dB. The
+58.6 dB (1.2e-7 V^2 in band), against 79.9 and 86.9 dB for samples 2 and 3.
+At tt the total is 7.3e-9 to 10.5e-9 V^2 and the peak 70.7 to 72.4 dB. The
 loop fit of each sample's transistor modulator reads NTF(1) of +2.1e-4 to
-+7.5e-4 at every corner and sample, so the leakage of the loop's coefficients
-is small beside the thermal noise wherever the OTA settles.
++6.3e-4 at every corner and sample but ss sample 1 (+1.2e-3), so the leakage of
+the loop's coefficients is small beside the thermal noise wherever the OTA
+settles.
 
 What the kit forced
 -------------------
@@ -378,7 +379,7 @@ k = 1/4, so k cannot be larger. Every error that the OTA adds to s[n] reaches
 the input divided by k, so its thermal noise counts 16 times, and only
 capacitance and transconductance bring it down: Cf is 3 pF (four 0.75 pF
 cap_mim_m3_1 units), and the OTA, which draws most of the modulator's
-286.0 uW at tt, leaves little of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.3
+286.4 uW at tt, leaves little of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.3
 against the pair alone (the plan assumed 1.2) is why the thermal estimate is
 2.3 times the plan's, and there is no power left to buy it back.
 
@@ -460,7 +461,7 @@ The agreement bench (``python3 -m ambef.blocks agreement``) runs the
 transistor modulator and the model at the same corner and DC input, with the
 same sinc3 weighting after 16 discarded bits, and prints the NTF(1) fitted on
 the held errors of each side (printed, not gated). Figures from the CI run of
-d5e081f.
+1138ff3.
 
 .. list-table::
    :header-rows: 1
@@ -474,33 +475,33 @@ d5e081f.
      - Loop error, transistors and model
      - NTF(1), transistors and model
    * - tt, +0.7 FS
-     - 0.70106
-     - 0.70088
+     - 0.70056
+     - 0.70073
      - 0.018% FS
      - 29
-     - 0.094% and 0.085%
-     - 4.4e-4 and 7.5e-4
+     - 0.088% and 0.069%
+     - 5.2e-4 and 10.6e-4
    * - tt, -0.3 FS
      - -0.30064
-     - -0.30064
-     - 0.00002% FS
-     - 143 (none)
-     - 0.028% and 0.039%
-     - 4.6e-4 and 7.4e-4
+     - -0.30029
+     - 0.035% FS
+     - 18
+     - 0.027% and 0.037%
+     - 5.4e-4 and 4.8e-4
    * - ss, +0.7 FS
      - 0.70033
-     - 0.70073
-     - 0.040% FS
-     - 50
-     - 0.017% and 0.047%
-     - 2.5e-4 and 5.8e-4
+     - 0.70048
+     - 0.015% FS
+     - 42
+     - 0.015% and 0.058%
+     - 3.1e-4 and 4.8e-4
    * - ss, -0.3 FS
-     - -0.29984
-     - -0.30016
-     - 0.033% FS
-     - 58
-     - 0.009% and 0.020%
-     - 2.1e-4 and -0.2e-4
+     - -0.30039
+     - -0.30026
+     - 0.013% FS
+     - 18
+     - 0.011% and 0.028%
+     - 1.5e-4 and 1.6e-4
 
 The loop error is the sinc3-weighted mean of the held error's departure from
 the ideal recursion, in FS.
@@ -536,7 +537,7 @@ Curves
 ------
 
 The plots are written by ``doc/plots.py`` (``make plots``) from the folders of
-the clean-clone CI run of d5e081f: the model spectrum and SNDR against
+the clean-clone CI run of 1138ff3: the model spectrum and SNDR against
 amplitude from the model bench, the OTA's gain from ota_swing and the settling
 waveform from the settling bench; the layout picture by ``make picture``.
 

@@ -27,16 +27,19 @@ the rows in `signoff/pending` are not met yet. The datasheet
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on commit d5e081f
-with the lock beside it and HOME unset, on this 8-core machine: 23 min 25 s of
-wall time and 99.6 CPU minutes (real, and user plus sys time from `time`),
-with a load average of 3.0 at the start and 4.3 at the end, while three
+Every figure below is from one clean-clone run of `.ci/run` on commit 1138ff3
+with the lock beside it and HOME unset, on this 8-core machine: 32 min 9 s of
+wall time and 135.3 CPU minutes (real, and user plus sys time from `time`),
+with a load average of 0.1 at the start and 4.4 at the end, while three
 transistor sines of the sine target (`make sine`, outside CI) ran beside it on
-three cores. Earlier runs of this configuration on another machine of this
-kind took 32 to 40 minutes and 205 to 252 CPU minutes (commits c79cbb0,
-14c2282 and 34aa050, the model without its loop run and the error network
-before the switch change); machines of this kind differ about threefold in
-speed. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
+three cores; the wall time is over the 30 minutes that CI aims at (listed as
+`ci_cpu_budget`). The run of d5e081f before the input switches were widened
+took 23 min 25 s and 99.6 CPU minutes on the same machine with the same three
+sines beside it, and earlier runs of this configuration on another machine of
+this kind took 32 to 40 minutes and 205 to 252 CPU minutes (commits c79cbb0,
+14c2282 and 34aa050, the model without its loop run); machines of this kind
+differ about threefold in speed, and this one's own speed moved between the
+two runs. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
 `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator benches and every
 OTA row simulate the drawn OTA and bias from their extraction (fingers joined,
 see the design notes), and every other block as its schematic; the command
@@ -44,11 +47,11 @@ labels a row "on the schematic" when any block of its run is a schematic.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| dc_half | at most 3% FS | 0.092% FS | ff, +0.5 FS | dc |
-| ramp_track | at most 1% FS | 0.040% FS | tt | ramp |
-| mismatch_swing | at most 1 | 0.596 | ss, sample 6 of 6 | mismatch |
-| mismatch_mean | at most 4% FS | 0.068% FS | ss, sample 5 of 6 | mismatch |
-| power | at most 300 uW | 286.0 uW | tt, 1.8 V | power |
+| dc_half | at most 3% FS | 0.087% FS | ff, -0.5 FS | dc |
+| ramp_track | at most 1% FS | 0.024% FS | tt | ramp |
+| mismatch_swing | at most 1 | 0.489 | ss, sample 6 of 6 | mismatch |
+| mismatch_mean | at most 4% FS | 0.063% FS | ss, sample 6 of 6 | mismatch |
+| power | at most 300 uW | 286.4 uW | tt, 1.8 V | power |
 | ota_settling | at most 170 ns | 162.2 ns | ss, 0 C | settling, OTA extracted |
 | hold_settling (own row) | at most 150 ns | 146.6 ns | ss, 0 C | settling, OTA extracted |
 | ota_gain | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, OTA extracted |
@@ -57,10 +60,10 @@ labels a row "on the schematic" when any block of its run is a schematic.
 | ota_drawn_gain (signoff/ota.toml) | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, Magic's extraction as written |
 | bias_startup | at most 10 us | 0 us | every corner, 0 and 70 C | startup |
 | switch_ron (own row) | at most 500 ohm | 369.5 ohm | ss, 0 C | switch |
-| loop_residual (own row) | at most 800 uV | 285.4 uV | tt, +0.5 FS | dc |
-| model_sndr | at least 70 dB | 57.70 dB | ss, sample 1 of 3 | model; missed, pending |
-| model_sndr_stretch | at least 76 dB | 57.70 dB | ss, sample 1 of 3 | model; stretch, missed |
-| model_agreement | at most 1% FS | 0.040% FS | ss, +0.7 FS | agreement |
+| loop_residual (own row) | at most 800 uV | 282.0 uV | tt, +0.5 FS | dc |
+| model_sndr | at least 70 dB | 58.91 dB | ss, sample 1 of 3 | model; missed, pending |
+| model_sndr_stretch | at least 76 dB | 58.91 dB | ss, sample 1 of 3 | model; stretch, missed |
+| model_agreement | at most 1% FS | 0.035% FS | tt, -0.3 FS | agreement |
 | decimator_bench, decimator_coverage | 0 failures, at least 64 words | 0 of 100 | | decimator, Icarus |
 | decimator_reset | 0 unknown bits | 0 | | decimator_reset, Icarus |
 | flow_route | 0 violations | 0 | | flow, ORFS on sky130hd |
@@ -71,8 +74,8 @@ labels a row "on the schematic" when any block of its run is a schematic.
 | ota_swing (own row) | at least 1.0 V | 0.83 V | ss, 70 C | ota_swing; missed, pending |
 | ota_swing_low_supply (own row) | at least 1.0 V | 0.77 V | ff, 1.62 V, 70 C | ota_swing; missed, pending |
 
-model_sndr reads 70.85 to 72.10 dB at tt, 69.47 to 72.13 dB at ff and 57.70,
-71.13 and 74.26 dB at ss: sample 1 at ss has an OTA that settles late, and at
+model_sndr reads 70.75 to 72.38 dB at tt, 69.23 to 71.87 dB at ff and 58.91,
+70.62 and 73.64 dB at ss: sample 1 at ss has an OTA that settles late, and at
 ff the thermal noise estimate holds two samples under 70 dB. The planted
 faults are caught: the transmission gate with a standard nmos
 (ota_settling), the drawn OTA's cascode gate (LVS, signoff/ota.toml) and the
@@ -137,8 +140,8 @@ power decks run with device bypass and a looser truncation-error limit, which
 took a third off a dc run (design notes); the mismatch deck keeps only the
 latter. Each model run now also runs the transistor modulator for 48 cycles
 (the loop deck, about 1.5 CPU minutes), in the nine model runs and the nine of
-the planted model fault alike. In the CI run above the spec check took 950 s
-and the faults 450 s (275 s in the run of 34aa050, before the loop deck, on the other machine). `make test` runs the tests,
+the planted model fault alike. In the CI run above the spec check took 1332 s
+and the faults 588 s (275 s in the run of 34aa050, before the loop deck, on the other machine). `make test` runs the tests,
 the OTA's configuration (on two jobs) and the modulator's (on every core) at
 once, and the modulator's longest runs start first.
 
