@@ -38,13 +38,13 @@ ss one 10 mV step lower, see the design notes) and the OTA's switches are
 written out as transistors (the same devices); the crossings were not run
 again after either change. The switch rows are from a later run,
 ``make -j2 crossings CROSSING_BENCHES="switch dc"`` on commit f90e304, and the
-dc rows from the same command on commit fe0140d, with the output-side gates of
-lvt pmos and Cb's bottom plates joined (design notes; fe0140d changed only the
-join's pmos, which no switch row reads);
+dc rows from the same command on commit 1138ff3, with the output-side gates of
+lvt pmos, Cb's bottom plates joined and the input switches at 16/16 um (design
+notes; no switch row reads what changed after f90e304);
 the other benches were not run again on it, and their blocks (bias, OTA,
 comparator, comparator network, clock generator) are those of c2f8397 except
-the clock generator's feedback-cap phases (fx) and the comparator network's
-output-side gates, whose own benches ran at tt, ss and ff only.
+the clock generator's feedback-cap phases (fx) and input-phase inverters and the
+comparator network's output-side gates, whose own benches ran at tt, ss and ff only.
 
 ================ ========= ================ =================================================== =========================
 Block            Bench     Crossing         Figure                                              Verdict
@@ -104,12 +104,12 @@ switch           switch    ff_hot_low       output-side gate 166.4 ohm, leak dro
 switch           switch    ff_cold_high     output-side gate 100.2 ohm, leak droop 0.0003 uV    met
 switch           switch    ss_passives_low  output-side gate 282.7 ohm, leak droop 0.76 uV      met
 switch           switch    ff_passives_high output-side gate 169.0 ohm, leak droop 0.42 uV      met
-modulator        dc        ss_cold          error 0.007% FS, loop residual 109.9 uV             met (3% FS, 800 uV)
-modulator        dc        ss_hot           error 0.037% FS, loop residual 47.6 uV              met
-modulator        dc        ff_hot_low       error 0.025% FS, loop residual 99.3 uV              met
-modulator        dc        ff_cold_high     error 0.092% FS, loop residual 284.1 uV             met
-modulator        dc        ss_passives_low  error 0.009% FS, loop residual 81.5 uV              met
-modulator        dc        ff_passives_high error 0.055% FS, loop residual 118.6 uV             met
+modulator        dc        ss_cold          error 0.007% FS, loop residual 106.0 uV             met (3% FS, 800 uV)
+modulator        dc        ss_hot           error 0.037% FS, loop residual 49.5 uV              met
+modulator        dc        ff_hot_low       error 0.014% FS, loop residual 97.1 uV              met
+modulator        dc        ff_cold_high     error 0.072% FS, loop residual 274.8 uV             met
+modulator        dc        ss_passives_low  error 0.009% FS, loop residual 80.3 uV              met
+modulator        dc        ff_passives_high error 0.045% FS, loop residual 118.8 uV             met
 ================ ========= ================ =================================================== =========================
 
 The modulator converts at every crossing (dc at +0.5 FS, limit 3% FS), and
@@ -134,12 +134,12 @@ here; each is listed in ``signoff/pending``:
 The leak droop of the output-side gates at ff_hot_low (199 uV over one idle
 cycle, an estimate from the open gate's current at vcm + 0.55 V) comes from
 the lvt pmos in weak inversion at 1.62 V and 70 C; the loop residual at the
-same crossing is 99 uV rms, and it is left as it is.
+same crossing is 97 uV rms, and it is left as it is.
 
 At the run of c2f8397 the loop residual at ss_cold was 1831 uV rms a cycle and
 the weighted mean 0.56% FS off, as if the path that injects -2 s[n-1] through
 Cb were 0.33% too strong. Two causes were found and mended: the dead zone of
 the output-side gates at 0.9 to 1.1 V, and the outputs' common-mode drift at
 the end of the hold driving a current through those gates into Cb (design
-notes). On fe0140d the loop residual at ss_cold is 110 uV and the mean 0.007%
+notes). On 1138ff3 the loop residual at ss_cold is 106 uV and the mean 0.007%
 FS off.
