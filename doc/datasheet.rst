@@ -212,6 +212,44 @@ from block simulations at the same corner and mismatch sample (see Model).
 
 .. image:: model_sndr.png
 
+Sine through the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sine CORNER=...`` (outside CI) runs the transistor modulator (every
+block from its schematic, the OTA and bias from their extraction, no device
+noise) on a 0.6 FS sine in bin 5 of 4096 counted cycles (3.125 kHz), and the
+model at the same corner without mismatch or noise on the same stimulus; SNDR
+in 10 kHz (16 bins, OSR 128) with a Hann window. Runs of commit 1138ff3:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Transistors
+     - Model
+     - Ideal loop
+     - Harmonics, 2nd and 3rd
+   * - tt
+     - 82.86 dB
+     - 86.64 dB
+     - 84.93 dB
+     - -87.1 and -88.9 dBc
+   * - ss
+     - 85.04 dB
+     - 89.12 dB
+     - 84.93 dB
+     - -95.6 and -88.2 dBc
+   * - ff
+     - 85.55 dB
+     - 85.04 dB
+     - 84.93 dB
+     - -96.0 and -89.9 dBc
+
+The transistors stay within 2.1 dB of the ideal loop at every corner. The model
+reads up to 4.1 dB over them (ss), because it carries no harmonic of the input
+path; the design notes give the earlier builds.
+
 Ports
 -----
 

@@ -782,6 +782,10 @@ runs and its report, into ``build/sine*/CORNER`` of the working copy.
      - 78.21 (model 90.64)
      - 84.12 (model 87.60)
      - 83.53 (model 83.16)
+   * - 4: input switches 16/16 um (1138ff3)
+     - 85.04 (model 89.12)
+     - 82.86 (model 86.64)
+     - 85.55 (model 85.04)
 
 The transistor runs of build 2 were stopped for build 3 once the loop fit had
 shown its NTF(1) of +6.3e-4 at ff. In build 3 the in-band floor at ss is 90.2 dB
@@ -804,3 +808,11 @@ clock bench with its loads brought to the error network reads no violation at
 tt, ss and ff, and the input switches open 0.945 ns after p1e at ss and 0.686
 ns at ff. The loop fit reads NTF(1) of +4.6e-4, +4.0e-4 and +4.5e-4 at ss, tt
 and ff.
+
+Build 4 reads the ideal loop's 84.93 dB within 2.1 dB at every corner; its
+harmonics are -95.6 and -88.2 dBc at ss, -87.1 and -88.9 dBc at tt and -96.0
+and -89.9 dBc at ff (second and third). The model without noise reads 4.1 dB
+over the transistors at ss and 3.8 dB at tt, 0.5 dB under them at ff: it
+carries no harmonic of the input path and none of the loop fit's residual
+(listed as ``sine_model_gap``).
+
