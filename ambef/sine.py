@@ -124,15 +124,10 @@ def bench_transistors(folder, corner):
 
 
 def _environment():
-    env = {}
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(key):
-            raise SineError(f"{key} is not set")
-        env[key] = os.environ[key]
     if os.environ.get("SIGNOFF_SEED"):
         raise SineError("the sine comparison is run without mismatch, but a sample seed is set")
+    env = blocks._environment()
     env["SIGNOFF_SEED"] = ""
-    env["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", "")
     return env
 
 
