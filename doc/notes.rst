@@ -201,6 +201,88 @@ example a dynamically biased cascode branch, which is a change of topology
 that is not made here. The three rows stay in the pending list with these
 figures.
 
+OTA noise: fourth attempt, folded cascode with a sink boost
+-----------------------------------------------------------
+
+The fourth attempt replaced the recycling mirrors by a folded cascode whose
+cascode branches and sinks carry a third of the pair's current (pair 120/0.5
+lvt a side at 49 uA, sources 96/1, sinks under common-mode control, the
+sinks' common-mode bias from a replica of one branch at an eighth), with a
+boost per side: an lvt pmos whose gate is the fold node turns on when that
+node starves, and its limited current is mirrored onto the falling output.
+Its noise, slew and swing equations are in the OTA design equations. It was
+run on the schematic in thirteen variants, outside the repository, with the
+``ota_ac``, ``ota_swing`` and ``settling`` decks as signoff sets them up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Build
+     - thermal_inband_v2 (V^2)
+     - Hold DC gain (dB)
+     - Linear swing (V)
+     - Compute settling, ss, 0 C (ns)
+   * - recycling 1:2, 36 tail units (kept)
+     - 7.55e-9 to 1.17e-8
+     - 85.4 to 87.5
+     - 0.78 to 1.04
+     - 162.6
+   * - folded cascode, boost onto the output (variant 4)
+     - 5.97e-9 to 8.65e-9
+     - 70.3 to 79.4
+     - 0.67 to 0.96
+     - 175.9
+   * - as variant 4, fold clamps and a bleed on the boost mirror (variant 11)
+     - 5.95e-9 to 8.28e-9
+     - 74.2 to 79.4
+     - 0.63 to 0.96
+     - 177.5
+   * - as variant 11, 40 tail units (variant 13)
+     - 5.57e-9 to 7.82e-9
+     - 75.6 to 79.7
+     - 0.63 to 0.94
+     - 168.6
+
+The noise fell by about a quarter, as the noise equation predicts, but the
+build lost on every other row. Three causes were found in the waveforms and
+operating points.
+
+- Both outputs slew at about the branch current, not only the falling one.
+  The tail carries twice the pair's side current, while a fold node is fed
+  only by its source (4/3 of it), so a starved side cannot take the whole
+  tail and the other side keeps two thirds of a side's current, which the
+  rising output then lacks. A standard-vt pmos diode on each fold node, off
+  at rest, holds the starved node up so the tail steers fully. With it and
+  the boost, a 0.95 V step still slewed for about 60 ns at ss, 0 C.
+- The gain falls to 74 to 80 dB, because the transconductance is lower
+  (0.98 against 1.40 mS at tt, 0 C), the fold node's conductance (pair and
+  source) is higher (22 against 18 uS), and the sinks sit near the edge of
+  saturation. Cascodes of l = 2 raised it by 5
+  dB but doubled the cascodes' share of the noise and cost 10 degrees of
+  phase margin.
+- A boost onto the output through an lvt sense device of l = 0.35 stayed on
+  at rest. With l = 1 it still leaked 1.65 uA at ff, 70 C and took the gain
+  to 70 to 72 dB. Without a bleed the boost mirror's gate stayed near 0.45 V
+  for over 100 ns after a step, because only the mirror diode discharges
+  it, and a boost through the nmos cascode (variant 7) settled later still
+  (179.5 ns at tt, 0 C). The bleed ends the boost within about 40 ns of the
+  fold node's recovery. Sinks of 20/4 put about four times the
+  common-mode capacitors' own capacitance on their gate node, so the
+  switched-capacitor loop converged over many cycles (an estimate from the
+  capacitances) and the settling bench started with the outputs' common
+  mode 0.25 V over vcm.
+
+At the drawn OTA's current the folded cascode's transconductance is 0.83 mS
+at ss, 0 C against 1.16 mS for the recycling OTA, whose mirrors add the
+mirrored half's current to the fold. Settling within the specification's 170
+ns needs about 30 uA more at tt (variant 13), which the power row does not
+leave (the drawn build reads 286.4 uW at tt). The recycling OTA is kept, and
+the thermal, gain and swing rows stay in the pending list with the drawn
+OTA's figures. The switched-capacitor bias of the OTA design equations,
+which would free the current that the slow corner claims at tt, is not
+built.
+
 Comparator flips at the start of phi1
 -------------------------------------
 
