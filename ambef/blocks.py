@@ -178,31 +178,6 @@ def static_error(folder):
 
 # compute and hold residuals
 
-COMPUTE_READ = 189.3125e-9
-HOLD_START = 195.3125e-9
-TAIL_STEP = 9.5e-9
-TAIL_RESOLUTION = 3e-5
-TAIL_LIMIT = 1e-3
-STEP_PAIRS = ((3, 4), (6, 7))
-
-
-def settled_value(time, vod, end):
-    # the compute tail is close to one exponential, so three reads a step apart give its end value
-    v1, v2, v3 = measure.sample(time, vod, np.array([end - 2 * TAIL_STEP, end - TAIL_STEP, end]))
-    d1, d2 = v2 - v1, v3 - v2
-    # a tail that moves less than the deck's tolerances resolve is settled
-    if max(abs(d1), abs(d2)) < TAIL_RESOLUTION * abs(v3):
-        return v3
-    if d1 != 0 and 0 < d2 / d1 < 0.95:
-        return v3 + d2 * d2 / (d1 - d2)
-    # a slow doublet or an overshoot coming back: taken to move once more as far as it
-    # moved over the last two steps, an estimate
-    if max(abs(d1), abs(d2)) > TAIL_LIMIT * abs(v3):
-        raise BenchError(f"settle.dat: the tail before {end:.6g} s is neither settled nor a "
-                         f"settling exponential ({v1:.7g}, {v2:.7g}, {v3:.7g} V)")
-    return v3 + (v3 - v1)
-
-
 def step_residuals(folder):
     # each step is taken with both signs, and the differences drop the ota's offset, which the
     # static error carries and which enters the compute and the hold with different gains
@@ -210,18 +185,15 @@ def step_residuals(folder):
     table = measure.read_table(folder / "settle.dat")
     time = measure.column(table, "time", "settle.dat")
     vod = measure.column(table, "vod", "settle.dat")
-    first = measure.meta_value(meta, "model_cycle_first", "meta.txt")
-    period = measure.meta_value(meta, "model_period", "meta.txt")
     settle, hold = [], []
-    for plus, minus in STEP_PAIRS:
+    for plus, minus in measure.step_cycles(meta, "meta.txt").values():
         ends, finals, holds = [], [], []
         for cycle in (plus, minus):
-            start = first + cycle * period
-            end = start + COMPUTE_READ
-            ends.append(float(measure.sample(time, vod, np.array([end]))[0]))
-            finals.append(settled_value(time, vod, end))
-            hold_end = start + HOLD_START + COMPUTE_READ
-            holds.append(float(measure.sample(time, vod, np.array([hold_end]))[0]))
+            start = measure.cycle_start(meta, cycle, "meta.txt")
+            end, final = measure.compute_end(time, vod, start)
+            ends.append(end)
+            finals.append(final)
+            holds.append(measure.hold_end(time, vod, start))
         final = finals[0] - finals[1]
         end = ends[0] - ends[1]
         if not final > 0:

@@ -204,6 +204,20 @@ def largest_held(time, held, first, period, count=HELD_SAMPLES):
     return float(np.max(np.abs(values)))
 
 
+# output common mode
+
+def largest_common_mode(outp, outn, vcm):
+    # over the bits of the weighted mean
+    outp, outn, vcm = (np.asarray(x, dtype=float) for x in (outp, outn, vcm))
+    if not len(outp) == len(outn) == len(vcm):
+        raise MeasureError(f"{len(outp)}, {len(outn)} and {len(vcm)} samples of outp, outn and "
+                           "vcm differ in number")
+    if len(outp) < DC_BITS:
+        raise MeasureError(f"{len(outp)} held samples, the common mode needs {DC_BITS}")
+    offset = 0.5 * (outp + outn) - vcm
+    return float(np.max(np.abs(offset[DISCARD_BITS:DC_BITS])))
+
+
 # loop equation
 
 def chop_signs(count):
@@ -334,6 +348,74 @@ def settling_time(time, values, start, end, tol):
 
 def worst_settling_time(time, values, intervals, tol):
     return max(settling_time(time, values, start, end, tol) for start, end in intervals)
+
+
+# compute and hold residuals of the settling deck
+# a step is named by its sign and its differential size, p0p10 for +0.10 V
+
+SETTLING_STEPS = ("0p10", "0p18", "0p30", "0p50", "0p70", "0p95")
+COMPUTE_READ = 189.3125e-9
+HOLD_START = 195.3125e-9
+TAIL_STEP = 9.5e-9
+TAIL_RESOLUTION = 3e-5
+TAIL_LIMIT = 1e-3
+
+
+def cycle_start(meta, cycle, source="meta"):
+    period = meta_value(meta, "period", source)
+    if not period > 0:
+        raise MeasureError(f"{source}: period = {period} is not positive")
+    return meta_value(meta, "cycle_first", source) + cycle * period
+
+
+def step_cycles(meta, source="meta"):
+    # {step: (cycle of the positive step, cycle of the negative one)}
+    return {step: tuple(meta_count(meta, f"cycle_{sign}{step}", source) for sign in "pn")
+            for step in SETTLING_STEPS}
+
+
+def settled_value(time, vod, end):
+    # the compute tail is close to one exponential, so three reads a step apart give its end value
+    v1, v2, v3 = sample(time, vod, np.array([end - 2 * TAIL_STEP, end - TAIL_STEP, end]))
+    d1, d2 = v2 - v1, v3 - v2
+    # a tail that moves less than the deck's tolerances resolve is settled
+    if max(abs(d1), abs(d2)) < TAIL_RESOLUTION * abs(v3):
+        return float(v3)
+    if d1 != 0 and 0 < d2 / d1 < 0.95:
+        return float(v3 + d2 * d2 / (d1 - d2))
+    # a slow doublet or an overshoot coming back: taken to move once more as far as it
+    # moved over the last two steps, an estimate
+    if max(abs(d1), abs(d2)) > TAIL_LIMIT * abs(v3):
+        raise MeasureError(f"the tail before {end:.6g} s is neither settled nor a "
+                           f"settling exponential ({v1:.7g}, {v2:.7g}, {v3:.7g} V)")
+    return float(v3 + (v3 - v1))
+
+
+def compute_end(time, vod, start):
+    # the value at the end of the compute from start, and the value it settles to
+    end = start + COMPUTE_READ
+    return float(sample(time, vod, [end])[0]), settled_value(time, vod, end)
+
+
+def compute_residual(time, vod, start, sign):
+    value, final = compute_end(time, vod, start)
+    if not sign * final > 0:
+        raise MeasureError(f"the compute from {start:.6g} s settles at {final:.6g} V, "
+                           f"not {'above' if sign > 0 else 'below'} zero")
+    return 1 - value / final
+
+
+def hold_end(time, vod, start):
+    return float(sample(time, vod, [start + HOLD_START + COMPUTE_READ])[0])
+
+
+def hold_residual(time, vod, start):
+    # the held value at the end of the hold against the computed one at the end of the compute
+    computed = float(sample(time, vod, [start + COMPUTE_READ])[0])
+    if computed == 0:
+        raise MeasureError(f"the compute from {start:.6g} s ends at zero, "
+                           "the hold residual is undefined")
+    return 1 - hold_end(time, vod, start) / computed
 
 
 # power

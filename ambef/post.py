@@ -63,6 +63,12 @@ def _loop_error(table, source, meta):
     ]
 
 
+def _output_cm(table, source, meta):
+    outp, outn, vcm = (_cycle_samples(table, source, meta, "held_first", name, measure.DC_BITS)
+                       for name in ("outp", "outn", "vcm"))
+    return [("output_cm_mv", 1e3 * measure.largest_common_mode(outp, outn, vcm))]
+
+
 def _swing(folder, meta):
     table, source = _table(folder, "swing.dat")
     vid, vod = measure.ramp_sweep(
@@ -80,7 +86,7 @@ def _swing(folder, meta):
 def post_dc(folder):
     meta, table, source, mean, u_fs = _dc_mean(folder)
     return ([("mean_error_pct", measure.mean_error_pct(mean, u_fs)), ("mean_fs", mean)]
-            + _loop_error(table, source, meta))
+            + _loop_error(table, source, meta) + _output_cm(table, source, meta))
 
 
 def post_ramp(folder):
@@ -153,7 +159,21 @@ def post_settling(folder):
         measure.meta_value(meta, "hold_start", "meta.txt"),
         measure.meta_value(meta, "hold_end", "meta.txt"),
         5e-4)
-    return [("t_settle_ns", 1e9 * seconds), ("t_hold_settle_ns", 1e9 * hold)]
+
+    residuals = []
+    for step, cycles in measure.step_cycles(meta, "meta.txt").items():
+        for sign, cycle in zip((1, -1), cycles):
+            start = measure.cycle_start(meta, cycle, "meta.txt")
+            name = f"residual_{'p' if sign > 0 else 'n'}{step}"
+            residuals.append((name, measure.compute_residual(time, vod, start, sign)))
+
+    # the hold residual's cycle must be the one whose hold the settling time is read in
+    hold_cycle = measure.meta_count(meta, "hold_cycle", "meta.txt")
+    start = measure.cycle_start(meta, hold_cycle, "meta.txt")
+    if abs(start + measure.HOLD_START - measure.meta_value(meta, "hold_start", "meta.txt")) > 1e-9:
+        raise MeasureError(f"meta.txt: hold_start is not the hold of cycle {hold_cycle}")
+    return ([("t_settle_ns", 1e9 * seconds), ("t_hold_settle_ns", 1e9 * hold)] + residuals
+            + [("hold_residual", measure.hold_residual(time, vod, start))])
 
 
 def post_startup(folder):

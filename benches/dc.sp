@@ -16,7 +16,7 @@ option numdgt=7
 * third, and kept the dc bench's weighted mean to five digits (design notes)
 option klu
 option bypass=1 trtol=10
-save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1)
+save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1) v(vcm)
 tran 10n 60u
 
 * cycle 0 starts with the first injection by cf1 after reset
@@ -30,7 +30,9 @@ let bit = v(bit_out)
 let srcp = v(srcp)
 let srcn = v(srcn)
 let held = v(xdut.outp) - v(xdut.outn)
-wrdata run.dat bit srcp srcn held
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+wrdata run.dat bit srcp srcn held outp outn vcm
 echo "period = $&period" > meta.txt
 echo "bit_first = $&bit_first" >> meta.txt
 echo "held_first = $&held_first" >> meta.txt

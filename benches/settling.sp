@@ -52,13 +52,19 @@ rrs2 rs2r rs2 50
 vrs2b rs2br 0 pulse({vdd} 0 2585.9375n 1n 1n 188.3125n 1171.8750n)
 rrs2b rs2br rs2b 50
 
-* cb precharge offsets: +0.2375 V, -0.2375 V and +0.22 V before cycles 3, 4 and 5, then +0.075 V and
-* -0.075 V before cycles 6 and 7, whose small steps only the model's residuals use
+* cb precharge offsets a side, each set 10 ns into the compute before the cycle it steps
+* Cb of 8 units on Cf of 4 steps the differential output by four times the offset
+*   cycle      3      4      5      6     7     8     9     10     11     12    13    14    15
+*   step (V)   +0.95  -0.95  +0.88  +0.3  -0.3  +0.1  -0.1  +0.18  -0.18  +0.5  -0.5  +0.7  -0.7
 vdp prer vcmr pwl(0.0000n 0 2791.2500n 0 2793.2500n 0.2375 3181.8750n 0.2375 3183.8750n -0.2375 3572.5000n -0.2375 3574.5000n 0.22 3963.1250n 0.22 3965.1250n 0.075
-+ 4353.7500n 0.075 4355.7500n -0.075 4744.3750n -0.075 4746.3750n 0)
++ 4353.7500n 0.075 4355.7500n -0.075 4744.3750n -0.075 4746.3750n 0.025 5135.0000n 0.025 5137.0000n -0.025 5525.6250n -0.025 5527.6250n 0.045
++ 5916.2500n 0.045 5918.2500n -0.045 6306.8750n -0.045 6308.8750n 0.125 6697.5000n 0.125 6699.5000n -0.125 7088.1250n -0.125 7090.1250n 0.175
++ 7478.7500n 0.175 7480.7500n -0.175 7869.3750n -0.175 7871.3750n 0)
 rdp prer pre 100
 vdn prenr vcmr pwl(0.0000n 0 2791.2500n 0 2793.2500n -0.2375 3181.8750n -0.2375 3183.8750n 0.2375 3572.5000n 0.2375 3574.5000n -0.22 3963.1250n -0.22 3965.1250n -0.075
-+ 4353.7500n -0.075 4355.7500n 0.075 4744.3750n 0.075 4746.3750n 0)
++ 4353.7500n -0.075 4355.7500n 0.075 4744.3750n 0.075 4746.3750n -0.025 5135.0000n -0.025 5137.0000n 0.025 5525.6250n 0.025 5527.6250n -0.045
++ 5916.2500n -0.045 5918.2500n 0.045 6306.8750n 0.045 6308.8750n -0.125 6697.5000n -0.125 6699.5000n 0.125 7088.1250n 0.125 7090.1250n -0.175
++ 7478.7500n -0.175 7480.7500n 0.175 7869.3750n 0.175 7871.3750n 0)
 rdn prenr pren 100
 .include $ROOT/benches/errpath.spice
 
@@ -68,7 +74,7 @@ rdn prenr pren 100
 set num_threads=1
 * tolerances well under the 0.05 % band
 option reltol=1e-4 vntol=1e-7
-tran 0.1n 5.1219u 1.5u 0.5n
+tran 0.1n 8.246875u 1.5u 0.5n
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
@@ -88,9 +94,22 @@ echo "start_2 = $&start_2" >> meta.txt
 echo "end_2 = $&end_2" >> meta.txt
 echo "hold_start = $&start_h" >> meta.txt
 echo "hold_end = $&end_h" >> meta.txt
-* cycles of the model's residuals: computes 3, 4, 6 and 7 and the holds after them
-echo "model_cycle_first = 2e-06" >> meta.txt
-echo "model_period = 3.90625e-07" >> meta.txt
+* cycles of the residuals and of the hold, counted from the compute at 2 us
+echo "cycle_first = 2e-06" >> meta.txt
+echo "period = 3.90625e-07" >> meta.txt
+echo "cycle_p0p95 = 3" >> meta.txt
+echo "cycle_n0p95 = 4" >> meta.txt
+echo "cycle_p0p30 = 6" >> meta.txt
+echo "cycle_n0p30 = 7" >> meta.txt
+echo "cycle_p0p10 = 8" >> meta.txt
+echo "cycle_n0p10 = 9" >> meta.txt
+echo "cycle_p0p18 = 10" >> meta.txt
+echo "cycle_n0p18 = 11" >> meta.txt
+echo "cycle_p0p50 = 12" >> meta.txt
+echo "cycle_n0p50 = 13" >> meta.txt
+echo "cycle_p0p70 = 14" >> meta.txt
+echo "cycle_n0p70 = 15" >> meta.txt
+echo "hold_cycle = 5" >> meta.txt
 
 let n = length(time)
 let i0 = floor((start_1 - time[0])/tstep)

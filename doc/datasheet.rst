@@ -462,8 +462,8 @@ parameter from a block simulation at the bench's corner and mismatch sample.
      - s + (Ct/Cf) e(s) solved on the bracketing segment, less the
        straight line that the loop fit already holds
    * - compute residual against step
-     - benches/settling.sp: +-0.3 V and +-0.95 V computes, settled value
-       from the tail
+     - benches/settling.sp: computes of 0.1, 0.18, 0.3, 0.5, 0.7 and 0.95 V at
+       both signs, settled value from the tail
      - s shortened by it, less its mean over the fitted held errors
    * - hold residual against amplitude
      - the same deck: the sample of the empty Cb at the end of each hold

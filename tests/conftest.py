@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import subprocess
@@ -53,9 +54,11 @@ def write_wrdata(path, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_record(bits, first, held=None, differential=None, fs_volts=0.6, spike=3.0):
-    # every signal is flat around the cycle centres first + k*PERIOD and held
-    # swings to spike between them, so only reads at the centres see the values
+def run_record(bits, first, held=None, differential=None, fs_volts=0.6, spike=3.0, common=None,
+               vcm=COMMON_MODE):
+    # every signal is flat around the cycle centres first + k*PERIOD, and held and the outputs'
+    # common mode swing towards spike between them, so only reads at the centres see the values.
+    # With common, each cycle's output common mode against vcm, the record has the outputs too.
     count = len(bits)
     held = np.zeros(count) if held is None else np.asarray(held, dtype=float)
     offsets = [(-0.3, 0), (-0.11, 0), (0.07, 0), (0.3, 0), (0.5, "spike"), (0.52, 1)]
@@ -63,6 +66,7 @@ def run_record(bits, first, held=None, differential=None, fs_volts=0.6, spike=3.
     time = [0.0]
     bit_level = [bits[0]]
     held_level = [held[0]]
+    common_level = [0.0 if common is None else common[0]]
     for k in range(count):
         centre = first + k * PERIOD
         for offset, which in offsets:
@@ -72,19 +76,74 @@ def run_record(bits, first, held=None, differential=None, fs_volts=0.6, spike=3.
             if which == "spike":
                 bit_level.append(bits[k])
                 held_level.append(spike)
+                common_level.append(0.1 * spike)
             else:
                 bit_level.append(bits[k + which])
                 held_level.append(0.9 * spike if which else held[k])
+                common_level.append(0.1 * spike if which or common is None else common[k])
 
     time = np.array(time)
     u = np.zeros_like(time) if differential is None else differential(time)
-    return {
+    record = {
         "time": time,
         "bit": np.where(np.array(bit_level) > 0, VDD, 0.0),
         "srcp": COMMON_MODE + 0.5 * u * fs_volts,
         "srcn": COMMON_MODE - 0.5 * u * fs_volts,
         "held": np.array(held_level),
     }
+    if common is not None:
+        middle = vcm + np.array(common_level)
+        record.update(outp=middle + 0.5 * record["held"], outn=middle - 0.5 * record["held"],
+                      vcm=np.full(len(time), vcm))
+    return record
+
+
+# the settling deck's record
+
+SETTLING_FIRST = 2e-6
+SETTLING_CYCLES = {"p0p95": 3, "n0p95": 4, "p0p30": 6, "n0p30": 7, "p0p10": 8, "n0p10": 9,
+                   "p0p18": 10, "n0p18": 11, "p0p50": 12, "n0p50": 13, "p0p70": 14, "n0p70": 15}
+HOLD_CYCLE = 5
+COMPUTE_END = 189.3125e-9
+HOLD_FROM = 195.3125e-9
+HOLD_DIP = 0.1
+HOLD_TAU = 12e-9
+
+
+def compute_tau(residual):
+    return COMPUTE_END / math.log(1 / residual)
+
+
+def settling_record(folder, steps, held=(0.88, 3e-4, 2e-4), offset=0.0, spacing=0.25e-9):
+    """A record as the settling deck writes it. steps maps each step's name to (final, compute
+    residual, hold residual), and held is the same for the hold's cycle. Each compute rises from
+    the output short as one exponential that leaves its residual at the end of the phase; in the
+    hold the output dips by a tenth when Cb joins and comes back to the computed value less the
+    hold residual."""
+    cycles = {SETTLING_CYCLES[name]: values for name, values in steps.items()}
+    cycles[HOLD_CYCLE] = held
+    time = np.arange(SETTLING_FIRST - 10e-9, SETTLING_FIRST + 16 * PERIOD, spacing)
+    vod = np.full(len(time), offset)
+    for cycle, (final, residual, hold) in cycles.items():
+        start = SETTLING_FIRST + cycle * PERIOD
+        since = time - start
+        compute = (since >= 0) & (since < HOLD_FROM)
+        vod[compute] += final * (1 - np.exp(-since[compute] / compute_tau(residual)))
+        computed = final * (1 - residual)
+        holding = (since >= HOLD_FROM) & (since < PERIOD - 5e-9)
+        dip = HOLD_DIP * np.exp(-(since[holding] - HOLD_FROM) / HOLD_TAU)
+        vod[holding] += computed * (1 - hold - dip)
+    write_wrdata(Path(folder) / "settle.dat", {"time": time, "vod": vod})
+
+    first, second = (SETTLING_FIRST + SETTLING_CYCLES[name] * PERIOD for name in ("p0p95", "n0p95"))
+    hold_start = SETTLING_FIRST + HOLD_CYCLE * PERIOD + HOLD_FROM
+    meta = {"start_1": first, "end_1": first + COMPUTE_END, "start_2": second,
+            "end_2": second + COMPUTE_END, "hold_start": hold_start,
+            "hold_end": hold_start + COMPUTE_END, "cycle_first": SETTLING_FIRST, "period": PERIOD}
+    meta.update({f"cycle_{name}": cycle for name, cycle in SETTLING_CYCLES.items()})
+    meta["hold_cycle"] = HOLD_CYCLE
+    lines = [f"{key} = {value!r}\n" for key, value in meta.items()]
+    Path(folder, "meta.txt").write_text("".join(lines))
 
 
 def tanh_sweep(gain, high_limit, low_limit, points=10001, span=1e-3, offset=0.0, sign=1.0):
@@ -140,6 +199,7 @@ def bench():
         run_record=run_record,
         tanh_sweep=tanh_sweep,
         tanh_swing=tanh_swing,
+        settling_record=settling_record,
         write_meta=write_meta,
         run_post=run_post,
         figures=figures,

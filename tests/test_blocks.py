@@ -2,87 +2,41 @@ import numpy as np
 import pytest
 
 from ambef import blocks, measure
-from conftest import PERIOD, run_record, write_wrdata
+from conftest import PERIOD, run_record, settling_record, write_wrdata
 from test_measure import leaky_loop
-
-
-# settled value of a compute tail
-
-def tail(final, residual, tau, end=200e-9):
-    time = np.linspace(0, end, 2001)
-    return time, final * (1 - residual * np.exp(-(time - end) / tau))
-
-
-@pytest.mark.parametrize("final", [0.95, -0.3])
-def test_settled_value_of_an_exponential(final):
-    time, vod = tail(final, 2e-4, 18e-9)
-    assert blocks.settled_value(time, vod, 200e-9) == pytest.approx(final, abs=2e-8)
-
-
-def test_settled_value_of_a_flat_tail():
-    time = np.linspace(0, 200e-9, 2001)
-    vod = 0.3 + 1e-6 * np.sin(time / 3e-9)
-    assert blocks.settled_value(time, vod, 200e-9) == pytest.approx(vod[-1], abs=1e-12)
-
-
-def test_settled_value_of_an_overshoot_coming_back():
-    # a 0.3 V output turning back from an overshoot, whose motion still grows: the last motion
-    # is extrapolated once
-    time = np.linspace(0, 200e-9, 2001)
-    vod = 0.3 - 40e-6 * np.clip((time - 150e-9) / 50e-9, 0, None) ** 2
-    v1, v3 = np.interp([181e-9, 200e-9], time, vod)
-    assert blocks.settled_value(time, vod, 200e-9) == pytest.approx(2 * v3 - v1, abs=1e-12)
-
-
-@pytest.mark.parametrize("shape", ["growing", "ringing"])
-def test_settled_value_refuses_other_tails(shape):
-    time = np.linspace(0, 200e-9, 2001)
-    if shape == "growing":
-        vod = 0.9 + 1e-2 * np.exp((time - 200e-9) / 20e-9)
-    else:
-        vod = 0.9 + 1e-2 * np.cos(2 * np.pi * time / 19e-9)
-    with pytest.raises(blocks.BenchError):
-        blocks.settled_value(time, vod, 200e-9)
 
 
 # compute and hold residuals from the settling deck's record
 
-def settling_record(folder, cycles, period=3.90625e-07, first=2e-6, offset=0.0):
-    # cycles: {cycle: (final, settle residual, hold residual)}; the offset adds to every value
-    time = np.linspace(first, first + 8 * period, 80001)
-    vod = np.full(len(time), offset)
-    for cycle, (final, settle, hold) in cycles.items():
-        start = first + cycle * period
-        end = start + blocks.COMPUTE_READ
-        compute = (time >= start) & (time < start + blocks.HOLD_START)
-        vod[compute] = offset + final * (1 - settle * np.exp(-(time[compute] - end) / 15e-9))
-        held = (time >= start + blocks.HOLD_START) & (time < start + period)
-        vod[held] = offset + final * (1 - settle) * (1 - hold)
-    write_wrdata(folder / "settle.dat", {"time": time, "vod": vod})
-    (folder / "meta.txt").write_text(f"model_cycle_first = {first}\nmodel_period = {period}\n")
+STEPS = {"p0p10": (0.1, 9e-4, 6e-4), "n0p10": (-0.1, 9e-4, 6e-4), "p0p18": (0.18, 7e-4, 5e-4),
+         "n0p18": (-0.18, 7e-4, 5e-4), "p0p30": (0.3, 5e-4, 3e-4), "n0p30": (-0.3, 5e-4, 3e-4),
+         "p0p50": (0.5, 4e-4, 1e-4), "n0p50": (-0.5, 4e-4, 1e-4), "p0p70": (0.7, 3e-4, 0),
+         "n0p70": (-0.7, 3e-4, 0), "p0p95": (0.95, 2e-4, -1e-4), "n0p95": (-0.95, 2e-4, -1e-4)}
 
 
 def test_step_residuals(tmp_path):
-    settling_record(tmp_path, {3: (0.95, 2e-4, -1e-4), 4: (-0.95, 2e-4, -1e-4),
-                               6: (0.3, 5e-4, 3e-4), 7: (-0.3, 5e-4, 3e-4)}, offset=3e-3)
+    settling_record(tmp_path, STEPS, offset=3e-3)
     settle, hold = blocks.step_residuals(tmp_path)
-    assert [step for step, _ in settle] == pytest.approx([0.3, 0.95], rel=1e-6)
-    assert [residual for _, residual in settle] == pytest.approx([5e-4, 2e-4], abs=2e-7)
-    assert [residual for _, residual in hold] == pytest.approx([3e-4, -1e-4], abs=2e-7)
+    assert [step for step, _ in settle] == pytest.approx([0.1, 0.18, 0.3, 0.5, 0.7, 0.95], rel=1e-6)
+    assert [residual for _, residual in settle] == pytest.approx(
+        [9e-4, 7e-4, 5e-4, 4e-4, 3e-4, 2e-4], abs=2e-7)
+    assert [residual for _, residual in hold] == pytest.approx(
+        [6e-4, 5e-4, 3e-4, 1e-4, 0, -1e-4], abs=2e-7)
 
 
 def test_step_residuals_refuse_swapped_signs(tmp_path):
-    settling_record(tmp_path, {3: (-0.95, 2e-4, 0), 4: (0.95, 2e-4, 0),
-                               6: (0.3, 5e-4, 0), 7: (-0.3, 5e-4, 0)})
+    settling_record(tmp_path, dict(STEPS, p0p30=(-0.3, 5e-4, 0), n0p30=(0.3, 5e-4, 0)))
     with pytest.raises(blocks.BenchError):
         blocks.step_residuals(tmp_path)
 
 
-def test_step_residuals_need_meta(tmp_path):
-    settling_record(tmp_path, {3: (0.95, 2e-4, 0), 4: (-0.95, 2e-4, 0),
-                               6: (0.3, 5e-4, 0), 7: (-0.3, 5e-4, 0)})
-    (tmp_path / "meta.txt").write_text("model_period = 3.90625e-07\n")
-    with pytest.raises(measure.MeasureError):
+@pytest.mark.parametrize("key", ["cycle_first", "cycle_n0p18"])
+def test_step_residuals_need_meta(tmp_path, key):
+    settling_record(tmp_path, STEPS)
+    lines = (tmp_path / "meta.txt").read_text().splitlines()
+    (tmp_path / "meta.txt").write_text("".join(f"{line}\n" for line in lines
+                                               if not line.startswith(key + " ")))
+    with pytest.raises(measure.MeasureError, match=key):
         blocks.step_residuals(tmp_path)
 
 

@@ -363,6 +363,45 @@ def test_settling_interval_outside_data():
         measure.settling_time(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 1.5, 0.02)
 
 
+# settled value of a compute tail
+
+def tail(final, residual, tau, end=200e-9):
+    time = np.linspace(0, end, 2001)
+    return time, final * (1 - residual * np.exp(-(time - end) / tau))
+
+
+@pytest.mark.parametrize("final", [0.95, -0.3])
+def test_settled_value_of_an_exponential(final):
+    time, vod = tail(final, 2e-4, 18e-9)
+    assert measure.settled_value(time, vod, 200e-9) == pytest.approx(final, abs=2e-8)
+
+
+def test_settled_value_of_a_flat_tail():
+    time = np.linspace(0, 200e-9, 2001)
+    vod = 0.3 + 1e-6 * np.sin(time / 3e-9)
+    assert measure.settled_value(time, vod, 200e-9) == pytest.approx(vod[-1], abs=1e-12)
+
+
+def test_settled_value_of_an_overshoot_coming_back():
+    # a 0.3 V output turning back from an overshoot, whose motion still grows: the last motion
+    # is extrapolated once
+    time = np.linspace(0, 200e-9, 2001)
+    vod = 0.3 - 40e-6 * np.clip((time - 150e-9) / 50e-9, 0, None) ** 2
+    v1, v3 = np.interp([181e-9, 200e-9], time, vod)
+    assert measure.settled_value(time, vod, 200e-9) == pytest.approx(2 * v3 - v1, abs=1e-12)
+
+
+@pytest.mark.parametrize("shape", ["growing", "ringing"])
+def test_settled_value_refuses_other_tails(shape):
+    time = np.linspace(0, 200e-9, 2001)
+    if shape == "growing":
+        vod = 0.9 + 1e-2 * np.exp((time - 200e-9) / 20e-9)
+    else:
+        vod = 0.9 + 1e-2 * np.cos(2 * np.pi * time / 19e-9)
+    with pytest.raises(MeasureError):
+        measure.settled_value(time, vod, 200e-9)
+
+
 # power
 
 def test_power_time_average_on_uneven_steps():

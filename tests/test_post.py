@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+import conftest
 from ambef import post
 
 BIT_FIRST = 3.2e-6
@@ -14,12 +15,14 @@ INPUT_FIRST = 3.0e-6
 CHOP = np.where(np.arange(150) % 2 == 0, 1.0, -1.0)
 
 
-def build_dc(bench, folder, u_bits=0.5, count=150, leak_fs=0.0, held_sign=1.0):
+def build_dc(bench, folder, u_bits=0.5, count=150, leak_fs=0.0, held_sign=1.0, common=None,
+             vcm=0.81):
     bench.copy_case("dc_meta.txt", folder, "meta.txt")
     u = np.full(count, u_bits)
     held, bits = bench.error_feedback_loop(u, CHOP[:count] * 0.15 * leak_fs)
     record = bench.run_record(bits, BIT_FIRST, held=held_sign * held,
-                              differential=lambda time: np.full_like(time, u_bits))
+                              differential=lambda time: np.full_like(time, u_bits),
+                              common=np.zeros(count) if common is None else common, vcm=vcm)
     bench.write_wrdata(folder / "run.dat", record)
 
 
@@ -87,17 +90,14 @@ def exponential(time, start, tau, level):
     return np.where(time > start, level * (1 - np.exp(-(time - start) / tau)), 0.0)
 
 
-def build_settling(bench, folder, taus=(20e-9, 12e-9)):
-    bench.copy_case("settling_meta.txt", folder, "meta.txt")
-    time = np.concatenate((np.arange(0, 500e-9, 0.4e-9), np.arange(500e-9, 1000e-9, 0.3e-9),
-                           np.arange(1000e-9, 1500e-9, 0.3e-9)))
-    # the hold segment steps 0.3 V from -0.95 V with tau = 15 ns
-    vod = np.where(time < 500e-9,
-                   exponential(time, 100e-9, taus[0], 0.95),
-                   np.where(time < 1000e-9,
-                            exponential(time, 600e-9, taus[1], -0.95),
-                            -0.95 + exponential(time, 1100e-9, 15e-9, 0.3)))
-    bench.write_wrdata(folder / "settle.dat", {"time": time, "vod": vod})
+STEPS = {"p0p10": (0.1, 1.1e-4, 0), "n0p10": (-0.1, 1.3e-4, 0), "p0p18": (0.18, 1.7e-4, 0),
+         "n0p18": (-0.18, 1.9e-4, 0), "p0p30": (0.3, 2.3e-4, 0), "n0p30": (-0.3, 2.9e-4, 0),
+         "p0p50": (0.5, 3.1e-4, 0), "n0p50": (-0.5, 3.7e-4, 0), "p0p70": (0.7, 4.1e-4, 0),
+         "n0p70": (-0.7, 4.3e-4, 0), "p0p95": (0.95, 2e-4, 0), "n0p95": (-0.95, 8e-4, 0)}
+
+
+def build_settling(bench, folder, steps=None, held=(0.88, 3e-4, 2.5e-4)):
+    bench.settling_record(folder, dict(STEPS, **(steps or {})), held)
 
 
 def build_startup(bench, folder, level=-10e-6):
@@ -163,7 +163,8 @@ NEEDED_KEYS = {
     "mismatch": ["period", "bit_first", "held_first", "input_first", "vdd", "u_fs", "swing_start",
                  "swing_end"],
     "power": ["start", "end"],
-    "settling": ["start_1", "end_1", "start_2", "end_2", "hold_start", "hold_end"],
+    "settling": ["start_1", "end_1", "start_2", "end_2", "hold_start", "hold_end", "cycle_first",
+                 "period", "cycle_p0p10", "cycle_n0p95", "hold_cycle"],
     "startup": ["start_1", "end_1"],
     "ota_swing": ["swing_start", "swing_end"],
     "switch": ["vdd", "span", "leak_high_a", "leak_low_a", "idle_s", "plate_f"],
@@ -171,7 +172,7 @@ NEEDED_KEYS = {
 
 NEEDED_COLUMNS = {
     "dc": [("run.dat", "time"), ("run.dat", "bit"), ("run.dat", "held"), ("run.dat", "srcp"),
-           ("run.dat", "srcn")],
+           ("run.dat", "srcn"), ("run.dat", "outp"), ("run.dat", "outn"), ("run.dat", "vcm")],
     "ramp": [("run.dat", "time"), ("run.dat", "bit"), ("run.dat", "srcp"), ("run.dat", "srcn")],
     "mismatch": [("run.dat", "bit"), ("run.dat", "held"), ("run.dat", "srcn"), ("swing.dat", "vod"),
                  ("swing.dat", "vid"), ("swing.dat", "vt"), ("swing.dat", "time")],
@@ -184,12 +185,14 @@ NEEDED_COLUMNS = {
 }
 
 EXPECTED_NAMES = {
-    "dc": ["mean_error_pct", "mean_fs", "loop_error_pct", "loop_residual_uv"],
+    "dc": ["mean_error_pct", "mean_fs", "loop_error_pct", "loop_residual_uv", "output_cm_mv"],
     "ramp": ["track_error_pct"],
     "mismatch": ["mean_error_pct", "mean_fs", "loop_error_pct", "loop_residual_uv", "held_max_v",
                  "swing_v", "swing_ratio"],
     "power": ["total_uw", "vdd_uw", "refp_uw", "refn_uw"],
-    "settling": ["t_settle_ns", "t_hold_settle_ns"],
+    "settling": ["t_settle_ns", "t_hold_settle_ns"]
+    + [f"residual_{sign}{step}" for step in ("0p10", "0p18", "0p30", "0p50", "0p70", "0p95")
+       for sign in "pn"] + ["hold_residual"],
     "startup": ["settle_us"],
     "ota_ac": ["thermal_inband_v2", "thermal_compute_v2", "thermal_hold_v2",
                "thermal_sampling_v2", "thermal_reset_v2"],
@@ -300,6 +303,35 @@ def test_dc_loop_error_with_swapped_held_sign(bench, tmp_path):
     assert passing(bench, "dc", tmp_path)["loop_residual_uv"] > 5e4
 
 
+def common_mode(entries, count=150):
+    common = np.zeros(count)
+    for index, volts in entries.items():
+        common[index] = volts
+    return common
+
+
+@pytest.mark.parametrize("entries", [{40: 12e-3, 100: -20e-3}, {40: -20e-3, 100: 12e-3}])
+def test_dc_output_cm(bench, tmp_path, entries):
+    # the outputs stand on a vcm of 0.81 V, away from vdd/2, and swing by the held error
+    build_dc(bench, tmp_path, 0.5, common=common_mode(entries))
+    assert passing(bench, "dc", tmp_path)["output_cm_mv"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_dc_output_cm_over_bits_17_to_143(bench, tmp_path):
+    # cycles 15 and 143 lie just outside the weighted mean's bits, cycles 16 and 142 inside
+    build_dc(bench, tmp_path, -0.5, common=common_mode({15: 50e-3, 16: -7e-3, 142: 6e-3,
+                                                        143: -50e-3}))
+    assert passing(bench, "dc", tmp_path)["output_cm_mv"] == pytest.approx(7.0, abs=1e-3)
+    build_dc(bench, tmp_path, -0.5, common=common_mode({15: 50e-3, 142: 6e-3, 143: -50e-3}))
+    assert passing(bench, "dc", tmp_path)["output_cm_mv"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_dc_output_cm_reads_vcm(bench, tmp_path):
+    # outputs at vdd/2 on a vcm 90 mV under it
+    build_dc(bench, tmp_path, 0.5, common=np.full(150, 0.09), vcm=0.81)
+    assert passing(bench, "dc", tmp_path)["output_cm_mv"] == pytest.approx(90.0, abs=1e-3)
+
+
 @pytest.mark.parametrize("held_ends", [(-0.83, 0.61), (0.61, -0.83)])
 @pytest.mark.parametrize("swing", [(1.2, 1.0), (1.0, 1.2)])
 def test_mismatch(bench, tmp_path, held_ends, swing):
@@ -369,13 +401,82 @@ def test_power_columns_in_other_order(bench, tmp_path):
     assert values["refn_uw"] == pytest.approx(-0.3, rel=1e-5)
 
 
-@pytest.mark.parametrize("taus", [(20e-9, 12e-9), (12e-9, 20e-9)])
-def test_settling(bench, tmp_path, taus):
-    build_settling(bench, tmp_path, taus)
+def compute_settling(residual, tol=5e-4):
+    tau = conftest.compute_tau(residual)
+    return tau * -math.log(residual + tol * (1 - residual))
+
+
+@pytest.mark.parametrize("residuals", [(2e-4, 8e-4), (8e-4, 2e-4)])
+def test_settling(bench, tmp_path, residuals):
+    steps = {"p0p95": (0.95, residuals[0], 0), "n0p95": (-0.95, residuals[1], 0)}
+    build_settling(bench, tmp_path, steps)
     values = passing(bench, "settling", tmp_path)
-    assert values["t_settle_ns"] == pytest.approx(20 * math.log(2000), rel=1e-3)
-    final = -0.95 + 0.3 * (1 - math.exp(-300 / 15))
-    assert values["t_hold_settle_ns"] == pytest.approx(15 * math.log(0.3 / (5e-4 * abs(final))), rel=1e-3)
+    assert 1e9 * compute_settling(8e-4) == pytest.approx(176.4, abs=0.1)
+    assert values["t_settle_ns"] == pytest.approx(1e9 * compute_settling(8e-4), rel=1e-3)
+    assert values["residual_p0p95"] == pytest.approx(residuals[0], abs=1e-6)
+    assert values["residual_n0p95"] == pytest.approx(residuals[1], abs=1e-6)
+
+
+def test_settling_residuals_of_every_step(bench, tmp_path):
+    build_settling(bench, tmp_path)
+    values = passing(bench, "settling", tmp_path)
+    for name, (_, residual, _) in STEPS.items():
+        assert values[f"residual_{name}"] == pytest.approx(residual, abs=1e-6), name
+
+
+def test_settling_residual_of_an_overshoot(bench, tmp_path):
+    # a compute that overshoots and comes back reads a negative residual
+    build_settling(bench, tmp_path)
+    table = np.loadtxt(tmp_path / "settle.dat", skiprows=1)
+    time, vod = table.T
+    start = conftest.SETTLING_FIRST + conftest.SETTLING_CYCLES["n0p30"] * bench.period
+    since = time - start
+    compute = (since >= 0) & (since < conftest.HOLD_FROM)
+    vod[compute] = -0.3 * (1 + 4e-4 * np.exp(-(since[compute] - conftest.COMPUTE_END) / 20e-9))
+    bench.write_wrdata(tmp_path / "settle.dat", {"time": time, "vod": vod})
+    assert passing(bench, "settling", tmp_path)["residual_n0p30"] == pytest.approx(-4e-4, abs=1e-6)
+
+
+def test_settling_hold(bench, tmp_path):
+    build_settling(bench, tmp_path, held=(0.88, 3e-4, 2.5e-4))
+    values = passing(bench, "settling", tmp_path)
+    tail = conftest.HOLD_DIP * math.exp(-conftest.COMPUTE_END / conftest.HOLD_TAU)
+    band = 5e-4 * (1 - 2.5e-4 - tail)
+    hold_ns = -1e9 * conftest.HOLD_TAU * math.log(band / conftest.HOLD_DIP + tail)
+    assert hold_ns == pytest.approx(63.6, abs=0.1)
+    assert values["t_hold_settle_ns"] == pytest.approx(hold_ns, rel=1e-3)
+    assert values["hold_residual"] == pytest.approx(2.5e-4, abs=1e-6)
+
+
+def test_settling_hold_residual_sign(bench, tmp_path):
+    # a hold that ends above the computed value reads a negative residual
+    build_settling(bench, tmp_path, held=(0.88, 3e-4, -2.5e-4))
+    assert passing(bench, "settling", tmp_path)["hold_residual"] == pytest.approx(-2.5e-4, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["p0p18", "n0p70"])
+def test_settling_step_of_the_wrong_sign(bench, tmp_path, name):
+    final, residual, hold = STEPS[name]
+    build_settling(bench, tmp_path, {name: (-final, residual, hold)})
+    assert "zero" in failing(bench, "settling", tmp_path)
+
+
+def test_settling_hold_of_another_cycle(bench, tmp_path):
+    build_settling(bench, tmp_path)
+    replace_meta(tmp_path, "hold_cycle", "6")
+    assert "hold_start" in failing(bench, "settling", tmp_path)
+
+
+def test_settling_compute_tail_that_grows(bench, tmp_path):
+    build_settling(bench, tmp_path)
+    table = np.loadtxt(tmp_path / "settle.dat", skiprows=1)
+    time, vod = table.T
+    start = conftest.SETTLING_FIRST + conftest.SETTLING_CYCLES["p0p50"] * bench.period
+    end = start + conftest.COMPUTE_END
+    growing = (time > end - 30e-9) & (time < end + 1e-9)
+    vod[growing] += 1e-2 * np.exp((time[growing] - end) / 20e-9)
+    bench.write_wrdata(tmp_path / "settle.dat", {"time": time, "vod": vod})
+    assert "neither settled" in failing(bench, "settling", tmp_path)
 
 
 @pytest.mark.parametrize("level", [-10e-6, 10e-6])
@@ -540,8 +641,9 @@ def test_garbled_meta(bench, tmp_path, kind, case):
     ("mismatch", "held_first", "2.0E-05"),
     ("dc", "input_first", "-1.0E-06"),
     ("power", "end", "2.5E-06"),
-    ("settling", "end_2", "1.6E-06"),
-    ("settling", "hold_end", "1.6E-06"),
+    ("settling", "end_2", "1.0E-05"),
+    ("settling", "hold_end", "1.0E-05"),
+    ("settling", "cycle_n0p70", "40"),
     ("startup", "start_1", "-1.0E-06"),
 ])
 def test_sample_time_outside_data(bench, tmp_path, kind, key, value):
@@ -555,6 +657,8 @@ def test_sample_time_outside_data(bench, tmp_path, kind, key, value):
     ("ramp", "bit_count", "192.5"),
     ("dc", "period", "0"),
     ("settling", "end_1", "1.0E-07"),
+    ("settling", "cycle_p0p30", "6.5"),
+    ("settling", "period", "0"),
     ("mismatch", "fs_volts", "nan"),
 ])
 def test_unusable_meta_value(bench, tmp_path, kind, key, value):
