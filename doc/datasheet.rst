@@ -421,6 +421,19 @@ cap_mim_m3_1 units), and the OTA, which draws most of the modulator's
 against the pair alone (the plan assumed 1.2) is why the thermal estimate is
 2.3 times the plan's, and there is no power left to buy it back.
 
+Part of that noise factor is the topology's and part is the kit's. The
+recycling mirrors multiply the mirrored halves' noise, and the mirrored
+halves, the mirrors and the sinks make about four fifths of the compute noise
+(.noise at tt, 27 C, schematic). A folded cascode whose
+branches carry a third of the pair's current removes the multiplication, but
+at 1.62 V a source and its cascode share 0.31 V at the swing's edge, so the
+sources work near gm/Id 10 and the noise factor stays above about 1.7 against
+the pair alone, and 2.1 was measured (OTA design equations). That OTA also
+loses nearly a third of the recycling OTA's transconductance at the same current,
+which the slow corner's settling cannot spare within the power row, and 6 to
+13 dB of hold gain, which the 1.62 V headroom leaves no room to cascode back
+(design notes, fourth noise attempt).
+
 Model
 -----
 
