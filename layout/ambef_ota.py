@@ -60,6 +60,7 @@ CAPS = {
 PORTS = "vdd vss inp inn outp outn vcm ib p1 p1_b p2 p2_b".split()
 PROBED = ["cmc", "cmref"]
 SUPPLIES = {"vdd", "vss"}
+CLOCKS = {"p1", "p1_b", "p2", "p2_b"}
 
 # input pair dummies, drawn only: gate and diffusion are all on tail, so the schematic has no such device
 pair_model, pair_w, pair_l, pair_nf = DEVICES["m1ap"][:4]
@@ -139,6 +140,7 @@ CUT_PITCH = 0.36
 STUB = 0.26           # met1 drop from a contact to its track
 COLUMN = 0.30         # least diffusion between gates
 GATE_PITCH = 0.80     # a met1 drop over every column and every gate
+GATE_END = 0.10       # clocked switches' gate drop, past the diffusion's end
 STRIP_GAP = 1.2
 RING = 0.41           # tap ring
 RING_GAP = 0.4
@@ -219,6 +221,10 @@ def oriented(names, devices=DEVICES):
     return pieces + [(columns, gates)]
 
 
+def clocked(names, devices=DEVICES):
+    return all(devices[name][5] in CLOCKS for name in names)
+
+
 def strip_width(names, devices=DEVICES):
     model, w, length, nf = devices[names[0]][:4]
     column = max(COLUMN, GATE_PITCH - length)
@@ -231,6 +237,7 @@ def draw_strip(drawing, names, x0, y0, devices=DEVICES):
     width = round(w / nf, 3)
     if any((devices[name][0], round(devices[name][1] / devices[name][3], 3), devices[name][2]) != (model, width, length) for name in names):
         raise ValueError(f"a strip mixes finger sizes: {names}")
+    switch = clocked(names, devices)
     column = max(COLUMN, GATE_PITCH - length)
     pitch = length + column
     terminals = []
@@ -252,12 +259,22 @@ def draw_strip(drawing, names, x0, y0, devices=DEVICES):
             drawing.box("poly", x - length / 2, y0 - 0.17, x + length / 2, y0 + width + 0.13)
             drawing.box("poly", x - pad / 2, y0 - 0.50, x + pad / 2, y0 - 0.17)
             drawing.square("licon", x, y0 - 0.335, CUT)
-            drawing.square("mcon", x, y0 - 0.335, CUT)
             drawing.box("li", x - CUT / 2, y0 - 0.51, x + CUT / 2, y0 - 0.16)
-            drawing.box("met1", x - STUB / 2, y0 - 0.51, x + STUB / 2, y0 - 0.19)
-            terminals.append((net, x, y0 - 0.19))
+            if not switch:
+                drawing.square("mcon", x, y0 - 0.335, CUT)
+                drawing.box("met1", x - STUB / 2, y0 - 0.51, x + STUB / 2, y0 - 0.19)
+                terminals.append((net, x, y0 - 0.19))
         first, last = x0 + column + length / 2, x0 + column + (len(gates) - 1) * pitch + length / 2
         drawing.box("npc", first - 0.2, y0 - 0.52, last + 0.2, y0 - 0.15)
+
+        # clocked switches join their gates on li and take a single drop past the diffusion, so that no clock
+        # drop runs 0.14 um beside a cmref, cmc or plate drop
+        if switch:
+            x = x1 + GATE_END
+            drawing.box("li", first - CUT / 2, y0 - 0.51, x + CUT / 2, y0 - 0.16)
+            drawing.square("mcon", x, y0 - 0.335, CUT)
+            drawing.box("met1", x - STUB / 2, y0 - 0.51, x + STUB / 2, y0 - 0.19)
+            terminals.append((gates[0], x, y0 - 0.19))
         x0 = x1 + STRIP_GAP
     return terminals
 
@@ -328,8 +345,11 @@ def check_fingers(rows, devices):
 
 
 def channel_tracks(nets, y):
-    """Tracks for the nets of a channel starting at y, supplies lowest; returns them and the channel's top."""
-    order = sorted(nets, key=lambda net: (net not in SUPPLIES, net), reverse=True)
+    """Tracks for the nets of a channel starting at y, supplies and then clocks nearest the row above;
+    returns them and the channel's top."""
+    # clock tracks go next to the row to keep the switches' gate drops short, since clock charge coupled onto
+    # cmref, cmc or the cs plates before a switch opens is sampled as an offset of the output common mode
+    order = sorted(nets, key=lambda net: (net not in CLOCKS, net not in SUPPLIES, net), reverse=True)
     tracks, extra = {}, 0.0
     for index, net in enumerate(order):
         if index and {net, order[index - 1]} <= SUPPLIES:
