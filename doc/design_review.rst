@@ -9,12 +9,15 @@ which were taken with the first transistor build. A review of that build
 gave eight more (C0 to C7), taken with the OTA layout. A review of the drawn
 build, which ran the transistor modulator on a sine outside CI, gave seven
 more (D1 to D7): D1, D6 and D7 are taken with the error network's switches and
-the model's loop fit below; D2 to D5 (the OTA's noise factor, slow OTAs among
-the slow corner's mismatch samples, the output common mode off vcm, and
-mismatch_swing on a second OTA) go with the OTA's next change and stand in
-``signoff/pending`` under the rows and keys that they bear on
-(thermal_inband, model_sndr, settling_mismatch, output_cm,
-mismatch_swing_instance). The table keeps each case, its fix and
+the model's loop fit below, and D2 to D5 (the OTA's noise factor, slow OTAs
+among the slow corner's mismatch samples, the output common mode off vcm, and
+mismatch_swing on a second OTA) now each have a row or a listed figure. The
+plan's next OTA, a folded cascode whose branches carry a third of the pair's
+current with a sink boost, was reviewed before it was built, with short
+ngspice runs of a test OTA sized to the plan (behavioural bias, common-mode
+feedback, boost and switches, no mismatch). That review gave six cases (E1 to
+E6), and a run of the fourth noise attempt (design notes) confirmed E1 and
+E2, so the folded cascode was not taken. The table keeps each case, its fix and
 what now covers it. "Pending" means that the part or run is not built yet and
 the case is listed in ``signoff/pending``.
 
@@ -207,6 +210,45 @@ the case is listed in ``signoff/pending``.
      - ``switch_ron`` (own row, at most 500 ohm over vcm +- 0.55 V at every
        corner and temperature end) and ``loop_residual`` (own row, at most
        800 uV at +-0.5 FS at every corner); the clock bench for the order.
+   * - D2
+     - The drawn recycling 1:2 OTA makes 3.6 to 4.3 times the noise of its
+       input pair (thermal_inband 7.3e-9 to 1.15e-8 V^2), from its mirrors
+       and sinks.
+     - breaks thermal_inband, model_sndr at ff
+     - a folded cascode with branches at a third of the pair's current and
+       a sink boost (fourth attempt, design notes): the noise fell by about a
+       quarter, but the gain fell to 74 to 80 dB, the swing to 0.63 to
+       0.96 V, and compute settling at ss, 0 C took 177.5 ns at 8 uA more
+       current; not taken.
+     - ``ota_ac`` prints ``noise_factor`` at every corner and temperature
+       end; thermal_inband listed with four attempts.
+   * - D3
+     - Slow OTAs among the slow corner's mismatch samples: compute residuals
+       of 4.3e-3 at 0.95 V for sample 1 at ss, and the model's peak SNDR
+       58.9 dB there.
+     - breaks model_sndr at ss
+     - cause found in the bias chain's mismatch, which raises vbpc and
+       takes the mirror outputs' headroom; a high-vt vbpc diode and longer
+       diodes were tried and not taken; a cascode bias that tracks the
+       mirrors' headroom is not built (design notes).
+     - ``ota_settling_mismatch`` (own row, settling bench at ss with six
+       mismatch samples at 0 and 70 C, at most 170 ns).
+   * - D4
+     - Output common mode off vcm at the end of the hold (50 mV under it at
+       ss, 1.62 V, 0 C in a dc run at -0.5 FS).
+     - moves the swing and the switches' working point
+     - the feedback switches' clock wiring moved off cmref and cmc in the
+       layout (55.3 to 27.0 mV at tt, +0.5 FS); the circuit's own share, 2 to
+       33 mV on the schematic, remains, and a replica bias was tried and not
+       taken (design notes).
+     - ``output_cm`` (own row, dc bench, at most 15 mV at +-0.5 FS at every
+       corner).
+   * - D5
+     - The mismatch bench reads the linear swing on a second OTA of the same
+       corner and seed, whose mismatch draw is its own.
+     - weakens mismatch_swing
+     - not made
+     - listed (``mismatch_swing_instance``).
    * - D6
      - The model does not carry what the transistors do: the agreement bench
        compares DC means only, and the model reads 62.4 to 71.4 dB at ss
@@ -235,4 +277,55 @@ the case is listed in ``signoff/pending``.
        notes).
      - loop fit at every corner and sample in the model bench; the sine
        target's transistor figures at tt, ss and ff in the datasheet.
-
+   * - E1
+     - Gain and swing of the folded cascode at 1.62 V: 71.6 dB at ss, 0 C and
+       67.4 dB at ff, 70 C with sources and sinks at l = 4, 60.1 and 54.3 dB
+       at a held 0.88 V, and a 66 dB swing of +-0.81 V and +-0.73 V even at
+       l = 8 and 2.
+     - blocking
+     - gain boosting of 23 to 29 dB at the swing edge, which no budget covers;
+       the folded cascode was not taken.
+     - fourth noise attempt (74.2 to 79.4 dB, 0.63 to 0.96 V).
+   * - E2
+     - Noise factor of the folded cascode 2.3 to 2.5 rather than 1.8: the
+       sinks add 0.52 of the pair's noise with 0.16 of its gm, and the lvt
+       pair reaches only gm/Id 17.8 at ff, 70 C.
+     - major
+     - budget F at 2.5; 70 dB at ff then needs 4 to 11% more capacitance and
+       current, and the 5.0e-9 V^2 row 37 to 47% more.
+     - fourth noise attempt (F from the noise shares 2.10 at tt, 27 C);
+       thermal_inband listed.
+   * - E3
+     - Power: the folded cascode's pair needs 43 to 48 uA a side at tt for
+       0.81 to 0.9 mS, so its core alone takes 206 to 230 uW, and 282 to
+       315 uW once scaled for the 5.0e-9 V^2 row.
+     - major
+     - none within 300 uW; the thermal row stays listed with this
+       analysis.
+     - thermal_inband listed.
+   * - E4
+     - Phase margin of the hold configuration with Cb detached (feedback
+       factor about 0.9, about 0.7 pF a side), a state the OTA passes through
+       in the gaps: 28.5 to 30.2 deg on the reviewed folded cascode. On the
+       drawn recycling OTA the hold fixture of ``ota_ac`` without Cb's
+       capacitors (schematic, run outside the repository) reads 25.0 deg at
+       tt, 0 C, 37.8 deg at ss, 0 C, 41.6 deg at ss, 70 C and 25.4 deg at
+       ff, 70 C, crossing at 47 to 91 MHz.
+     - major
+     - not made; the comparator network samples the output in that state.
+     - listed (``ota_pm_light_load``); no row yet.
+   * - E5
+     - A boost that gives the falling side the pair's current lowers the
+       common mode (38 mV, and 147 mV at twice the boost, with the falling
+       output at 0.215 V in compute).
+     - minor
+     - cap the boost at the branch current; the folded cascode was not
+       taken.
+     - none (the boost is not built).
+   * - E6
+     - The hold recharges Cb with 2.64 pC a side at \|s\| = 0.88 V (2.94 pC
+       with caps high), not 2.4 pC.
+     - minor
+     - none needed, since no sizing used that figure.
+     - the settling bench's hold case at 0.88 V (``t_hold_settle_ns``,
+       ``hold_residual``).

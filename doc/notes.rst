@@ -898,3 +898,76 @@ over the transistors at ss and 3.8 dB at tt, 0.5 dB under them at ff: it
 carries no harmonic of the input path and none of the loop fit's residual
 (listed as ``sine_model_gap``).
 
+Output common mode off vcm
+--------------------------
+
+The dc bench's ``output_cm_mv`` (largest offset of the outputs' common mode
+from vcm at the end of each hold, bits 17 to 143) read 55.3 mV at tt, 63.0 mV
+at ss and 43.6 mV at ff at +0.5 FS on the drawn OTA, against the project's
+15 mV row, and 15.5 mV at tt with the OTA and bias simulated from their
+schematics. The common-mode feedback is switched-capacitor, so its steady state
+is where cs, charged to vcm - cmref in p2, no longer moves charge onto cmc in
+p1, and any charge that the clocks put on cmref, cmc or the cs plates before a
+switch opens is sampled as an offset.
+
+Cause in the layout: every gate finger of the feedback's switches had its own
+met1 drop, 0.14 um beside the plate and cmref drops, from a clock track low in
+the channel, which coupled 6.4 fF from p2 and from p2_b onto cmref and 5.6 fF
+from p1 and p1_b onto cmc. The two phases of a switch do not cancel, because
+p2 is made from p2_b by an inverter, so p2_b rises before p2 falls and the
+nmos alone still conducts at about 0.67 V. In a probed copy of the dc deck at
+tt cmref rose 66 mV before p2 fell. Moving the wiring capacitance of
+the extraction onto the supplies brought the figure to 15.9 mV, and removing
+the clock couplings alone to 19.6 mV.
+
+Fix: the clock tracks run beside the switch rows, and each switch strip joins
+its gates on li with one drop past the diffusion. cmref to p2 fell from 6.35
+to 1.3 fF and cmc to p1 from 5.6 to 1.3 fF. ``output_cm_mv`` at +0.5 FS then
+read 27.0 mV at tt, 44.9 mV at ss and 12.4 mV at ff on the extraction (dc
+bench, before the CI run), with DRC, LVS and the OTA's own configuration
+passing.
+
+The rest is the circuit's. The sinks' controlled part carries the branch
+current less the fixed part's, at a density that differs from cmref's diode
+and moves over the corners (schematic: 15.5 mV at tt, 32.8 mV at ss, 2.1 mV at
+ff), and the standard pmos of the four switches on cmref and cmc, which do not
+conduct at 0.67 V, add clock feedthrough. Two changes were tried on schematic
+copies and not taken. A replica of one side at a sixteenth, as cmref, put the
+common mode 44 to 70 mV over vcm at ss, 0 C (settling deck), because its
+single narrow pmos fingers gave a mirror ratio 24% off, and the branch
+current, a difference of two currents, doubles that error. At an eighth with
+matching fingers it would draw about 9 uA more at tt, which the power row
+does not leave. Removing the four pmos gave 10.1 mV at tt but 29.5 mV at ss.
+The row stays in the pending list.
+
+Slow settling among the slow corner's mismatch samples
+------------------------------------------------------
+
+With the kit's mismatch, the compute settling at ss, 1.62 V, 0 C read 187.0,
+146.6, 172.2, 148.2, 163.6 and 175.0 ns for samples 1 to 6 on the drawn OTA
+(settling bench, project row ``ota_settling_mismatch``, at most 170 ns), and
+162.8 ns at most at 70 C. The mismatch draws follow the order of the devices
+in the netlist, so the schematic's samples are other OTAs (172.6, 176.6,
+172.5, 169.3, 160.2 and 167.3 ns at 0 C).
+
+Cause: the bias chain's mismatch, not the OTA's signal devices. Removing the
+mismatch of the bias generator's mirror and core and of the OTA's ib, vbpc
+pull-down and vbpc diode brought drawn sample 1 from 187.0 to 161.7 ns, while
+removing it from the pair, mirrors, sinks, tail and cascodes changed nothing.
+In that sample the bias gives 1.81 uA against 2.41 uA and the tail 59 uA
+against 80 uA. The narrow vbpc diode (0.42/2.4, strong inversion) then lets
+vbpc rise from 0.270 to 0.339 V, the fold nodes rise 39 mV, the mirror outputs
+keep 0.150 V instead of 0.189 V, and on the 0.95 V step the rising side's
+mirror output enters triode and delivers 44 to 48 uA instead of 61 to 69 uA.
+
+Attempts on schematic copies (drawn sample 1 estimated by the same edit in a
+copy of the extraction), none taken. A high-vt vbpc diode (1/3.1) brought the
+schematic's samples under 170 ns (169.5 ns at worst) but drawn sample 1 only
+to 180.7 ns, took 0.02 V of swing at ss and tt, 0 C, and needs a high-vt
+implant that the drawing script does not draw. Longer standard diodes (l = 3
+to 6) reached 168.3 ns for drawn sample 1 at l = 6, but even l = 2.7 lost
+0.05 V of swing at ff, 1.62 V, 70 C and l = 4.5 about 0.2 V. Larger bias
+mirror and core devices gained at most about 5 ns. A cascode bias that tracks the mirrors' own headroom rather than the
+bias current (a diode at the cascode's density over one at the mirror's
+saturation voltage) is the likely mend and is not built. The row stays in the
+pending list.
