@@ -398,11 +398,12 @@ def compute_end(time, vod, start):
 
 
 def compute_residual(time, vod, start, sign):
+    # a compute that settles on the wrong side of zero reads a residual over 1, a figure rather
+    # than an error, because a faulty OTA or switch can do that
     value, final = compute_end(time, vod, start)
-    if not sign * final > 0:
-        raise MeasureError(f"the compute from {start:.6g} s settles at {final:.6g} V, "
-                           f"not {'above' if sign > 0 else 'below'} zero")
-    return 1 - value / final
+    if final == 0:
+        raise MeasureError(f"the compute from {start:.6g} s settles at zero, the residual is undefined")
+    return 1 - sign * value / abs(final)
 
 
 def hold_end(time, vod, start):

@@ -9,14 +9,20 @@
 * the steady state must not be forced on cmc directly, because that source, with cc and cs
 * across it from the outputs, stopped a mismatch run on timestep too small at a switch edge
 * vid is carried 1000 times larger on svid, so that the solver's tolerances resolve it
+* the ramp ends with the transient, since a mismatch run once stopped on timestep too small
+* 0.43 us after its corner, with this loop saturated
+* the post reads the ramp from 1 us after its first corner: at ff and 0 C the whole range is
+* linear, and the solver's first steps after the corner moved vid by 40 uV, as much as the
+* ramp's lag, so that vid fell between the first two read points
 vsws swvdd 0 {vdd}
 vswhi swhi 0 {vdd}
 vswcm swcm 0 {vdd/2}
 xbs swvdd 0 ibs ambef_bias
 xs swvdd 0 sip sin sop son swcm ibs swhi 0 0 swhi ambef_ota
-.param swing_start = 4u
-.param swing_end = 58u
-vt vt 0 pwl(0 -1.25 {swing_start} -1.25 {swing_end} 1.25)
+.param swing_corner = 4u
+.param swing_start = 5u
+.param swing_end = 60u
+vt vt 0 pwl(0 -1.3 {swing_corner} -1.3 {swing_end} 1.3)
 bsvid svid 0 v = 1000*(v(vt) - (v(sop) - v(son)))
 bsip sip 0 v = v(swcm) + v(svid)/2000
 bsin sin 0 v = v(swcm) - v(svid)/2000

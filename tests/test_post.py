@@ -456,9 +456,10 @@ def test_settling_hold_residual_sign(bench, tmp_path):
 
 @pytest.mark.parametrize("name", ["p0p18", "n0p70"])
 def test_settling_step_of_the_wrong_sign(bench, tmp_path, name):
+    # a step that settles on the wrong side reads 1 plus the share it reached there
     final, residual, hold = STEPS[name]
     build_settling(bench, tmp_path, {name: (-final, residual, hold)})
-    assert "zero" in failing(bench, "settling", tmp_path)
+    assert passing(bench, "settling", tmp_path)[f"residual_{name}"] == pytest.approx(2 - residual, abs=1e-6)
 
 
 def test_settling_hold_of_another_cycle(bench, tmp_path):
