@@ -228,9 +228,11 @@ the case is listed in ``signoff/pending``.
        58.9 dB there.
      - breaks model_sndr at ss
      - cause found in the bias chain's mismatch, which raises vbpc and
-       takes the mirror outputs' headroom; a high-vt vbpc diode and longer
-       diodes were tried and not taken; a cascode bias that tracks the
-       mirrors' headroom is not built (design notes).
+       takes the mirror outputs' headroom; a high-vt vbpc diode, longer
+       diodes and a cascode bias that tracks the cascodes were tried and not
+       taken (the last settles every sample within 170 ns at 0.62 V of swing
+       at ss, 70 C); the sample's bias current, 25% low, sets most of the
+       delay (design notes).
      - ``ota_settling_mismatch`` (own row, settling bench at ss with six
        mismatch samples at 0 and 70 C, at most 170 ns).
    * - D4

@@ -940,6 +940,19 @@ matching fingers it would draw about 9 uA more at tt, which the power row
 does not leave. Removing the four pmos gave 10.1 mV at tt but 29.5 mV at ss.
 The row stays in the pending list.
 
+A later reading of the dc bench at +0.5 FS on the drawn OTA (its folders
+rerun with the node voltages read at 40 us, outside CI) splits the figure.
+The outputs' common mode sat 26.4, 43.9 and 11.4 mV under vcm at tt, ss and
+ff, all on the same side; cmc sat 15.3 and 29.7 mV under cmref at tt and ss
+and 0.2 mV over it at ff, so the switches' charge adds 11 to 15 mV and the
+rest is the sinks' need. cmc stays at 0.655 to 0.657 V at the three corners
+while cmref moves from 0.655 to 0.686 V: the sinks' controlled part carries
+the branch current less the fixed part's, and the branch, the recycling
+mirror's output less the pair's half, falls at ss where the mirror output has
+the least headroom (its drain at about 0.19 V under the supply against the
+diode's 1.16 V). A cmref diode of another size moves every corner alike and
+cannot bring a 33 mV spread within 15 mV of zero.
+
 Slow settling among the slow corner's mismatch samples
 ------------------------------------------------------
 
@@ -967,7 +980,33 @@ to 180.7 ns, took 0.02 V of swing at ss and tt, 0 C, and needs a high-vt
 implant that the drawing script does not draw. Longer standard diodes (l = 3
 to 6) reached 168.3 ns for drawn sample 1 at l = 6, but even l = 2.7 lost
 0.05 V of swing at ff, 1.62 V, 70 C and l = 4.5 about 0.2 V. Larger bias
-mirror and core devices gained at most about 5 ns. A cascode bias that tracks the mirrors' own headroom rather than the
-bias current (a diode at the cascode's density over one at the mirror's
-saturation voltage) is the likely mend and is not built. The row stays in the
-pending list.
+mirror and core devices gained at most about 5 ns.
+
+Third attempt, a cascode bias that tracks the cascodes: the vbpc diode
+replaced by a diode at the cascodes' current density (2.4/1) over a pmos of
+1/6 or 1/8 in triode whose gate is on vbpc, so that the mirror outputs sit
+at that pmos's drop under the supply whatever the cascodes' own gate voltage.
+It was tried on copies of the extraction at ss, 1.62 V with the six mismatch
+samples (settling bench folders rerun with the one edit, outside CI). At 1/8
+every sample settled within 170 ns at 0 C (169.6 ns at worst, 149.3 ns at
+70 C; at 1/6, 172.7 ns), but the mirror outputs then sit at 1.316 V, 0.30 V
+under the supply against 0.19 V, and the cascodes leave saturation at the top
+of the held swing: ota_swing read 0.62 V at ss, 70 C, 0.65 V at tt, 70 C and
+0.54 V at ff, 1.62 V, 70 C at 1/8 (0.71, 0.78 and 0.60 V at 1/6) against
+0.83, 0.96 and 0.77 V. It does not track the mismatch: in sample 1 the mirror
+outputs sat 42 mV over the typical sample's, as they do with the plain diode
+(40 mV), because the triode pmos's drop falls with the bias current as the
+diode's gate voltage does. Not taken.
+
+The same runs weighed where sample 1's delay comes from. With the area of the
+bias generator's mirror, core and resistor four times larger (same w/l, so
+half the mismatch), sample 1 read 181.3 ns; with the OTA's ib diode, tail,
+fixed sinks and bias pull-downs four times larger (all at l = 2), 184.6 ns.
+Its bias current is 25% low and the pair's gm with it, so its time constant
+is near a quarter longer than the typical sample's, and a mend of the
+cascode's bias alone can buy that only with swing. A bypass capacitor of
+1 pF from vbpc to the supply made every sample slower (189.1 ns for
+sample 1): vbpc follows the cascodes' sources through their gate capacitance
+during a step, and that helps. The row stays in the pending list with these
+three attempts; within the power row the remaining mend is a current margin
+at ss, which the constant-gm bias gives only with more current at tt.
