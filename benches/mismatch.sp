@@ -3,9 +3,13 @@ ambef mismatch: held error against the ota's linear swing, and the weighted mean
 .csparam u_dc = {u_fs}
 .csparam vdd_run = {vdd}
 .include $ROOT/benches/harness.spice
-.include $ROOT/benches/swing.spice
+.include $ROOT/benches/swing_own.spice
 .csparam t_swing_start = {swing_start}
 .csparam t_swing_end = {swing_end}
+.csparam t_clk = {tclk}
+.csparam t_per = {tper}
+.csparam t_phase = {tphase}
+.csparam t_park = {swing_park}
 
 vsrcp srcp 0 pwl(0 0 1u {vdd/2+0.3*u_fs})
 vsrcn srcn 0 pwl(0 0 1u {vdd/2-0.3*u_fs})
@@ -20,11 +24,17 @@ option numdgt=7
 option klu
 option trtol=10
 
-* the swing of a second ota of the same corner and seed (its mismatch draw is its own) is read
-* from its ramp during the same transient
-save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1) v(sop) v(son) v(svid) v(vt)
-tran 10n 60u
-let vod = v(sop) - v(son)
+* the swing is read on the modulator's own ota, after the conversion, in the same transient;
+* the clock sources give their last pulses before the clocks are parked, since each later edge
+* of theirs would still set a breakpoint and shorten the steps along the ramp
+let n_phi2 = floor((t_park - t_clk)/t_per) + 1
+let t_phi1 = t_clk + t_per/2
+let n_phi1 = floor((t_park - t_phi1)/t_per) + 1
+alter @vphi2[pulse] = [ 0 $&vdd_run $&t_clk 1n 1n $&t_phase $&t_per $&n_phi2 ]
+alter @vphi1[pulse] = [ 0 $&vdd_run $&t_phi1 1n 1n $&t_phase $&t_per $&n_phi1 ]
+save v(bit_out) v(srcp) v(srcn) v(xdut.outp) v(xdut.outn) v(xdut.inj1) v(svid) v(vt)
+tran 10n 74u
+let vod = v(xdut.outp) - v(xdut.outn)
 let vid = v(svid)/1000
 let vt = v(vt)
 wrdata swing.dat vt vod vid

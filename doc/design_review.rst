@@ -11,7 +11,8 @@ build, which ran the transistor modulator on a sine outside CI, gave seven
 more (D1 to D7): D1, D6 and D7 are taken with the error network's switches and
 the model's loop fit below, and D2 to D5 (the OTA's noise factor, slow OTAs
 among the slow corner's mismatch samples, the output common mode off vcm, and
-mismatch_swing on a second OTA) now each have a row or a listed figure. The
+mismatch_swing on a second OTA) now each have a row, a listed figure or, for
+D5, a fix. The
 plan's next OTA, a folded cascode whose branches carry a third of the pair's
 current with a sink boost, was reviewed before it was built, with short
 ngspice runs of a test OTA sized to the plan (behavioural bias, common-mode
@@ -177,8 +178,9 @@ the case is listed in ``signoff/pending``.
      - weakens mismatch_swing
      - tried on the modulator's own held samples, which read 70 to 72 dB
        against 80.7 dB at ss because the hold has not settled to a few uV;
-       not fixed.
-     - pending (``mismatch_swing_instance``).
+       then taken as D5: the swing is read on the modulator's own OTA after
+       the conversion.
+     - ``mismatch_swing``.
    * - C5
      - Hold settling onto the empty Cb in no row.
      - risks model_sndr
@@ -249,8 +251,10 @@ the case is listed in ``signoff/pending``.
      - The mismatch bench reads the linear swing on a second OTA of the same
        corner and seed, whose mismatch draw is its own.
      - weakens mismatch_swing
-     - not made
-     - listed (``mismatch_swing_instance``).
+     - the bench reads the swing on the modulator's own OTA after the
+       conversion, in the same transient, with the clocks parked in the hold
+       and a unity loop on the OTA's inputs and cmc (design notes).
+     - ``mismatch_swing`` (six samples at ss, 1.62 V, 0 C).
    * - D6
      - The model does not carry what the transistors do: the agreement bench
        compares DC means only, and the model reads 62.4 to 71.4 dB at ss

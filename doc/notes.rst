@@ -833,6 +833,34 @@ there against cc, cs and the sink gates. The swing figures at tt and ss, 0 and
 2, runs through (swing 1.04 to 1.07 V). The swing is still measured on a
 second OTA (``mismatch_swing_instance``).
 
+Swing on the modulator's own OTA
+--------------------------------
+
+The mismatch bench read the linear swing on a second OTA of the same corner
+and seed, whose mismatch draw is its own (design review C4 and D5). It now
+reads it on the modulator's own OTA after the conversion, in the same
+transient (``benches/swing_own.spice``): from 60.05 us the clocks are parked
+in phi1, phi1 held high and phi2 low through 1 ohm switches against the
+harness's 50 ohm sources, so the OTA keeps the hold's load, and at 60.1 us a
+unity loop takes its inputs and its cmc node through switches while vt
+ramps.
+
+A first version ramped vt at 46 mV/us over 56 us, as the OTA bench's fixture
+does. At ss both samples of a trial had not finished after 30 minutes (the
+command's time-out), where the second OTA's fixture takes about 6 CPU minutes
+a sample: the clock sources' edges still set breakpoints every half period,
+so the ramp took about 270 time points a microsecond, each dearer than a
+conversion point. Fix: the deck lets the clock sources give their last
+pulses before the park (the pulse's count, set with alter), and the ramp
+runs at 200 mV/us over 13 us, read from 0.5 us after its corner. At ss,
+samples 1 to 3, the swing read 1.0665, 0.9898 and 1.0784 V at 200 mV/us,
+1.0777, 0.9998 and 1.0781 V at 100 mV/us and 1.0439, 0.9766 and 1.0555 V at
+400 mV/us: the faster ramp's lag reads the swing lower, and 200 mV/us is
+within one 10 mV read step of 100 mV/us. The three samples took 24.1 CPU
+minutes at 200 mV/us, 43.9 at 100 mV/us and 17.3 at 400 mV/us, against
+17.9 for the second OTA's fixture, all run at the same time on this machine
+(signoff sim, three jobs each, outside CI).
+
 Transistor sine at the slow corner: four attempts
 -------------------------------------------------
 
