@@ -32,7 +32,7 @@ Performance
 -----------
 
 Every figure in this table is from one clean-clone run of ``.ci/run`` on commit
-1138ff3 (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
+827aca5 (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low),
 with the temperature or supply named where a row runs at both ends. Rows
 marked missed are listed in ``signoff/pending`` with their cause. The modulator's
@@ -53,36 +53,36 @@ other block from its schematic.
      - transistors, every corner: weighted mean error at +-0.5 FS DC
      - at most 3% FS
      - 0.087% FS
-     - ff, -0.5 FS
+     - ff, +0.5 FS
      - schematic, OTA and bias extracted
    * - ramp_track
      - transistors, typical: ramp of -0.7 to +0.7 FS, error of the weighted means
      - at most 1% FS
-     - 0.024% FS
+     - 0.017% FS
      - tt
      - schematic, OTA and bias extracted
    * - mismatch_swing
-     - transistors, ss, 1.62 V, 0 C, 6 samples: largest held error over the linear swing at 0.7 FS
+     - transistors, ss, 1.62 V, 0 C, 6 samples: largest held error over its OTA's linear swing at 0.7 FS
      - at most 1
-     - 0.489
-     - ss, sample 6
+     - 0.534
+     - ss, sample 4
      - schematic, OTA and bias extracted
    * - mismatch_mean
      - as mismatch_swing: weighted mean error
      - at most 4% FS
-     - 0.063% FS
-     - ss, sample 6
+     - 0.038% FS
+     - ss, sample 5
      - schematic, OTA and bias extracted
    * - power
      - transistors, typical, 1.8 V: total power with clock buffers and references
      - at most 300 uW
-     - 286.4 uW
+     - 284.7 uW
      - tt
      - schematic, OTA and bias extracted
    * - ota_settling
      - OTA in its error-path load: settling to 0.05% of a 0.95 V step
      - at most 170 ns
-     - 162.2 ns
+     - 161.9 ns
      - ss, 0 C
      - OTA extracted
    * - ota_gain
@@ -112,20 +112,20 @@ other block from its schematic.
    * - model_sndr
      - model, 3 samples a corner: peak SNDR in 10 kHz
      - at least 70 dB
-     - 58.91 dB (missed)
+     - 68.18 dB (missed)
      - ss, sample 1
      - model
    * - model_sndr_stretch
      - as model_sndr, stretch goal
      - at least 76 dB
-     - 58.91 dB (missed)
+     - 68.18 dB (missed)
      - ss, sample 1
      - model
    * - model_agreement
      - model against transistors at 0.7 and -0.3 FS DC: difference of the weighted means
      - at most 1% FS
-     - 0.035% FS
-     - tt, -0.3 FS
+     - 0.053% FS
+     - tt, +0.7 FS
      - model and schematic
    * - decimator_bench
      - decimator around the model: words that differ from the reference
@@ -172,7 +172,7 @@ other block from its schematic.
    * - hold_settling
      - own row: hold settling to 0.05% with the empty Cb joining
      - at most 150 ns
-     - 146.6 ns
+     - 146.4 ns
      - ss, 0 C
      - OTA extracted
    * - switch_ron
@@ -184,8 +184,8 @@ other block from its schematic.
    * - loop_residual
      - own row: transistors, rms residual of the held errors against the loop equation at +-0.5 FS DC
      - at most 800 uV
-     - 282.0 uV
-     - tt, +0.5 FS
+     - 237.2 uV
+     - ff, -0.5 FS
      - schematic, OTA and bias extracted
    * - ota_gain_aim
      - own row: hold DC gain, the loop's leakage budget
@@ -205,6 +205,18 @@ other block from its schematic.
      - 0.77 V (missed)
      - ff, 70 C
      - OTA extracted
+   * - ota_settling_mismatch
+     - own row: as ota_settling, with the kit's mismatch, 6 samples, 0 and 70 C
+     - at most 170 ns
+     - 187.0 ns (missed)
+     - ss, 0 C, sample 1
+     - OTA extracted
+   * - output_cm
+     - own row: transistors, outputs' common mode off vcm at the end of each hold, +-0.5 FS DC
+     - at most 15 mV
+     - 44.9 mV (missed)
+     - ss, +0.5 FS
+     - schematic, OTA and bias extracted
 
 The model's peak SNDR is the best of a sweep of ten sine amplitudes from 0.1
 to 1.0 FS, each 2^15 samples long with a Hann window. Its parameters come
@@ -383,7 +395,7 @@ simulates each sample's parameters again without thermal noise.
      - thermal_inband
    * - leakage (the fitted loop, settling, offset)
      - 2.4e-9
-     - 0.2e-9 to 1.1e-9
+     - 0.14e-9 to 1.36e-9
      - model, 3 samples
    * - quantization (ideal loop)
      - 0.2e-9
@@ -391,21 +403,21 @@ simulates each sample's parameters again without thermal noise.
      - model
    * - total
      - 7.5e-9 (70.7 dB)
-     - 9.1e-9 to 14.9e-9 (69.2 to 71.9 dB peak)
+     - 9.0e-9 to 14.4e-9 (68.7 to 71.1 dB peak)
      - model, 3 samples
 
-The model figures are from the CI run of 1138ff3. The thermal noise is 2.3
+The model figures are from the CI run of 827aca5. The thermal noise is 2.3
 times the plan's, because the OTA's noise factor against its input pair alone
 is 3.6 to 4.3 (ota_ac) where the plan assumed 1.2, and it holds two of the
-three samples at ff just under 70 dB (69.2 and 69.7 dB). At ss the leakage
-rules in sample 1, whose OTA settles late in compute and hold (residuals of
-4.3e-3 and 5.4e-3 at 0.95 V): its loop without thermal noise reaches only
-58.6 dB (1.2e-7 V^2 in band), against 79.9 and 86.9 dB for samples 2 and 3.
-At tt the total is 7.3e-9 to 10.5e-9 V^2 and the peak 70.7 to 72.4 dB. The
-loop fit of each sample's transistor modulator reads NTF(1) of +2.1e-4 to
-+6.3e-4 at every corner and sample but ss sample 1 (+1.2e-3), so the leakage of
-the loop's coefficients is small beside the thermal noise wherever the OTA
-settles.
+three samples at ff under 70 dB (68.7 and 69.8 dB). At ss the leakage rules
+in sample 1, whose OTA settles late in compute and hold (residuals of 4.2e-3
+and 5.1e-3 at 0.95 V, its bias current 25% low): its loop without thermal
+noise reaches 70.8 dB (7.3e-9 V^2 in band), against 80.8 and 87.6 dB for
+samples 2 and 3, and with the thermal noise 68.2 dB. At tt the total is
+6.7e-9 to 11.1e-9 V^2 and the peak 71.1 to 72.1 dB. The loop fit of each
+sample's transistor modulator reads NTF(1) of +2.5e-4 to +6.7e-4 at every
+corner and sample but ss sample 1 (+2.5e-3), so the leakage of the loop's
+coefficients is small beside the thermal noise wherever the OTA settles.
 
 What the kit forced
 -------------------
@@ -417,7 +429,7 @@ k = 1/4, so k cannot be larger. Every error that the OTA adds to s[n] reaches
 the input divided by k, so its thermal noise counts 16 times, and only
 capacitance and transconductance bring it down: Cf is 3 pF (four 0.75 pF
 cap_mim_m3_1 units), and the OTA, which draws most of the modulator's
-286.4 uW at tt, leaves little of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.3
+284.7 uW at tt, leaves little of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.3
 against the pair alone (the plan assumed 1.2) is why the thermal estimate is
 2.3 times the plan's, and there is no power left to buy it back.
 
@@ -433,6 +445,12 @@ loses nearly a third of the recycling OTA's transconductance at the same current
 which the slow corner's settling cannot spare within the power row, and 6 to
 13 dB of hold gain, which the 1.62 V headroom leaves no room to cascode back
 (design notes, fourth noise attempt).
+
+The same headroom ties the slow corner's settling with mismatch to the swing.
+A cascode bias that puts the mirror outputs 0.30 V under the supply, against
+0.19 V, brought every mismatch sample at ss within 170 ns of compute settling
+and took the swing at ss, 70 C from 0.83 to 0.62 V (design notes, slow
+settling among the slow corner's mismatch samples).
 
 Model
 -----
@@ -512,7 +530,7 @@ The agreement bench (``python3 -m ambef.blocks agreement``) runs the
 transistor modulator and the model at the same corner and DC input, with the
 same sinc3 weighting after 16 discarded bits, and prints the NTF(1) fitted on
 the held errors of each side (printed, not gated). Figures from the CI run of
-1138ff3.
+827aca5.
 
 .. list-table::
    :header-rows: 1
@@ -526,33 +544,33 @@ the held errors of each side (printed, not gated). Figures from the CI run of
      - Loop error, transistors and model
      - NTF(1), transistors and model
    * - tt, +0.7 FS
-     - 0.70056
-     - 0.70073
-     - 0.018% FS
-     - 29
-     - 0.088% and 0.069%
-     - 5.2e-4 and 10.6e-4
+     - 0.70103
+     - 0.70050
+     - 0.053% FS
+     - 76
+     - 0.068% and 0.044%
+     - 4.1e-4 and 5.8e-4
    * - tt, -0.3 FS
-     - -0.30064
      - -0.30029
-     - 0.035% FS
-     - 18
-     - 0.027% and 0.037%
-     - 5.4e-4 and 4.8e-4
+     - -0.30021
+     - 0.008% FS
+     - 3
+     - 0.036% and 0.023%
+     - 3.7e-4 and 1.1e-4
    * - ss, +0.7 FS
-     - 0.70033
-     - 0.70048
-     - 0.015% FS
-     - 42
-     - 0.015% and 0.058%
-     - 3.1e-4 and 4.8e-4
+     - 0.70020
+     - 0.70030
+     - 0.010% FS
+     - 63
+     - 0.009% and 0.023%
+     - 3.2e-4 and 3.3e-4
    * - ss, -0.3 FS
-     - -0.30039
-     - -0.30026
-     - 0.013% FS
-     - 18
-     - 0.011% and 0.028%
-     - 1.5e-4 and 1.6e-4
+     - -0.29996
+     - -0.30004
+     - 0.007% FS
+     - 34
+     - 0.006% and 0.017%
+     - 3.3e-4 and 5.0e-4
 
 The loop error is the sinc3-weighted mean of the held error's departure from
 the ideal recursion, in FS.
@@ -588,7 +606,7 @@ Curves
 ------
 
 The plots are written by ``doc/plots.py`` (``make plots``) from the folders of
-the clean-clone CI run of 1138ff3: the model spectrum and SNDR against
+the clean-clone CI run of 827aca5: the model spectrum and SNDR against
 amplitude from the model bench, the OTA's gain from ota_swing and the settling
 waveform from the settling bench; the layout picture by ``make picture``.
 

@@ -27,43 +27,43 @@ the rows in `signoff/pending` are not met yet. The datasheet
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on commit 1138ff3
-with the lock beside it and HOME unset, on this 8-core machine: 32 min 9 s of
-wall time and 135.3 CPU minutes (real, and user plus sys time from `time`),
-with a load average of 0.1 at the start and 4.4 at the end, while three
-transistor sines of the sine target (`make sine`, outside CI) ran beside it on
-three cores; the wall time is over the 30 minutes that CI aims at (listed as
-`ci_cpu_budget`). The run of d5e081f before the input switches were widened
-took 23 min 25 s and 99.6 CPU minutes on the same machine with the same three
-sines beside it, and earlier runs of this configuration on another machine of
+Every figure below is from one clean-clone run of `.ci/run` on commit 827aca5
+with the lock beside it and HOME unset, on this 8-core machine, with nothing
+else running: 27 min 27 s of wall time and 156.5 CPU minutes (real, and user
+plus sys time from `time`), with a load average of 0.00 at the start, 8.18
+ten minutes in and 1.22 at the end. The run of 38873a8 on the same machine,
+before the mismatch bench read the swing on the modulator's own OTA, took
+31 min 26 s and 141.7 CPU minutes at a load of 8.0; the new swing ramp adds
+about 2 CPU minutes a mismatch sample (design notes), and its longest sample
+took 12.7 minutes against the bench's 30. Earlier runs on another machine of
 this kind took 32 to 40 minutes and 205 to 252 CPU minutes (commits c79cbb0,
 14c2282 and 34aa050, the model without its loop run); machines of this kind
-differ about threefold in speed, and this one's own speed moved between the
-two runs. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
-`signoff run signoff/ota.toml` SIGNOFF PASS. The modulator benches and every
-OTA row simulate the drawn OTA and bias from their extraction (fingers joined,
-see the design notes), and every other block as its schematic; the command
-labels a row "on the schematic" when any block of its run is a schematic.
+differ about threefold in speed. `signoff run signoff/ambef.toml` ended
+SIGNOFF OPEN and `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator
+benches and every OTA row simulate the drawn OTA and bias from their
+extraction (fingers joined, see the design notes), and every other block as
+its schematic; the command labels a row "on the schematic" when any block of
+its run is a schematic.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| dc_half | at most 3% FS | 0.087% FS | ff, -0.5 FS | dc |
-| ramp_track | at most 1% FS | 0.024% FS | tt | ramp |
-| mismatch_swing | at most 1 | 0.489 | ss, sample 6 of 6 | mismatch |
-| mismatch_mean | at most 4% FS | 0.063% FS | ss, sample 6 of 6 | mismatch |
-| power | at most 300 uW | 286.4 uW | tt, 1.8 V | power |
-| ota_settling | at most 170 ns | 162.2 ns | ss, 0 C | settling, OTA extracted |
-| hold_settling (own row) | at most 150 ns | 146.6 ns | ss, 0 C | settling, OTA extracted |
+| dc_half | at most 3% FS | 0.087% FS | ff, +0.5 FS | dc |
+| ramp_track | at most 1% FS | 0.017% FS | tt | ramp |
+| mismatch_swing | at most 1 | 0.534 | ss, sample 4 of 6 | mismatch, swing of the modulator's own OTA |
+| mismatch_mean | at most 4% FS | 0.038% FS | ss, sample 5 of 6 | mismatch |
+| power | at most 300 uW | 284.7 uW | tt, 1.8 V | power |
+| ota_settling | at most 170 ns | 161.9 ns | ss, 0 C | settling, OTA extracted |
+| hold_settling (own row) | at most 150 ns | 146.4 ns | ss, 0 C | settling, OTA extracted |
 | ota_gain | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, OTA extracted |
 | ota_pm | at least 55 deg | 64.2 deg | ff, 0 C | ota_ac, OTA extracted |
 | ota_cm_pm | at least 55 deg | 89.7 deg | ff, 70 C | ota_ac, OTA extracted |
 | ota_drawn_gain (signoff/ota.toml) | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, Magic's extraction as written |
 | bias_startup | at most 10 us | 0 us | every corner, 0 and 70 C | startup |
 | switch_ron (own row) | at most 500 ohm | 369.5 ohm | ss, 0 C | switch |
-| loop_residual (own row) | at most 800 uV | 282.0 uV | tt, +0.5 FS | dc |
-| model_sndr | at least 70 dB | 58.91 dB | ss, sample 1 of 3 | model; missed, pending |
-| model_sndr_stretch | at least 76 dB | 58.91 dB | ss, sample 1 of 3 | model; stretch, missed |
-| model_agreement | at most 1% FS | 0.035% FS | tt, -0.3 FS | agreement |
+| loop_residual (own row) | at most 800 uV | 237.2 uV | ff, -0.5 FS | dc |
+| model_sndr | at least 70 dB | 68.18 dB | ss, sample 1 of 3 | model; missed, pending |
+| model_sndr_stretch | at least 76 dB | 68.18 dB | ss, sample 1 of 3 | model; stretch, missed |
+| model_agreement | at most 1% FS | 0.053% FS | tt, +0.7 FS | agreement |
 | decimator_bench, decimator_coverage | 0 failures, at least 64 words | 0 of 100 | | decimator, Icarus |
 | decimator_reset | 0 unknown bits | 0 | | decimator_reset, Icarus |
 | flow_route | 0 violations | 0 | | flow, ORFS on sky130hd |
@@ -73,15 +73,17 @@ labels a row "on the schematic" when any block of its run is a schematic.
 | ota_gain_aim (own row) | at least 86 dB | 85.56 dB | ss, 70 C | ota_ac; missed, pending |
 | ota_swing (own row) | at least 1.0 V | 0.83 V | ss, 70 C | ota_swing; missed, pending |
 | ota_swing_low_supply (own row) | at least 1.0 V | 0.77 V | ff, 1.62 V, 70 C | ota_swing; missed, pending |
+| ota_settling_mismatch (own row) | at most 170 ns | 187.0 ns | ss, 0 C, sample 1 of 6 | settling, OTA extracted; missed, pending |
+| output_cm (own row) | at most 15 mV | 44.9 mV | ss, +0.5 FS | dc; missed, pending |
 
-model_sndr reads 70.75 to 72.38 dB at tt, 69.23 to 71.87 dB at ff and 58.91,
-70.62 and 73.64 dB at ss: sample 1 at ss has an OTA that settles late, and at
-ff the thermal noise estimate holds two samples under 70 dB. The planted
-faults are caught: the transmission gate with a standard nmos
-(ota_settling), the drawn OTA's cascode gate (LVS, signoff/ota.toml) and the
-decimator's comb delay (decimator_bench). The fourth, one Cb unit left off the
-error network, cannot be counted by signoff while model_sndr fails without it,
-and it is listed.
+model_sndr reads 71.14 to 72.13 dB at tt, 68.72 to 71.07 dB at ff and 68.18,
+70.89 and 73.51 dB at ss: sample 1 at ss has an OTA that settles late (its
+bias current is 25% low), and at ff the thermal noise estimate holds two
+samples under 70 dB. The planted faults are caught: the transmission gate
+with a standard nmos (ota_settling, 188.8 ns), the drawn OTA's cascode gate
+(LVS, signoff/ota.toml) and the decimator's comb delay (decimator_bench). The
+fourth, one Cb unit left off the error network, cannot be counted by signoff
+while model_sndr fails without it, and it is listed.
 
 The transistor sine of the sine target (`make sine`, outside CI) and the
 model on the same stimulus are in the datasheet.
@@ -138,10 +140,11 @@ supply ramp and reset) takes about 240 time points a cycle with gear
 integration, most of them within a few ns of the clock edges. The dc, ramp and
 power decks run with device bypass and a looser truncation-error limit, which
 took a third off a dc run (design notes); the mismatch deck keeps only the
-latter. Each model run now also runs the transistor modulator for 48 cycles
+latter, and runs 14 us longer, with its clocks parked, to ramp its own OTA
+for the swing. Each model run now also runs the transistor modulator for 48 cycles
 (the loop deck, about 1.5 CPU minutes), in the nine model runs and the nine of
-the planted model fault alike. In the CI run above the spec check took 1332 s
-and the faults 588 s (275 s in the run of 34aa050, before the loop deck, on the other machine). `make test` runs the tests,
+the planted model fault alike. In the CI run above the spec check took 1122 s
+and the faults 517 s (275 s in the run of 34aa050, before the loop deck, on the other machine). `make test` runs the tests,
 the OTA's configuration (on two jobs) and the modulator's (on every core) at
 once, and the modulator's longest runs start first.
 
