@@ -6,7 +6,8 @@
 * outputs, cf, the comparator network) with its common-mode feedback's cs on cc
 * the loop then takes the ota's inputs (sumn faces its non-inverting input) and its cmc node
 * through switches, and vt ramps as in the ota bench's fixture (benches/swing.spice), at
-* 200 mV/us so that the ramp adds a fifth to the run's time points rather than the whole run
+* 200 mV/us: a 46 mV/us ramp took the run past its time-out, since each ramp point costs more
+* than a conversion point, and 200 mV/us reads within one 10 mV step of 100 mV/us (design notes)
 * the ramp puts a lag on vid that is constant while the ota's bandwidth is; the incremental
 * gain does not see a constant lag
 * the sc common-mode loop is replaced by its steady state through rscm, as in the ota bench

@@ -833,6 +833,25 @@ there against cc, cs and the sink gates. The swing figures at tt and ss, 0 and
 2, runs through (swing 1.04 to 1.07 V). The swing is still measured on a
 second OTA (``mismatch_swing_instance``).
 
+Swing ramp's corners, and a settling post that stopped on a faulty OTA
+-----------------------------------------------------------------------
+
+The clean-clone CI run of 38873a8 failed twice. The mismatch run at ss,
+sample 4, stopped on "timestep too small" at 58.43 us, 0.43 us after the
+swing ramp's end corner at 58 us, with the second OTA's loop saturated; fix:
+the ramp ends with the transient (60 us). With that, ota_swing at ff, 0 C
+stopped with "vid is not strictly increasing": the whole range is linear
+there, and the solver's first steps after the ramp's first corner moved vid
+by 40 uV, as much as the ramp's lag; fix: the ramp runs from -1.3 to 1.3 V
+and the post reads it from 1 us after its first corner (ota_swing at tt, ss
+and ff within 4 mV of the run before; 1.253 V at ff, 0 C, the end of the
+range read). The same run did not catch the planted standard-nmos
+transmission gate: the settling post stopped on the faulty OTA's compute,
+which settled just on the wrong side of zero, instead of printing a figure
+for ota_settling. Fix: a compute that settles on the wrong side reads a
+residual over 1; the faulted run then printed 188.8 ns and the fault is
+caught (CI run of 827aca5).
+
 Swing on the modulator's own OTA
 --------------------------------
 
