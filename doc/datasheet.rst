@@ -449,8 +449,9 @@ which the slow corner's settling cannot spare within the power row, and 6 to
 The same headroom ties the slow corner's settling with mismatch to the swing.
 A cascode bias that puts the mirror outputs 0.30 V under the supply, against
 0.19 V, brought every mismatch sample at ss within 170 ns of compute settling
-and took the swing at ss, 70 C from 0.83 to 0.62 V (design notes, slow
-settling among the slow corner's mismatch samples).
+and took the swing at ss, 70 C from 0.83 to 0.62 V (settling and ota_swing
+folders of the drawn OTA rerun with the one edit, outside CI; design notes,
+slow settling among the slow corner's mismatch samples).
 
 Model
 -----
