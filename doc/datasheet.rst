@@ -431,7 +431,12 @@ capacitance and transconductance bring it down: Cf is 3 pF (four 0.75 pF
 cap_mim_m3_1 units), and the OTA, which draws most of the modulator's
 284.7 uW at tt, leaves little of the 300 uW allowed. The OTA's measured noise factor of 3.6 to 4.3
 against the pair alone (the plan assumed 1.2) is why the thermal estimate is
-2.3 times the plan's, and there is no power left to buy it back.
+2.3 times the plan's, and there is no power left to buy it back: capacitors
+a third larger, with a third more OTA current to settle them, read 375.9 uW
+at tt, and a bias that holds the slow corner's time constant at every corner
+would bring that to 299.3 uW and still leave ss sample 1 at 69.53 dB (model
+and power benches on edited copies, outside CI; design notes, the model's
+peak SNDR at the fast and slow corners).
 
 Part of that noise factor is the topology's and part is the kit's. The
 recycling mirrors multiply the mirrored halves' noise, and the mirrored

@@ -1057,3 +1057,72 @@ sample 1): vbpc follows the cascodes' sources through their gate capacitance
 during a step, and that helps. The row stays in the pending list with these
 three attempts; within the power row the remaining mend is a current margin
 at ss, which the constant-gm bias gives only with more current at tt.
+
+Model's peak SNDR at the fast and slow corners: four attempts
+-------------------------------------------------------------
+
+In the CI run of 827aca5 the model's peak SNDR missed 70 dB in three of nine
+runs: ff samples 2 and 3 (68.72 and 69.78 dB), where the thermal estimate
+sets it, and ss sample 1 (68.18 dB), whose OTA settles late. Four design
+changes were tried on copies of 9ba89b2, each run with ``signoff sim
+signoff/ambef.toml model`` at the corners named, three samples, outside CI.
+Where the OTA changed, the same edit went into its schematic and its
+extraction, so that the sign-off's comparison of the two still held.
+
+1. Larger capacitors at the same current. Every unit of the error network
+   and of the OTA benches' loads from 19.2 to 22.2 um a side (0.75 to about
+   1.0 pF, all ratios kept; switches and OTA as drawn). ff: 71.81, 69.61
+   and 70.57 dB. ss: 45.78, 68.94 and 55.80 dB, with compute residuals up to
+   1.7e-2 and hold residuals up to 0.14 at 0.95 V for sample 1: the OTA does
+   not settle the larger load. Not taken.
+2. A larger input and reference gain, k from 1/4 to 0.30 (Cu and Cr units
+   21.0 um a side), so that the same thermal noise is smaller against the
+   signal. ff: 72.12, 69.56 and 70.09 dB. ss: 53.08, 71.99 and 74.54 dB; the
+   loop fit's held error reaches 0.85 to 0.92 V, and sample 1's OTA fails
+   on the larger steps. Not taken.
+3. Larger capacitors as in 1 with a third more OTA current at the same
+   current densities: every OTA transistor but its ib diode 1.34 times
+   wider, and so 1.34 times the current. ff: 72.07, 70.09 and 71.03 dB;
+   ss: 69.53, 71.42 and 73.43 dB; ``power`` at tt 375.9 uW against 300 uW.
+   The 91.2 uW that 0.34 times more current added puts the OTA at about
+   268 uW of the drawn build's 284.7 uW. Not taken.
+4. As 3, with the bias resistor lengthened at each corner to stand for a
+   switched-capacitor resistor, whose value 1/(fs C) follows the MIM corner
+   (the OTA design equations, bias). The kit's res_high_po of 1 x 52 reads
+   19.20 kohm at ss, 0 C, 17.27 kohm at tt, 27 C and 15.24 kohm at ff, 70 C,
+   and a 19.2 um MIM unit 0.843, 0.749 and 0.660 pF at ss, tt and ff
+   (operating points of one resistor and one unit). Keeping ss as in 3 and
+   the resistor at 19.20 kohm times 0.843 pF over the corner's unit gives
+   l = 65.1 at tt and 83.7 at ff. power at tt: 299.3 uW. tt: 73.69, 72.15
+   and 72.65 dB. ff: 72.58, 70.52 and 71.21 dB. ss is attempt 3's run (the
+   same resistor there): sample 1 reads 69.53 dB, its peak at 0.6 FS, and
+   falls to 68.89 dB at 0.7 FS and 66.95 dB at 0.8 FS, so its loss is now
+   large-signal, the OTA's swing and settling at 1.62 V with its 25% low
+   bias current (slow settling among the slow corner's mismatch samples).
+   ``ota_ac`` on the same copies read thermal_inband of 5.92e-9 to 9.24e-9
+   V^2 (noise factor 3.39 to 4.15) and hold gain of 86.06 to 88.26 dB; it
+   runs both temperature ends with the resistor set for the model's
+   temperature, so its 0 C figures at tt and ff are not an SC bias's.
+
+Attempt 4 is a resistor standing for a switched capacitor, not the circuit.
+At today's 3 uA core the capacitor would be 1/(2.56 MHz x 21.6 kohm), about
+18 pF of MIM against the error network's 44 units of 0.75 pF, or a lower core
+current with a smaller one, plus the filter that its charge pulses need, a
+start-up that works before the clock runs, and an equivalent for the .op,
+.ac and .noise decks, where a switched capacitor carries no current. It
+leaves no power margin (299.3 against 300 uW) and still misses ss sample 1.
+model_sndr stays in the pending list with the CI run's figures and these
+four attempts.
+
+The model's figure also moves with the seed of its thermal noise. Its 2^15
+samples leave 128 bins in the 10 kHz band, so one record's noise estimate
+spreads by about 0.4 dB. On the CI run's ff sample 2 parameters, the model
+alone read 68.72, 69.49, 68.93, 69.65, 68.99 and 69.36 dB with seeds 2, 5
+and 11 to 14, 69.19 dB on average, so that sample misses 70 dB at each of
+those seeds. Its SNDR at 0.1 FS, 50.8 to 52.4 dB over the same seeds, stays
+under samples 1 and 3 (53.2 and 52.9 dB in the CI run). Its
+parameters without thermal noise read 80.07 dB at 0.7 FS and 74.62 dB at
+0.85 FS (76.27 dB with exact loop coefficients), so near the peak the 1-bit
+loop's own noise adds to the thermal estimate. The record length is left as
+it is, since four times the samples would make each sweep about four times
+as long; the bench keeps its fixed seeds.

@@ -129,3 +129,15 @@ corner now claims at tt could drive a larger Cf. It needs the clock to start
 with the clock present and absent), and its ripple at fs is the same in every
 cycle, so it acts as a fixed error that the polarity alternation moves to
 fs/2. It is not built.
+
+The figures of the kit bound what it can free. The resistor of 1 x 52 reads
+19.20 kohm at ss, 0 C and 17.27 kohm at tt, 27 C, a 19.2 um MIM unit 0.843
+and 0.749 pF, and ota_ac reads gm of 1.14 mS at ss, 0 C and 1.41 mS at tt,
+0 C (CI run of 827aca5), so tau at ss is about 1.39 times tau at tt. Held
+to the slow corner's tau at every corner, the typical current could fall by
+about 28%. The model's peak SNDR at the fast and slow corners (design notes)
+spends that current on capacitors a third larger: with a resistor standing
+for the switched capacitor at each corner it read 299.3 uW at tt, met the
+model's 70 dB at tt and ff, and left ss sample 1 at 69.53 dB. The capacitor
+itself would be about 18 pF at the present 3 uA core (21.6 kohm at
+2.56 MHz).

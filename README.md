@@ -79,7 +79,11 @@ its run is a schematic.
 model_sndr reads 71.14 to 72.13 dB at tt, 68.72 to 71.07 dB at ff and 68.18,
 70.89 and 73.51 dB at ss: sample 1 at ss has an OTA that settles late (its
 bias current is 25% low), and at ff the thermal noise estimate holds two
-samples under 70 dB. The planted faults are caught: the transmission gate
+samples under 70 dB. Four design changes were weighed against it on edited
+copies (design notes, the model's peak SNDR at the fast and slow corners);
+the nearest, capacitors a third larger with a bias that holds the slow
+corner's time constant everywhere, met tt and ff at 299.3 uW and left ss
+sample 1 at 69.53 dB, and is not built. The planted faults are caught: the transmission gate
 with a standard nmos (ota_settling, 188.8 ns), the drawn OTA's cascode gate
 (LVS, signoff/ota.toml) and the decimator's comb delay (decimator_bench). The
 fourth, one Cb unit left off the error network, cannot be counted by signoff
