@@ -6,18 +6,18 @@ from ambef_ota import CUT, CUT_PITCH, RING, Drawing, channel_tracks, check_finge
 
 # device sizes: model, w, l, nf, then drain, gate and source
 DEVICES = {
-    "mn1": ("nlvt", 10, 1, 1, "vbn", "vbn", "vss"),
-    "mn2": ("nlvt", 40, 1, 4, "vbp", "vbn", "vr"),
-    "mp1": ("p", 8, 1, 4, "vbp", "vbp", "vdd"),
-    "mp2": ("p", 8, 1, 4, "vbn", "vbp", "vdd"),
-    "mp3": ("p", 8, 1, 4, "ib", "vbp", "vdd"),
+    "mn1": ("nlvt", 20, 2, 1, "vbn", "vbn", "vss"),
+    "mn2": ("nlvt", 80, 2, 4, "vbp", "vbn", "vr"),
+    "mp1": ("p", 16, 2, 4, "vbp", "vbp", "vdd"),
+    "mp2": ("p", 16, 2, 4, "vbn", "vbp", "vdd"),
+    "mp3": ("p", 16, 2, 4, "ib", "vbp", "vdd"),
     "ms1": ("p", 0.42, 20, 1, "st", "vss", "vdd"),
-    "ms2": ("nlvt", 10, 1, 1, "st", "vbn", "vss"),
+    "ms2": ("nlvt", 20, 2, 1, "st", "vbn", "vss"),
     "ms3": ("n", 1, 1, 1, "vbp", "st", "vss"),
 }
 
 # res_high_po: w, l, then its two ends; the body is the substrate, on vss
-RESISTOR = (1, 52, "vr", "vss")
+RESISTOR = (2, 104, "vr", "vss")
 
 PORTS = ["vdd", "vss", "ib"]
 
