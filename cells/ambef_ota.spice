@@ -1,5 +1,10 @@
 .subckt ambef_ota vdd vss inp inn outp outn vcm ib p1 p1_b p2 p2_b
 
+* every transistor but the common-mode switches is about 1.7 times as wide as in the first
+* sizing, at the same currents: lower saturation voltages for swing at ss and 70 C, more hold
+* gain at 70 C, and less mismatch for compute settling among the slow corner's samples
+* (design notes)
+
 * input pair, each half split for recycling
 * lvt, 68/0.5 per half: weak inversion for gm/id near 25 at vcm, l=0.5 for offset
 xm1ap fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=0.5 nf=8 ad=12.325 as=12.325 pd=89.93 ps=89.93
@@ -18,7 +23,7 @@ xm3an dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=40.8 l=0.75 nf=3 ad=7.888 as=7.888
 xm3bp fp dn vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.75 nf=6 ad=11.832 as=15.776 pd=84.558 ps=112.744
 xm3bn fn dp vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.75 nf=6 ad=11.832 as=15.776 pd=84.558 ps=112.744
 
-* pmos cascodes, l=1 for output resistance, w for 0.15 V saturation at ss
+* pmos cascodes, l=1 for output resistance, w for a low saturation voltage at ss
 xm4p outn vbpc fp vdd sky130_fd_pr__pfet_01v8 w=68 l=1 nf=4 ad=14.79 as=14.79 pd=104.89 ps=104.89
 xm4n outp vbpc fn vdd sky130_fd_pr__pfet_01v8 w=68 l=1 nf=4 ad=14.79 as=14.79 pd=104.89 ps=104.89
 
@@ -43,7 +48,8 @@ xmb3 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.786 
 xmb4 vbnc pd vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.786 ps=7.786
 xmb5 cmref pd vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.786 ps=7.786
 
-* narrow and long diodes put about 0.15 V across the mirrors and the sinks
+* narrow and long diodes put about 0.18 V across the mirrors and 0.16 V across the sinks
+* (ss, 0 C)
 xmb6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.72 l=2.4 ad=0.2091 as=0.2091 pd=2.4343 ps=2.4343
 xmb7 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=3.5 ad=0.2091 as=0.2091 pd=2.4343 ps=2.4343
 

@@ -1126,3 +1126,72 @@ parameters without thermal noise read 80.07 dB at 0.7 FS and 74.62 dB at
 loop's own noise adds to the thermal estimate. The record length is left as
 it is, since four times the samples would make each sweep about four times
 as long; the bench keeps its fixed seeds.
+
+Wider OTA devices at the same current
+-------------------------------------
+
+The four attempts above changed the loop's capacitors and currents. A fifth
+change, tried first on copies of the extraction as the others were, kept the
+currents and made the OTA's transistors wider (every one but the common-mode
+switches, by the same factor; on the copies only w, so the junctions stayed
+as drawn), so that each works at a lower current density. ``ota_ac`` and ``ota_swing`` on the edited
+extraction, against the drawn build of 9ba89b2 (CI run of 827aca5):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - drawn
+     - 1.34 times
+     - 1.7 times
+     - 2 times
+   * - hold gain, ss, 70 C (dB)
+     - 85.56
+     - 85.93
+     - 86.11
+     - 86.19
+   * - swing, ss, 70 C (V)
+     - 0.83
+     - 0.92
+     - 0.97
+     - 0.99
+   * - swing, ff, 1.62 V, 70 C (V)
+     - 0.77
+     - 0.85
+     - 0.90
+     - 0.93
+   * - noise factor, ff, 70 C
+     - 4.28
+     - 4.06
+     - 3.95
+     - 3.89
+   * - phase margin, ff, 0 C (deg)
+     - 64.2
+     - 61.6
+     - 59.4
+     - 57.7
+
+The saturation voltages fall with the density, which gives the outputs room
+at both ends, and the gain at 70 C rises a little. The settling bench at ss
+with six mismatch samples read 177.0 ns for sample 1 at 1.7 times (187.0 ns
+drawn) and 168.6 ns at 2 times; with the bias generator's core, mirror and
+resistor at four times the area as well (20/2, 80/2, 16/2 and 2/104, the same
+w/l), 1.7 times read 165.0 ns, with every other sample within 156.3 ns. At 2
+times the swing bench could not be read at ff, 0 C: with 89 dB of gain a
+10 mV read step moves vid by about 0.35 uV, and the solver's noise on vid
+made it step back at 115 of 256 points.
+
+Fix: the OTA is drawn at 1.7 times (the half units at 2.12 um rather than
+2.125, since a width of 2.125 put the drawing script's contact column off the
+5 nm grid and DRC found mcon sizes and spaces out of rule), and the bias core
+at four times the area. DRC, LVS and signoff/ota.toml pass, and the planted
+layout fault is the same slip on the new table. On the new extraction, run
+as signoff sets them up outside CI: hold gain 85.98 to 88.91 dB (85.98 at ss,
+70 C), swing 0.97 V at ss, 70 C and 0.91 V at ff, 1.62 V, 70 C, compute
+settling with mismatch at most 160.8 ns at ss, 0 C (sample 1), power
+275.96 uW at tt, bias start-up met at ss and ff. The swing bench now reads
+its ramp from 3 us after the corner: even at 1.7 times, vid stepped back by
+up to 3 uV until 1.7 us after the corner and by 8 nV at 2 us at ff, 0 C
+(a reltol of 1e-4 left 1.5 nV there). Reading later caps the swing that the
+bench can show at about 1.16 V, over the 1.0 V row.
