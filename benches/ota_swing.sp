@@ -8,6 +8,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(sop) v(son) v(svid) v(vt)
+* gear: with trapezoidal steps vid rang by about 5 uV from point to point, which the 10 mV
+* read steps alias, where at 89 dB of gain a read step moves vid by 0.35 uV
+option method=gear
 tran 10n 60u
 let vod = v(sop) - v(son)
 let vid = v(svid)/1000

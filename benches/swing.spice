@@ -11,18 +11,16 @@
 * vid is carried 1000 times larger on svid, so that the solver's tolerances resolve it
 * the ramp ends with the transient, since a mismatch run once stopped on timestep too small
 * 0.43 us after its corner, with this loop saturated
-* the post reads the ramp from 3 us after its first corner: at ff and 0 C the whole range is
+* the post reads the ramp from 1 us after its first corner: at ff and 0 C the whole range is
 * linear, and the solver's first steps after the corner moved vid by 40 uV, as much as the
-* ramp's lag, so that vid fell between the first two read points; with the OTA's wider devices
-* and 89 dB of gain there, a 10 mV read step moves vid by about 0.4 uV, and vid still stepped
-* back by up to 3 uV until 1.7 us after the corner and by 8 nV at 2 us (reltol 1e-4 left 1.5 nV)
+* ramp's lag, so that vid fell between the first two read points
 vsws swvdd 0 {vdd}
 vswhi swhi 0 {vdd}
 vswcm swcm 0 {vdd/2}
 xbs swvdd 0 ibs ambef_bias
 xs swvdd 0 sip sin sop son swcm ibs swhi 0 0 swhi ambef_ota
 .param swing_corner = 4u
-.param swing_start = 7u
+.param swing_start = 5u
 .param swing_end = 60u
 vt vt 0 pwl(0 -1.3 {swing_corner} -1.3 {swing_end} 1.3)
 bsvid svid 0 v = 1000*(v(vt) - (v(sop) - v(son)))

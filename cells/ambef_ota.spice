@@ -1,60 +1,60 @@
 .subckt ambef_ota vdd vss inp inn outp outn vcm ib p1 p1_b p2 p2_b
 
-* every transistor but the common-mode switches is about 1.7 times as wide as in the first
+* every transistor but the common-mode switches is about 1.8 times as wide as in the first
 * sizing, at the same currents: lower saturation voltages for swing at ss and 70 C, more hold
 * gain at 70 C, and less mismatch for compute settling among the slow corner's samples
 * (design notes)
 
 * input pair, each half split for recycling
-* lvt, 68/0.5 per half: weak inversion for gm/id near 25 at vcm, l=0.5 for offset
-xm1ap fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=0.5 nf=8 ad=12.325 as=12.325 pd=89.93 ps=89.93
-xm1bp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=0.5 nf=8 ad=12.325 as=12.325 pd=89.93 ps=89.93
-xm1an fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=0.5 nf=8 ad=12.325 as=12.325 pd=89.93 ps=89.93
-xm1bn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=68 l=0.5 nf=8 ad=12.325 as=12.325 pd=89.93 ps=89.93
+* lvt, 72/0.5 per half: weak inversion for gm/id near 25 at vcm, l=0.5 for offset
+xm1ap fp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=13.05 as=13.05 pd=95.22 ps=95.22
+xm1bp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=13.05 as=13.05 pd=95.22 ps=95.22
+xm1an fn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=13.05 as=13.05 pd=95.22 ps=95.22
+xm1bn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=13.05 as=13.05 pd=95.22 ps=95.22
 
 * tail, 36 units of the ib diode, for compute settling at ss, 0 C with the smaller recycling ratio
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=153 l=1 nf=36 ad=22.185 as=23.426 pd=170.68 ps=180.2
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=162 l=1 nf=36 ad=23.49 as=24.804 pd=180.72 ps=190.8
 
 * recycling mirrors 1:2, each crossed to the opposite fold
 * a ratio of 2 rather than 3 cuts the mirrored half's noise gain from 9 to 4
 * l=0.75 trims the vds mismatch between diode and output, w keeps vsg near 1.1 V at ss
-xm3ap dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=40.8 l=0.75 nf=3 ad=7.888 as=7.888 pd=56.372 ps=56.372
-xm3an dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=40.8 l=0.75 nf=3 ad=7.888 as=7.888 pd=56.372 ps=56.372
-xm3bp fp dn vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.75 nf=6 ad=11.832 as=15.776 pd=84.558 ps=112.744
-xm3bn fn dp vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.75 nf=6 ad=11.832 as=15.776 pd=84.558 ps=112.744
+xm3ap dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=43.2 l=0.75 nf=3 ad=8.352 as=8.352 pd=59.688 ps=59.688
+xm3an dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=43.2 l=0.75 nf=3 ad=8.352 as=8.352 pd=59.688 ps=59.688
+xm3bp fp dn vdd vdd sky130_fd_pr__pfet_01v8 w=86.4 l=0.75 nf=6 ad=12.528 as=16.704 pd=89.532 ps=119.376
+xm3bn fn dp vdd vdd sky130_fd_pr__pfet_01v8 w=86.4 l=0.75 nf=6 ad=12.528 as=16.704 pd=89.532 ps=119.376
 
 * pmos cascodes, l=1 for output resistance, w for a low saturation voltage at ss
-xm4p outn vbpc fp vdd sky130_fd_pr__pfet_01v8 w=68 l=1 nf=4 ad=14.79 as=14.79 pd=104.89 ps=104.89
-xm4n outp vbpc fn vdd sky130_fd_pr__pfet_01v8 w=68 l=1 nf=4 ad=14.79 as=14.79 pd=104.89 ps=104.89
+xm4p outn vbpc fp vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=4 ad=15.66 as=15.66 pd=111.06 ps=111.06
+xm4n outp vbpc fn vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=4 ad=15.66 as=15.66 pd=111.06 ps=111.06
 
 * nmos cascodes, l=1 for output resistance
-xm5p outn vbnc sp vss sky130_fd_pr__nfet_01v8 w=34 l=1 nf=2 ad=9.86 as=9.86 pd=70.04 ps=70.04
-xm5n outp vbnc sn vss sky130_fd_pr__nfet_01v8 w=34 l=1 nf=2 ad=9.86 as=9.86 pd=70.04 ps=70.04
+xm5p outn vbnc sp vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=2 ad=10.44 as=10.44 pd=74.16 ps=74.16
+xm5n outp vbnc sn vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=2 ad=10.44 as=10.44 pd=74.16 ps=74.16
 
 * sinks, 2 fixed units and 4 under common-mode control
 * the fixed part stays under the cascode current at ss, 0 C, so the common-mode loop keeps its range
-xm6p sp ib vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 nf=2 ad=1.2325 as=2.465 pd=9.486 ps=18.972
-xm6n sn ib vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 nf=2 ad=1.2325 as=2.465 pd=9.486 ps=18.972
-xm7p sp cmc vss vss sky130_fd_pr__nfet_01v8 w=17 l=1 nf=4 ad=2.465 as=3.6975 pd=18.972 ps=28.458
-xm7n sn cmc vss vss sky130_fd_pr__nfet_01v8 w=17 l=1 nf=4 ad=2.465 as=3.6975 pd=18.972 ps=28.458
+xm6p sp ib vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=10.044 ps=20.088
+xm6n sn ib vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=10.044 ps=20.088
+xm7p sp cmc vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=20.088 ps=30.132
+xm7n sn cmc vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=20.088 ps=30.132
 
-* bias from ib, the 4.25/1 unit sets every nmos current density
-xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=1 ad=1.2325 as=1.2325 pd=9.486 ps=9.486
+* bias from ib, the 4.5/1 unit sets every nmos current density
+xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=10.044 ps=10.044
 
 * half units, to save current
-xmb1 pd ib vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=1 ad=0.6154 as=0.6154 pd=5.236 ps=5.236
-xmb2 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=1 ad=0.6154 as=0.6154 pd=5.236 ps=5.236
-xmb3 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.786 ps=7.786
-xmb4 vbnc pd vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.786 ps=7.786
-xmb5 cmref pd vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.786 ps=7.786
+xmb1 pd ib vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=1 ad=0.6531 as=0.6531 pd=5.5571 ps=5.5571
+xmb2 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=1 ad=0.6531 as=0.6531 pd=5.5571 ps=5.5571
+xmb3 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=8.244 ps=8.244
+xmb4 vbnc pd vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=8.244 ps=8.244
+xmb5 cmref pd vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=8.244 ps=8.244
 
 * narrow and long diodes put about 0.18 V across the mirrors and 0.16 V across the sinks
 * (ss, 0 C)
-xmb6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.72 l=2.4 ad=0.2091 as=0.2091 pd=2.4343 ps=2.4343
-xmb7 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=3.5 ad=0.2091 as=0.2091 pd=2.4343 ps=2.4343
+xmb6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.76 l=2.4 ad=0.2207 as=0.2207 pd=2.5695 ps=2.5695
+xmb7 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=3.5 ad=0.2207 as=0.2207 pd=2.5695 ps=2.5695
 
 * common-mode reference, a half unit like the sinks' density
-xmb8 cmref cmref vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=1 ad=0.6154 as=0.6154 pd=5.236 ps=5.236
+xmb8 cmref cmref vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=1 ad=0.6531 as=0.6531 pd=5.5571 ps=5.5571
 
 * switched-capacitor common-mode feedback
 * cs is charged to vcm - cmref in compute and joins cc in hold, which keeps it off the compute load
