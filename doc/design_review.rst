@@ -234,9 +234,13 @@ the case is listed in ``signoff/pending``.
        diodes and a cascode bias that tracks the cascodes were tried and not
        taken (the last settles every sample within 170 ns at 0.62 V of swing
        at ss, 70 C); the sample's bias current, 25% low, sets most of the
-       delay (design notes).
+       delay (design notes). Fixed by widening every OTA transistor about
+       1.8 times at the same currents and drawing the bias core at four
+       times its area: 155.5 ns at worst, and the model's peak SNDR at ss
+       71.3 to 74.0 dB (CI run of ba9ed40; design notes, wider OTA devices
+       at the same current).
      - ``ota_settling_mismatch`` (own row, settling bench at ss with six
-       mismatch samples at 0 and 70 C, at most 170 ns).
+       mismatch samples at 0 and 70 C, at most 170 ns), met.
    * - D4
      - Output common mode off vcm at the end of the hold (50 mV under it at
        ss, 1.62 V, 0 C in a dc run at -0.5 FS).
@@ -244,7 +248,8 @@ the case is listed in ``signoff/pending``.
      - the feedback switches' clock wiring moved off cmref and cmc in the
        layout (55.3 to 27.0 mV at tt, +0.5 FS); the circuit's own share, 2 to
        33 mV on the schematic, remains, and a replica bias was tried and not
-       taken (design notes).
+       taken (design notes). The widened OTA reads 24.7 to 53.7 mV (CI run
+       of ba9ed40), against 12.4 to 44.9 mV before.
      - ``output_cm`` (own row, dc bench, at most 15 mV at +-0.5 FS at every
        corner).
    * - D5

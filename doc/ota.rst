@@ -9,7 +9,12 @@ swing that 1.62 V leaves to the output devices. This page gives them with the
 figures of the drawn recycling OTA and of the folded cascode with a sink boost
 that was tried against it (design notes, fourth noise attempt). Unless a run
 is named, figures are from ``ota_ac``, ``ota_swing`` and ``settling`` decks
-on the schematic, run as signoff sets them up.
+on the schematic, run as signoff sets them up. The recycling OTA's figures
+are of its first sizing; the drawn OTA is now about 1.8 times as wide at the
+same currents (design notes, wider OTA devices at the same current), which
+reads a noise factor of 3.34 to 3.90, a hold gain of 86.04 to 89.06 dB and a
+swing of 0.92 V at ff, 1.62 V, 70 C to 1.25 V on its extraction (CI run of
+ba9ed40).
 
 Noise
 -----
@@ -112,8 +117,10 @@ and the margin is what the gain can lose. The folded cascode's sources sat at
 0.27 V with 0.14 V of Vdsat and its pmos cascodes at 0.10 V of Vdsat
 (tt, 27 C), so its outputs left the 66 dB region at 0.63 V (ff, 1.62 V,
 70 C) to 0.96 V (ss, 0 C), and its hold gain of 74.2 to 79.4 dB left only
-8 to 13 dB for the edges. The recycling OTA reaches 0.78 to 1.04 V on the
-schematic with a hold gain of 85.4 to 87.5 dB.
+8 to 13 dB for the edges. The recycling OTA reached 0.78 to 1.04 V on the
+schematic with a hold gain of 85.4 to 87.5 dB at its first sizing. At the
+same currents a wider device works at a lower density and a lower saturation
+voltage, which is where the widened OTA's extra swing comes from.
 
 Bias
 ----
@@ -130,14 +137,14 @@ with the clock present and absent), and its ripple at fs is the same in every
 cycle, so it acts as a fixed error that the polarity alternation moves to
 fs/2. It is not built.
 
-The figures of the kit bound what it can free. The resistor of 1 x 52 reads
-19.20 kohm at ss, 0 C and 17.27 kohm at tt, 27 C, a 19.2 um MIM unit 0.843
-and 0.749 pF, and ota_ac reads gm of 1.14 mS at ss, 0 C and 1.41 mS at tt,
-0 C (CI run of 827aca5), so tau at ss is about 1.39 times tau at tt. Held
-to the slow corner's tau at every corner, the typical current could fall by
-about 28%. The model's peak SNDR at the fast and slow corners (design notes)
-spends that current on capacitors a third larger: with a resistor standing
-for the switched capacitor at each corner it read 299.3 uW at tt, met the
-model's 70 dB at tt and ff, and left ss sample 1 at 69.53 dB. The capacitor
-itself would be about 18 pF at the present 3 uA core (21.6 kohm at
+The figures of the kit bound what it can free. The resistor of 1 x 52 (now 2 x
+104) reads 19.20 kohm at ss, 0 C and 17.27 kohm at tt, 27 C, a 19.2 um MIM
+unit 0.843 and 0.749 pF, and ota_ac reads gm of 1.14 mS at ss, 0 C and 1.41 mS
+at tt, 0 C (CI run of 827aca5), so tau at ss is about 1.39 times tau at tt.
+Held to the slow corner's tau at every corner, the typical current could fall
+by about 28%. The model's peak SNDR at the fast and slow corners (design
+notes) spends that current on capacitors a third larger: with a resistor
+standing for the switched capacitor at each corner it read 299.3 uW at tt, met
+the model's 70 dB at tt and ff, and left ss sample 1 at 69.53 dB, on the OTA
+before its widening. The capacitor itself would be about 18 pF at the present 3 uA core (21.6 kohm at
 2.56 MHz).

@@ -27,19 +27,19 @@ the rows in `signoff/pending` are not met yet. The datasheet
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on commit 827aca5
+Every figure below is from one clean-clone run of `.ci/run` on commit ba9ed40
 with the lock beside it and HOME unset, on this 8-core machine, with nothing
-else running: 27 min 27 s of wall time and 156.5 CPU minutes (real, and user
-plus sys time from `time`), with a load average of 0.00 at the start, 8.18
-ten minutes in and 1.22 at the end. The run of 38873a8 on the same machine,
-before the mismatch bench read the swing on the modulator's own OTA, took
-31 min 26 s and 141.7 CPU minutes at a load of 8.0; the new swing ramp adds
-about 2 CPU minutes a mismatch sample (design notes), and its longest sample
-took 12.7 minutes against the bench's 30. Earlier runs on another machine of
-this kind took 32 to 40 minutes and 205 to 252 CPU minutes (commits c79cbb0,
-14c2282 and 34aa050, the model without its loop run); machines of this kind
-differ about threefold in speed. `signoff run signoff/ambef.toml` ended
-SIGNOFF OPEN and `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator
+else running: 21 min 41 s of wall time and 111.6 CPU minutes (real, and user
+plus sys time from `time`), with a load average of 1.30 at the start, 8.04
+nine minutes in and 1.24 at the end. The run of 827aca5 on the same machine,
+before the OTA's widening, took 27 min 27 s and 156.5 CPU minutes at a load
+of 8.18 mid-run, and the run of 1357d46 (the OTA at 1.7 times, design notes)
+27 min 56 s and 152.0 CPU minutes; the longest mismatch sample took 12.7
+minutes against the bench's 30 in the run of 827aca5. Earlier runs on another
+machine of this kind took 32 to 40 minutes and 205 to 252 CPU minutes
+(commits c79cbb0, 14c2282 and 34aa050, the model without its loop run);
+machines of this kind differ about threefold in speed. `signoff run
+signoff/ambef.toml` ended SIGNOFF OPEN and `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator
 benches and every OTA row simulate the drawn OTA and bias from their
 extraction (fingers joined, see the design notes), and every other block as
 its schematic; the command labels a row "on the schematic" when any block of
@@ -47,43 +47,44 @@ its run is a schematic.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| dc_half | at most 3% FS | 0.087% FS | ff, +0.5 FS | dc |
-| ramp_track | at most 1% FS | 0.017% FS | tt | ramp |
-| mismatch_swing | at most 1 | 0.534 | ss, sample 4 of 6 | mismatch, swing of the modulator's own OTA |
-| mismatch_mean | at most 4% FS | 0.038% FS | ss, sample 5 of 6 | mismatch |
-| power | at most 300 uW | 284.7 uW | tt, 1.8 V | power |
-| ota_settling | at most 170 ns | 161.9 ns | ss, 0 C | settling, OTA extracted |
-| hold_settling (own row) | at most 150 ns | 146.4 ns | ss, 0 C | settling, OTA extracted |
-| ota_gain | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, OTA extracted |
-| ota_pm | at least 55 deg | 64.2 deg | ff, 0 C | ota_ac, OTA extracted |
+| dc_half | at most 3% FS | 0.087% FS | tt, +0.5 FS | dc |
+| ramp_track | at most 1% FS | 0.038% FS | tt | ramp |
+| mismatch_swing | at most 1 | 0.566 | ss, sample 6 of 6 | mismatch, swing of the modulator's own OTA |
+| mismatch_mean | at most 4% FS | 0.131% FS | ss, sample 4 of 6 | mismatch |
+| power | at most 300 uW | 276.1 uW | tt, 1.8 V | power |
+| ota_settling | at most 170 ns | 134.4 ns | ss, 0 C | settling, OTA extracted |
+| hold_settling (own row) | at most 150 ns | 141.1 ns | ss, 0 C | settling, OTA extracted |
+| ota_gain | at least 66 dB | 86.04 dB | ss, 70 C | ota_ac, OTA extracted |
+| ota_pm | at least 55 deg | 57.9 deg | ff, 0 C | ota_ac, OTA extracted |
 | ota_cm_pm | at least 55 deg | 89.7 deg | ff, 70 C | ota_ac, OTA extracted |
-| ota_drawn_gain (signoff/ota.toml) | at least 66 dB | 85.56 dB | ss, 70 C | ota_ac, Magic's extraction as written |
+| ota_drawn_gain (signoff/ota.toml) | at least 66 dB | 86.04 dB | ss, 70 C | ota_ac, Magic's extraction as written |
 | bias_startup | at most 10 us | 0 us | every corner, 0 and 70 C | startup |
 | switch_ron (own row) | at most 500 ohm | 369.5 ohm | ss, 0 C | switch |
-| loop_residual (own row) | at most 800 uV | 237.2 uV | ff, -0.5 FS | dc |
-| model_sndr | at least 70 dB | 68.18 dB | ss, sample 1 of 3 | model; missed, pending |
-| model_sndr_stretch | at least 76 dB | 68.18 dB | ss, sample 1 of 3 | model; stretch, missed |
-| model_agreement | at most 1% FS | 0.053% FS | tt, +0.7 FS | agreement |
+| loop_residual (own row) | at most 800 uV | 262.1 uV | tt, -0.5 FS | dc |
+| ota_gain_aim (own row) | at least 86 dB | 86.04 dB | ss, 70 C | ota_ac, OTA extracted |
+| ota_settling_mismatch (own row) | at most 170 ns | 155.5 ns | ss, 0 C, sample 1 of 6 | settling, OTA extracted |
+| model_sndr | at least 70 dB | 69.94 dB | ff, sample 2 of 3 | model; missed, pending |
+| model_sndr_stretch | at least 76 dB | 69.94 dB | ff, sample 2 of 3 | model; stretch, missed |
+| model_agreement | at most 1% FS | 0.043% FS | tt, +0.7 FS | agreement |
 | decimator_bench, decimator_coverage | 0 failures, at least 64 words | 0 of 100 | | decimator, Icarus |
 | decimator_reset | 0 unknown bits | 0 | | decimator_reset, Icarus |
 | flow_route | 0 violations | 0 | | flow, ORFS on sky130hd |
 | flow_setup | at least 0 ns | 327.04 ns | slow, 5% derate | flow |
 | flow_hold | at least 0 ns | 0.208 ns | fast, 5% derate | flow |
-| thermal_inband (own row, estimate from .noise) | at most 5.0e-9 V^2 | 1.15e-8 V^2 | ff, 70 C | ota_ac; missed, pending |
-| ota_gain_aim (own row) | at least 86 dB | 85.56 dB | ss, 70 C | ota_ac; missed, pending |
-| ota_swing (own row) | at least 1.0 V | 0.83 V | ss, 70 C | ota_swing; missed, pending |
-| ota_swing_low_supply (own row) | at least 1.0 V | 0.77 V | ff, 1.62 V, 70 C | ota_swing; missed, pending |
-| ota_settling_mismatch (own row) | at most 170 ns | 187.0 ns | ss, 0 C, sample 1 of 6 | settling, OTA extracted; missed, pending |
-| output_cm (own row) | at most 15 mV | 44.9 mV | ss, +0.5 FS | dc; missed, pending |
+| thermal_inband (own row, estimate from .noise) | at most 5.0e-9 V^2 | 1.13e-8 V^2 | ff, 70 C | ota_ac; missed, pending |
+| ota_swing (own row) | at least 1.0 V | 0.99 V | ss, 70 C | ota_swing; missed, pending |
+| ota_swing_low_supply (own row) | at least 1.0 V | 0.92 V | ff, 1.62 V, 70 C | ota_swing; missed, pending |
+| output_cm (own row) | at most 15 mV | 53.7 mV | ss, -0.5 FS | dc; missed, pending |
 
-model_sndr reads 71.14 to 72.13 dB at tt, 68.72 to 71.07 dB at ff and 68.18,
-70.89 and 73.51 dB at ss: sample 1 at ss has an OTA that settles late (its
-bias current is 25% low), and at ff the thermal noise estimate holds two
-samples under 70 dB. Four design changes were weighed against it on edited
-copies (design notes, the model's peak SNDR at the fast and slow corners);
-the nearest, capacitors a third larger with a bias that holds the slow
-corner's time constant everywhere, met tt and ff at 299.3 uW and left ss
-sample 1 at 69.53 dB, and is not built. The planted faults are caught: the transmission gate
+model_sndr reads 71.16 to 73.81 dB at tt, 71.26 to 74.01 dB at ss and
+69.94 to 71.57 dB at ff: ff sample 2 misses by 0.06 dB, with the thermal
+noise estimate setting it; the seeded noise of sample 2 puts 1.25 to 1.32
+times the estimate into the band at every corner (doc/budget.py on the same
+run). Before the OTA was widened, ss sample 1 read 68.18 dB; four design
+changes were weighed against the row on edited copies of that OTA (design
+notes, the model's peak SNDR at the fast and slow corners), and the nearest,
+capacitors a third larger with a bias that holds the slow corner's time
+constant everywhere, met tt and ff at 299.3 uW, and is not built. The planted faults are caught: the transmission gate
 with a standard nmos (ota_settling, 188.8 ns), the drawn OTA's cascode gate
 (LVS, signoff/ota.toml) and the decimator's comb delay (decimator_bench). The
 fourth, one Cb unit left off the error network, cannot be counted by signoff
@@ -117,7 +118,7 @@ noise budget of the datasheet from a sign-off run's model folders.
 | Block | Content | MOS |
 |---|---|---|
 | ambef_bias | constant-gm reference, lvt 1:4 pair in weak inversion, res_high_po, start-up | 8 |
-| ambef_ota | recycling folded cascode, lvt input pair at vcm, 1:2 crossed mirrors, SC common-mode feedback; drawn (layout/ambef_ota.py, 6218 um2) | 42 |
+| ambef_ota | recycling folded cascode, lvt input pair at vcm, 1:2 crossed mirrors, SC common-mode feedback; drawn (layout/ambef_ota.py, 7692.5 um2; its bias 5257.5 um2) | 42 |
 | ambef_tgate | nfet_01v8_lvt with pfet_01v8, l = 0.15, four fingers, sized per instance; for nodes at vcm or a summing node | 2 |
 | ambef_tgate_out | nfet_01v8_lvt (l = 0.15) with pfet_01v8_lvt (l = 0.35), for output-side voltages: 24/48 um on the Cf and Cb output plates (at most 369.5 ohm over vcm +- 0.55 V, ss, 0 C) | 2 |
 | ambef_errnet | Cu, Cr, Cb and three Cf a side in 0.749 pF cap_mim_m3_1 units (44 units), DAC switches, output short; Cf and Cb switches 24 um (414 to 431 ohm at vcm, ss, 1.62 V, 0 C), output-side gates 24/48 um, Cb's bottom plates joined in the hold by an 8/8 um gate with weak lvt pins to vcm, Cu and Cr compute switches 8 um, sampling and reset switches 3 um | 118 |
@@ -147,8 +148,8 @@ took a third off a dc run (design notes); the mismatch deck keeps only the
 latter, and runs 14 us longer, with its clocks parked, to ramp its own OTA
 for the swing. Each model run now also runs the transistor modulator for 48 cycles
 (the loop deck, about 1.5 CPU minutes), in the nine model runs and the nine of
-the planted model fault alike. In the CI run above the spec check took 1122 s
-and the faults 517 s (275 s in the run of 34aa050, before the loop deck, on the other machine). `make test` runs the tests,
+the planted model fault alike. In the CI run above the spec check took 808 s
+and the faults 486 s (1122 s and 517 s in the run of 827aca5; the faults 275 s in the run of 34aa050, before the loop deck, on the other machine). `make test` runs the tests,
 the OTA's configuration (on two jobs) and the modulator's (on every core) at
 once, and the modulator's longest runs start first.
 
