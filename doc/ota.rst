@@ -146,5 +146,5 @@ by about 28%. The model's peak SNDR at the fast and slow corners (design
 notes) spends that current on capacitors a third larger: with a resistor
 standing for the switched capacitor at each corner it read 299.3 uW at tt, met
 the model's 70 dB at tt and ff, and left ss sample 1 at 69.53 dB, on the OTA
-before its widening. The capacitor itself would be about 18 pF at the present 3 uA core (21.6 kohm at
-2.56 MHz).
+before its widening. The capacitor itself would be about 18 pF at the present
+3 uA core (21.6 kohm at 2.56 MHz).
