@@ -1127,6 +1127,14 @@ loop's own noise adds to the thermal estimate. The record length is left as
 it is, since four times the samples would make each sweep about four times
 as long; the bench keeps its fixed seeds.
 
+The model's noise seed is the sample's number at every corner, so a sample
+draws the same sequence at tt, ss and ff, scaled by each corner's estimate.
+In the CI run of ba9ed40 the draw of sample 2 put 1.25 to 1.32 times the
+.noise estimate into the band at 0.7 FS at all three corners, and samples 1
+and 3 0.64 to 0.81 times (doc/budget.py on that run's model folders); ff
+sample 2 read 69.94 dB there, the only one of the nine runs under 70 dB. A
+longer record or more samples would narrow that spread; neither was tried.
+
 Wider OTA devices at the same current
 -------------------------------------
 
