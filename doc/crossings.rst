@@ -28,18 +28,17 @@ Results
 -------
 
 All figures are from the schematic (junction areas and estimated wire loads;
-the crossings configuration has no layout keys). The OTA rows (ota_ac,
-ota_swing, settling) and the modulator rows (dc) are from one run of
-``make -j2 crossings CROSSING_BENCHES="ota_ac ota_swing settling dc"`` on
-commit 36d4961. It took 8 min 21 s of wall time and 15.5 CPU minutes, and
-none of its 24 runs failed. The other rows are from older runs and were not
-run again on 36d4961:
+the crossings configuration has no layout keys). The bias, OTA and
+modulator rows (startup, ota_ac, ota_swing, settling, dc) are from one run of
+``make -j4 crossings CROSSING_BENCHES="startup ota_ac ota_swing settling dc"``
+on commit ba9ed40, after the OTA was widened and the bias core drawn at four
+times its area (design notes, wider OTA devices at the same current). It took
+5 min 38 s of wall time and 18.4 CPU minutes, and none of its 30 runs failed.
+The other rows are from older runs and were not run again on ba9ed40:
 
-- The bias startup, comparator, comparator network and clock generator rows
-  are from one run of ``make -j3 crossings`` on commit c2f8397. The bias and
-  the comparator and their benches are unchanged since. The startup bench
-  loads the OTA, whose switches have since been written out as transistors
-  (the same devices). The comparator network's output-side gates, the clock
+- The comparator, comparator network and clock generator rows are from one run
+  of ``make -j3 crossings`` on commit c2f8397. The comparator and its bench
+  are unchanged since. The comparator network's output-side gates, the clock
   generator's feedback-cap phases (fx) and its input-phase inverters have
   changed since, and their own benches ran at tt, ss and ff only.
 - The switch rows are from ``make -j2 crossings CROSSING_BENCHES="switch dc"``
@@ -56,42 +55,42 @@ datasheet, Noise budget).
 Block            Bench     Crossing         Figure                                              Verdict
 ================ ========= ================ =================================================== ==========================================
 bias             startup   every crossing   settle_us 0 (settled within the ramp)               met
-bias             startup   ss_cold          OTA 104.9 uA, bias 7.5 uA                           within plan
-bias             startup   ss_hot           OTA 133.6 uA, bias 8.8 uA                           OTA over plan (100 uA)
-bias             startup   ff_hot_low       OTA 172.1 uA, bias 11.8 uA                          over plan (100 and 10 uA)
-bias             startup   ff_cold_high     OTA 158.1 uA, bias 11.6 uA                          over plan (100 and 10 uA)
-bias             startup   ss_passives_low  OTA 181.0 uA, bias 11.9 uA                          over plan (100 and 10 uA)
-bias             startup   ff_passives_high OTA 98.6 uA, bias 7.5 uA                            within plan
-OTA              ota_ac    ss_cold          gain 86.4 dB, PM 79.3 deg, CM PM 92.0 deg           met
-OTA              ota_ac    ss_hot           gain 85.4 dB, PM 80.7 deg, CM PM 91.7 deg           met (gain aim 86 dB missed)
-OTA              ota_ac    ff_hot_low       gain 84.4 dB, PM 71.3 deg, CM PM 90.9 deg           met (gain aim missed)
-OTA              ota_ac    ff_cold_high     gain 87.5 dB, PM 65.8 deg, CM PM 90.0 deg           met
-OTA              ota_ac    ss_passives_low  gain 85.2 dB, PM 80.5 deg, CM PM 92.0 deg           met (gain aim missed)
-OTA              ota_ac    ff_passives_high gain 85.7 dB, PM 69.7 deg, CM PM 91.4 deg           met (gain aim missed)
-OTA              ota_ac    ss_cold          noise_factor 3.56, thermal_inband_v2 7.62e-9 V^2    over plan (1.2) and own row (5.0e-9)
-OTA              ota_ac    ss_hot           noise_factor 4.11, thermal_inband_v2 1.09e-8 V^2    over plan and own row
-OTA              ota_ac    ff_hot_low       noise_factor 4.14, thermal_inband_v2 1.19e-8 V^2    over plan and own row
-OTA              ota_ac    ff_cold_high     noise_factor 3.75, thermal_inband_v2 8.32e-9 V^2    over plan and own row
-OTA              ota_ac    ss_passives_low  noise_factor 4.43, thermal_inband_v2 1.38e-8 V^2    over plan and own row
-OTA              ota_ac    ff_passives_high noise_factor 3.31, thermal_inband_v2 6.60e-9 V^2    over plan and own row
-OTA              ota_swing ss_cold          swing 1.05 V                                        within own row (1.0 V)
-OTA              ota_swing ss_hot           swing 0.83 V                                        under own row
-OTA              ota_swing ff_hot_low       swing 0.78 V                                        under own row
+bias             startup   ss_cold          OTA 102.5 uA, bias 7.4 uA                           over plan (100 uA)
+bias             startup   ss_hot           OTA 127.6 uA, bias 8.6 uA                           OTA over plan
+bias             startup   ff_hot_low       OTA 170.2 uA, bias 11.6 uA                          over plan (100 and 10 uA)
+bias             startup   ff_cold_high     OTA 155.8 uA, bias 11.4 uA                          over plan (100 and 10 uA)
+bias             startup   ss_passives_low  OTA 175.0 uA, bias 11.6 uA                          over plan (100 and 10 uA)
+bias             startup   ff_passives_high OTA 99.4 uA, bias 7.5 uA                            within plan
+OTA              ota_ac    ss_cold          gain 88.3 dB, PM 71.8 deg, CM PM 93.2 deg           met
+OTA              ota_ac    ss_hot           gain 85.9 dB, PM 74.0 deg, CM PM 91.9 deg           met (gain aim 86 dB missed)
+OTA              ota_ac    ff_hot_low       gain 85.6 dB, PM 65.4 deg, CM PM 91.3 deg           met (gain aim missed)
+OTA              ota_ac    ff_cold_high     gain 89.2 dB, PM 59.4 deg, CM PM 90.4 deg           met
+OTA              ota_ac    ss_passives_low  gain 86.3 dB, PM 72.6 deg, CM PM 92.4 deg           met
+OTA              ota_ac    ff_passives_high gain 87.7 dB, PM 63.6 deg, CM PM 93.1 deg           met
+OTA              ota_ac    ss_cold          noise_factor 3.32, thermal_inband_v2 7.25e-9 V^2    over plan (1.2) and own row (5.0e-9)
+OTA              ota_ac    ss_hot           noise_factor 3.72, thermal_inband_v2 1.01e-8 V^2    over plan and own row
+OTA              ota_ac    ff_hot_low       noise_factor 3.81, thermal_inband_v2 1.17e-8 V^2    over plan and own row
+OTA              ota_ac    ff_cold_high     noise_factor 3.45, thermal_inband_v2 8.32e-9 V^2    over plan and own row
+OTA              ota_ac    ss_passives_low  noise_factor 4.05, thermal_inband_v2 1.31e-8 V^2    over plan and own row
+OTA              ota_ac    ff_passives_high noise_factor 3.09, thermal_inband_v2 6.48e-9 V^2    over plan and own row
+OTA              ota_swing ss_cold          swing 1.12 V                                        within own row (1.0 V)
+OTA              ota_swing ss_hot           swing 0.99 V                                        under own row
+OTA              ota_swing ff_hot_low       swing 0.92 V                                        under own row
 OTA              ota_swing ff_cold_high     swing 1.25 V                                        within own row
-OTA              ota_swing ss_passives_low  swing 0.73 V                                        under own row
-OTA              ota_swing ff_passives_high swing 1.07 V                                        within own row
-OTA              settling  ss_cold          t_settle 162.6 ns (hold 136.3 ns)                   met (170 ns); hold within own row (150 ns)
-OTA              settling  ss_hot           t_settle 138.5 ns (hold 87.8 ns)                    met; hold within own row
-OTA              settling  ff_hot_low       t_settle 81.9 ns (hold 57.9 ns)                     met; hold within own row
-OTA              settling  ff_cold_high     t_settle 66.9 ns (hold 65.2 ns)                     met; hold within own row
-OTA              settling  ss_passives_low  t_settle 90.6 ns (hold 60.9 ns)                     met; hold within own row
-OTA              settling  ff_passives_high t_settle 146.5 ns (hold 133.8 ns)                   met; hold within own row
-OTA              settling  ss_cold          residual_p0p95 1.20e-4, residual_n0p95 1.23e-4      no row
+OTA              ota_swing ss_passives_low  swing 0.91 V                                        under own row
+OTA              ota_swing ff_passives_high swing 1.13 V                                        within own row
+OTA              settling  ss_cold          t_settle 146.4 ns (hold 126.7 ns)                   met (170 ns); hold within own row (150 ns)
+OTA              settling  ss_hot           t_settle 129.4 ns (hold 108.2 ns)                   met; hold within own row
+OTA              settling  ff_hot_low       t_settle 63.0 ns (hold 66.9 ns)                     met; hold within own row
+OTA              settling  ff_cold_high     t_settle 67.3 ns (hold 65.9 ns)                     met; hold within own row
+OTA              settling  ss_passives_low  t_settle 82.0 ns (hold 65.6 ns)                     met; hold within own row
+OTA              settling  ff_passives_high t_settle 108.8 ns (hold 133.4 ns)                   met; hold within own row
+OTA              settling  ss_cold          residual_p0p95 1.78e-5, residual_n0p95 1.84e-5      no row
 OTA              settling  ss_hot           residual_p0p95 0, residual_n0p95 0                  no row
 OTA              settling  ff_hot_low       residual_p0p95 0, residual_n0p95 0                  no row
 OTA              settling  ff_cold_high     residual_p0p95 0, residual_n0p95 0                  no row
 OTA              settling  ss_passives_low  residual_p0p95 0, residual_n0p95 0                  no row
-OTA              settling  ff_passives_high residual_p0p95 1.16e-5, residual_n0p95 1.21e-5      no row
+OTA              settling  ff_passives_high residual_p0p95 0, residual_n0p95 0                  no row
 comparator       cmp       ss_cold          t_decide 1.65 ns                                    met
 comparator       cmp       ss_hot           t_decide 1.55 ns                                    met
 comparator       cmp       ff_hot_low       t_decide 1.10 ns                                    met
@@ -116,18 +115,18 @@ switch           switch    ff_hot_low       output-side gate 166.4 ohm, leak dro
 switch           switch    ff_cold_high     output-side gate 100.2 ohm, leak droop 0.0003 uV    met
 switch           switch    ss_passives_low  output-side gate 282.7 ohm, leak droop 0.76 uV      met
 switch           switch    ff_passives_high output-side gate 169.0 ohm, leak droop 0.42 uV      met
-modulator        dc        ss_cold          error 0.007% FS, loop residual 106.0 uV             met (3% FS, 800 uV)
-modulator        dc        ss_hot           error 0.037% FS, loop residual 49.5 uV              met
-modulator        dc        ff_hot_low       error 0.014% FS, loop residual 97.1 uV              met
-modulator        dc        ff_cold_high     error 0.072% FS, loop residual 274.8 uV             met
-modulator        dc        ss_passives_low  error 0.009% FS, loop residual 80.3 uV              met
-modulator        dc        ff_passives_high error 0.045% FS, loop residual 118.8 uV             met
-modulator        dc        ss_cold          output_cm_mv 32.8 mV                                over own row (15 mV)
-modulator        dc        ss_hot           output_cm_mv 9.2 mV                                 within own row
-modulator        dc        ff_hot_low       output_cm_mv 10.4 mV                                within own row
-modulator        dc        ff_cold_high     output_cm_mv 17.4 mV                                over own row
-modulator        dc        ss_passives_low  output_cm_mv 8.5 mV                                 within own row
-modulator        dc        ff_passives_high output_cm_mv 33.3 mV                                over own row
+modulator        dc        ss_cold          error 0.017% FS, loop residual 132.5 uV             met (3% FS, 800 uV)
+modulator        dc        ss_hot           error 0.001% FS, loop residual 84.1 uV              met
+modulator        dc        ff_hot_low       error 0.047% FS, loop residual 121.3 uV             met
+modulator        dc        ff_cold_high     error 0.085% FS, loop residual 283.4 uV             met
+modulator        dc        ss_passives_low  error 0.019% FS, loop residual 116.7 uV             met
+modulator        dc        ff_passives_high error 0.009% FS, loop residual 123.3 uV             met
+modulator        dc        ss_cold          output_cm_mv 40.3 mV                                over own row (15 mV)
+modulator        dc        ss_hot           output_cm_mv 17.0 mV                                over own row
+modulator        dc        ff_hot_low       output_cm_mv 19.1 mV                                over own row
+modulator        dc        ff_cold_high     output_cm_mv 26.4 mV                                over own row
+modulator        dc        ss_passives_low  output_cm_mv 16.4 mV                                over own row
+modulator        dc        ff_passives_high output_cm_mv 41.7 mV                                over own row
 ================ ========= ================ =================================================== ==========================================
 
 The modulator converts at every crossing (dc at +0.5 FS, limit 3% FS), and
@@ -135,37 +134,39 @@ every row in the configuration is met. The clock bench counts no violation at
 any crossing and its strobe comes 1.9 to 5.9 ns after phi2 rises (run of
 c2f8397).
 
-The compute settles within 170 ns at every crossing, in 66.9 to 162.6 ns, and
-the hold in 57.9 to 136.3 ns, within the project's own row of 150 ns. The
-0.95 V computes leave residuals of 1.20e-4 and 1.23e-4 at ss_cold and
-1.16e-5 and 1.21e-5 at ff_passives_high at the end of the compute; at the
-other crossings the tail there moves less than the read resolves, which
-prints 0. The hold at ss_cold takes 136.3 ns where the run of c2f8397 read
-116.7 ns; the settling bench and the output-side gates have changed since.
+The compute settles within 170 ns at every crossing, in 63.0 to 146.4 ns, and
+the hold in 65.6 to 133.4 ns, within the project's own row of 150 ns. The
+0.95 V computes leave residuals of 1.78e-5 and 1.84e-5 at ss_cold at the end
+of the compute; at the other crossings the tail there moves less than the
+read resolves, which prints 0. Before the widening (run of 36d4961) the
+compute took 66.9 to 162.6 ns and the hold 57.9 to 136.3 ns.
 
-The swing rows read the slow ramp of the swing bench (design notes, Swing
-sweep that solved the modulator at every point), where the run of c2f8397 read
-a dc sweep. Rounded to 10 mV, the six figures are the same as that run's.
+The swing rows read the slow ramp of the swing bench, now integrated with
+gear (design notes, wider OTA devices at the same current); before the
+widening they read 0.73 to 1.25 V.
 
 Three cases miss the project's own rows or the plan, and none is mended here;
 each is listed in ``signoff/pending``:
 
-- The OTA's linear swing is under 1.0 V hot (0.73 to 0.83 V) and its thermal
-  noise estimate is over 5.0e-9 V^2 at every crossing (6.60e-9 to
-  1.38e-8 V^2), with a noise factor of 3.31 to 4.43 against the plan's 1.2.
+- The OTA's linear swing is under 1.0 V hot (0.91 to 0.99 V) and its thermal
+  noise estimate is over 5.0e-9 V^2 at every crossing (6.48e-9 to
+  1.31e-8 V^2), with a noise factor of 3.09 to 4.05 against the plan's 1.2.
   The constant-gm bias raises the OTA current with temperature and low
-  resistors (181 uA at ss_passives_low in the startup rows), and with it the
+  resistors (175 uA at ss_passives_low in the startup rows), and with it the
   saturation voltages of the output devices and the noise of the load
   devices. The swing is least and the noise factor and the thermal estimate
   are largest at ss_passives_low; the noise factor is least at
   ff_passives_high, whose OTA current is the least in the startup rows. These
   are the rows of the four recorded attempts in the design notes (OTA noise:
-  three attempts; OTA noise: fourth attempt).
-- The outputs' common mode at the end of the hold is 32.8 mV off vcm at
-  ss_cold, 17.4 mV at ff_cold_high and 33.3 mV at ff_passives_high, over the
-  project's own row of 15 mV at each of the three crossings at 0 C. At the
-  three crossings at 70 C it is 8.5 to 10.4 mV. The crossings run the dc
-  bench at +0.5 FS only, where that row also takes -0.5 FS.
+  three attempts; OTA noise: fourth attempt), and of the widening. The hold
+  gain is under the project's 86 dB aim at ss_hot and ff_hot_low (85.9 and
+  85.6 dB), crossings that the sign-off corners do not hold.
+- The outputs' common mode at the end of the hold is over the project's own
+  row of 15 mV at every crossing: 40.3 mV at ss_cold, 26.4 mV at
+  ff_cold_high and 41.7 mV at ff_passives_high, and 16.4 to 19.1 mV at the
+  three crossings at 70 C (8.5 to 33.3 mV before the widening). The
+  crossings run the dc bench at +0.5 FS only, where that row also takes
+  -0.5 FS.
 - The comparator network's block bench reads w 2 ns after phi2, before its
   shares have settled at the slow crossings. In the modulator the strobe comes
   4.6 to 5.9 ns after phi2 at the slow crossings (clock bench above). The
@@ -175,7 +176,7 @@ each is listed in ``signoff/pending``:
 The leak droop of the output-side gates at ff_hot_low (199 uV over one idle
 cycle, an estimate from the open gate's current at vcm + 0.55 V) comes from
 the lvt pmos in weak inversion at 1.62 V and 70 C; the loop residual at the
-same crossing is 97 uV rms, and it is left as it is.
+same crossing is 121 uV rms, and it is left as it is.
 
 At the run of c2f8397 the loop residual at ss_cold was 1831 uV rms a cycle and
 the weighted mean 0.56% FS off, as if the path that injects -2 s[n-1] through
@@ -183,5 +184,6 @@ Cb were 0.33% too strong. Two causes were found and mended: the dead zone of
 the output-side gates at 0.9 to 1.1 V, and the outputs' common-mode drift at
 the end of the hold driving a current through those gates into Cb (design
 notes). On 1138ff3 the loop residual at ss_cold was 106 uV and the mean 0.007%
-FS off. The cells have not changed since 1138ff3, and the run on 36d4961
-reads the same error and loop residual as that run at all six crossings.
+FS off. The run on 36d4961 read the same error and loop residual as that
+run at all six crossings; on ba9ed40, with the widened OTA, the loop residual
+at ss_cold is 132 uV and the mean 0.017% FS off.
