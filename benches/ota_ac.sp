@@ -24,16 +24,16 @@ xh vdd 0 sump sumn outp outn vcm ibh hi lo lo hi ambef_ota
 
 * feedback caps of 4 units through a switch at each plate
 xsfhp1 sump cfhpa hi lo vdd 0 load_switch wn=24 wp=1.68
-xcfhp1 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfhp2 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfhp3 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfhp4 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfhp1 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfhp2 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfhp3 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfhp4 cfhpa cfhpb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsfhp2 cfhpb outn hi lo vdd 0 load_switch wn=24 wp=24
 xsfhn1 sumn cfhna hi lo vdd 0 load_switch wn=24 wp=1.68
-xcfhn1 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfhn2 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfhn3 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfhn4 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfhn1 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfhn2 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfhn3 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfhn4 cfhna cfhnb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsfhn2 cfhnb outp hi lo vdd 0 load_switch wn=24 wp=24
 
 * open switches of cu, cb, cf(n-2) and cr on the summing nodes
@@ -51,24 +51,24 @@ xshort outp outn lo hi vdd 0 load_switch wn=8 wp=8
 
 * cb of 8 units on each output, far plate to vcm through its bottom-plate switch
 xsbhp outp cbhp hi lo vdd 0 load_switch wn=24 wp=24
-xcbhp1 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp2 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp3 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp4 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp5 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp6 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp7 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhp8 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhp1 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhp2 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhp3 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhp4 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhp5 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhp6 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhp7 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhp8 cbhp cbhpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsbhpf cbhpf vcm hi lo vdd 0 load_switch wn=24 wp=1.68
 xsbhn outn cbhn hi lo vdd 0 load_switch wn=24 wp=24
-xcbhn1 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn2 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn3 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn4 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn5 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn6 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn7 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbhn8 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbhn1 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhn2 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhn3 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhn4 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhn5 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhn6 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhn7 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbhn8 cbhn cbhnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsbhnf cbhnf vcm hi lo vdd 0 load_switch wn=24 wp=1.68
 * voltage held across cb, for its noise
 bcbd cbd 0 v = v(cbhp) - v(cbhpf) - v(cbhn) + v(cbhnf)
@@ -109,62 +109,62 @@ vnoise scp sumcp dc 0 ac 1
 
 * feedback caps
 xsfcp1 sumcp cfcpa hi lo vdd 0 load_switch wn=24 wp=1.68
-xcfcp1 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfcp2 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfcp3 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfcp4 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfcp1 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfcp2 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfcp3 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfcp4 cfcpa cfcpb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsfcp2 cfcpb con hi lo vdd 0 load_switch wn=24 wp=24
 xsfcn1 scn cfcna hi lo vdd 0 load_switch wn=24 wp=1.68
-xcfcn1 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfcn2 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfcn3 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfcn4 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfcn1 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfcn2 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfcn3 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfcn4 cfcna cfcnb sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsfcn2 cfcnb cop hi lo vdd 0 load_switch wn=24 wp=24
 
 * cu, cb, cf(n-2) and cr joined, far plates switched to vcmc
 xsucp sumcp cucp hi lo vdd 0 load_switch wn=8 wp=1.68
-xcucp cucp cucpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcucp cucp cucpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsucpf cucpf vcmc hi lo vdd 0 load_switch wn=8 wp=1.68
 xsucn scn cucn hi lo vdd 0 load_switch wn=8 wp=1.68
-xcucn cucn cucnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcucn cucn cucnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsucnf cucnf vcmc hi lo vdd 0 load_switch wn=8 wp=1.68
 xsrcp sumcp crcp hi lo vdd 0 load_switch wn=8 wp=1.68
-xcrcp crcp crcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcrcp crcp crcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsrcpf crcpf vcmc hi lo vdd 0 load_switch wn=8 wp=1.68
 xsrcn scn crcn hi lo vdd 0 load_switch wn=8 wp=1.68
-xcrcn crcn crcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcrcn crcn crcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsrcnf crcnf vcmc hi lo vdd 0 load_switch wn=8 wp=1.68
 xsbcp sumcp cbcp hi lo vdd 0 load_switch wn=24 wp=1.68
-xcbcp1 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcp2 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcp3 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcp4 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcp5 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcp6 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcp7 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcp8 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcp1 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcp2 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcp3 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcp4 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcp5 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcp6 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcp7 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcp8 cbcp cbcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsbcpf cbcpf vcmc hi lo vdd 0 load_switch wn=24 wp=1.68
 xsbcn scn cbcn hi lo vdd 0 load_switch wn=24 wp=1.68
-xcbcn1 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcn2 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcn3 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcn4 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcn5 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcn6 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcn7 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcbcn8 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcbcn1 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcn2 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcn3 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcn4 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcn5 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcn6 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcn7 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcbcn8 cbcn cbcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xsbcnf cbcnf vcmc hi lo vdd 0 load_switch wn=24 wp=1.68
 xspcp sumcp cpcp hi lo vdd 0 load_switch wn=24 wp=1.68
-xcpcp1 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcpcp2 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcpcp3 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcpcp4 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcpcp1 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcpcp2 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcpcp3 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcpcp4 cpcp cpcpf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xspcpf cpcpf vcmc hi lo vdd 0 load_switch wn=24 wp=1.68
 xspcn scn cpcn hi lo vdd 0 load_switch wn=24 wp=1.68
-xcpcn1 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcpcn2 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcpcn3 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcpcn4 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcpcn1 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcpcn2 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcpcn3 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcpcn4 cpcn cpcnf sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 xspcnf cpcnf vcmc hi lo vdd 0 load_switch wn=24 wp=1.68
 
 * output short open, wiring and next stage
@@ -192,10 +192,10 @@ btemp tempc 0 v = temper
 
 * one cf of 4 units alone, for its capacitance at this corner
 vcfm cfm 0 dc 0 ac 1
-xcfm1 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfm2 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfm3 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcfm4 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcfm1 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfm2 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfm3 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcfm4 cfm 0 sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 
 * transconductance, outputs held at vcm
 xbg vdd 0 ibg ambef_bias

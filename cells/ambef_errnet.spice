@@ -4,13 +4,13 @@
 + fb0 fb0_b fb1 fb1_b fb2 fb2_b fx0 fx0_b fx1 fx1_b fx2 fx2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b
 + rs0 rs0_b rs1 rs1_b rs2 rs2_b yv0 yv0_b yv1 yv1_b yv2 yv2_b
 
-* capacitor units are cap_mim_m3_1 19.2 x 19.2 um (0.749 pF), top plate (c0) on the summing side
+* capacitor units are cap_mim_m3_1 19.95 x 19.95 um (0.808 pF at tt), top plate (c0) on the summing side
 * because the bottom plate carries the substrate parasitic
 
 * input cap cu, 1 unit, chopped at the input side
 * pmos widths of 1.68 um: with one side at vcm or a summing node the lvt nmos conducts alone at ss, cold
-xcup  cubp cuap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcun  cubn cuan sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcup  cubp cuap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcun  cubn cuan sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 * input side, 16/16 um; it opens after the bottom plate, so its own charge does not reach cu, but its
 * resistance sets how the bottom-plate switch's charge divides between vcm and cu: at 3/3 um (12.5 kohm at
 * vcm + 0.21 V, ss) that division followed the input, which gave a third harmonic of -78.5 dBc on the
@@ -29,8 +29,8 @@ xsubp  cubp vcm  p1e  p1e_b  vdd vss ambef_tgate wn=3 wp=1.68
 xsubn  cubn vcm  p1e  p1e_b  vdd vss ambef_tgate wn=3 wp=1.68
 
 * dac cap cr, 1 unit; its far plate floats until dacp or dacn closes
-xcrp  crbp crap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcrn  crbn cran sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcrp  crbp crap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcrn  crbn cran sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 * reset to vcm on both plates in phi1, 3 um: 12 ns on 0.75 pF
 xsrvp  crap vcm   p1   p1_b   vdd vss ambef_tgate wn=3 wp=1.68
 xsrbp  crbp vcm   p1   p1_b   vdd vss ambef_tgate wn=3 wp=1.68
@@ -45,22 +45,22 @@ xsrsp  crbp sump  p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68
 xsrsn  crbn sumn  p2   p2_b   vdd vss ambef_tgate wn=8 wp=1.68
 
 * history cap cb = 2 cf, 8 units a side; injects into the opposite summing node for -2 s[n-1]
-xcb0p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb1p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb2p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb3p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb4p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb5p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb6p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb7p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb0n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb1n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb2n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb3n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb4n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb5n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb6n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb7n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcb0p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb1p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb2p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb3p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb4p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb5p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb6p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb7p cbbp cbap sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb0n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb1n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb2n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb3n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb4n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb5n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb6n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcb7n cbbn cban sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 * sampling in phi1: the output side takes the lvt pmos, 370 ohm at worst over the swing at ss, 1.62 V, 0 C
 xsbop  cbap outp p1   p1_b   vdd vss ambef_tgate_out wn=24 wp=48
 xsbon  cban outn p1   p1_b   vdd vss ambef_tgate_out wn=24 wp=48
@@ -84,30 +84,30 @@ xsbvn  cban vcm  p2   p2_b   vdd vss ambef_tgate wn=24 wp=1.68
 xsbsn  cbbn sump p2   p2_b   vdd vss ambef_tgate wn=24 wp=1.68
 
 * three rotating feedback caps, 4 units a side: feedback, idle, then inject and reset
-xcf00p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf01p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf02p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf03p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf00n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf01n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf02n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf03n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf10p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf11p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf12p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf13p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf10n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf11n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf12n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf13n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf20p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf21p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf22p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf23p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf20n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf21n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf22n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcf23n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcf00p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf01p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf02p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf03p cfx0p cfy0p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf00n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf01n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf02n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf03n cfx0n cfy0n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf10p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf11p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf12p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf13p cfx1p cfy1p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf10n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf11n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf12n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf13n cfx1n cfy1n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf20p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf21p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf22p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf23p cfx2p cfy2p sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf20n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf21n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf22n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+xcf23n cfx2n cfy2n sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 
 * cf0 switches
 * summing side, output side, injection and far plate carry the compute charge: 24 um (414 ohm at vcm, ss)

@@ -17,7 +17,7 @@ DEVICES = {
 }
 
 # res_high_po: w, l, then its two ends; the body is the substrate, on vss
-RESISTOR = (2, 104, "vr", "vss")
+RESISTOR = (2, 96.5, "vr", "vss")
 
 PORTS = ["vdd", "vss", "ib"]
 
