@@ -32,7 +32,7 @@ Performance
 -----------
 
 Every figure in this table is from one clean-clone run of ``.ci/run`` on commit
-ba9ed40 (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
+12011b6 (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low),
 with the temperature or supply named where a row runs at both ends. Rows
 marked missed are listed in ``signoff/pending`` with their cause. The modulator's
@@ -53,42 +53,42 @@ other block from its schematic.
      - transistors, every corner: weighted mean error at +-0.5 FS DC
      - at most 3% FS
      - 0.087% FS
-     - tt, +0.5 FS
+     - ff, +0.5 FS
      - schematic, OTA and bias extracted
    * - ramp_track
      - transistors, typical: ramp of -0.7 to +0.7 FS, error of the weighted means
      - at most 1% FS
-     - 0.038% FS
+     - 0.040% FS
      - tt
      - schematic, OTA and bias extracted
    * - mismatch_swing
      - transistors, ss, 1.62 V, 0 C, 6 samples: largest held error over its OTA's linear swing at 0.7 FS
      - at most 1
-     - 0.566
-     - ss, sample 6
+     - 0.489
+     - ss, sample 3
      - schematic, OTA and bias extracted
    * - mismatch_mean
      - as mismatch_swing: weighted mean error
      - at most 4% FS
-     - 0.131% FS
-     - ss, sample 4
+     - 0.068% FS
+     - ss, sample 2
      - schematic, OTA and bias extracted
    * - power
      - transistors, typical, 1.8 V: total power with clock buffers and references
      - at most 300 uW
-     - 276.1 uW
+     - 298.5 uW
      - tt
      - schematic, OTA and bias extracted
    * - ota_settling
      - OTA in its error-path load: settling to 0.05% of a 0.95 V step
      - at most 170 ns
-     - 134.4 ns
+     - 137.7 ns
      - ss, 0 C
      - OTA extracted
    * - ota_gain
      - OTA, hold configuration: DC gain
      - at least 66 dB
-     - 86.04 dB
+     - 86.17 dB
      - ss, 70 C
      - OTA extracted
    * - ota_pm
@@ -100,7 +100,7 @@ other block from its schematic.
    * - ota_cm_pm
      - OTA, hold configuration: common-mode loop phase margin
      - at least 55 deg
-     - 89.7 deg
+     - 90.0 deg
      - ff, 70 C
      - OTA extracted
    * - bias_startup
@@ -112,20 +112,20 @@ other block from its schematic.
    * - model_sndr
      - model, 3 samples a corner: peak SNDR in 10 kHz
      - at least 70 dB
-     - 69.94 dB (missed)
+     - 70.09 dB
      - ff, sample 2
      - model
    * - model_sndr_stretch
      - as model_sndr, stretch goal
      - at least 76 dB
-     - 69.94 dB (missed)
+     - 70.09 dB (missed)
      - ff, sample 2
      - model
    * - model_agreement
      - model against transistors at 0.7 and -0.3 FS DC: difference of the weighted means
      - at most 1% FS
-     - 0.043% FS
-     - tt, +0.7 FS
+     - 0.058% FS
+     - tt, -0.3 FS
      - model and schematic
    * - decimator_bench
      - decimator around the model: words that differ from the reference
@@ -166,13 +166,13 @@ other block from its schematic.
    * - thermal_inband
      - own row: in-band thermal noise, estimate from .noise
      - at most 5.0e-9 V^2
-     - 1.13e-8 V^2 (missed)
+     - 1.07e-8 V^2 (missed)
      - ff, 70 C
      - OTA extracted
    * - hold_settling
      - own row: hold settling to 0.05% with the empty Cb joining
      - at most 150 ns
-     - 141.1 ns
+     - 140.4 ns
      - ss, 0 C
      - OTA extracted
    * - switch_ron
@@ -184,38 +184,38 @@ other block from its schematic.
    * - loop_residual
      - own row: transistors, rms residual of the held errors against the loop equation at +-0.5 FS DC
      - at most 800 uV
-     - 262.1 uV
-     - tt, -0.5 FS
+     - 243.9 uV
+     - tt, +0.5 FS
      - schematic, OTA and bias extracted
    * - ota_gain_aim
      - own row: hold DC gain, the loop's leakage budget
      - at least 86 dB
-     - 86.04 dB
+     - 86.17 dB
      - ss, 70 C
      - OTA extracted
    * - ota_swing
      - own row: linear swing (incremental gain of 66 dB or more)
      - at least 1.0 V
-     - 0.99 V (missed)
+     - 0.98 V (missed)
      - ss, 70 C
      - OTA extracted
    * - ota_swing_low_supply
      - own row: as ota_swing, fast devices at 1.62 V, 70 C
      - at least 1.0 V
-     - 0.92 V (missed)
+     - 0.91 V (missed)
      - ff, 70 C
      - OTA extracted
    * - ota_settling_mismatch
      - own row: as ota_settling, with the kit's mismatch, 6 samples, 0 and 70 C
      - at most 170 ns
-     - 155.5 ns
+     - 158.2 ns
      - ss, 0 C, sample 1
      - OTA extracted
    * - output_cm
      - own row: transistors, outputs' common mode off vcm at the end of each hold, +-0.5 FS DC
      - at most 15 mV
-     - 53.7 mV (missed)
-     - ss, -0.5 FS
+     - 52.5 mV (missed)
+     - ss, +0.5 FS
      - schematic, OTA and bias extracted
 
 The model's peak SNDR is the best of a sweep of ten sine amplitudes from 0.1
@@ -375,27 +375,27 @@ simulates each sample's parameters again without thermal noise.
      - Source
    * - OTA in compute, frozen on Cf(n)
      -
-     - 7.72e-9
+     - 7.34e-9
      - .noise
    * - OTA and Cb switches in hold, at gain 2
      -
-     - 2.93e-9
+     - 2.75e-9
      - .noise
    * - Cu and Cr sampling
      -
-     - 0.22e-9
+     - 0.21e-9
      - kT/C
    * - Cf reset
      -
-     - 0.45e-9
+     - 0.42e-9
      - kT/C
    * - thermal in all
      - 4.9e-9
-     - 11.3e-9
+     - 10.7e-9
      - thermal_inband
    * - leakage (the fitted loop, settling, offset)
      - 2.4e-9
-     - -0.22e-9 to 0.51e-9
+     - -0.29e-9 to 0.15e-9
      - model, 3 samples
    * - quantization (ideal loop)
      - 0.2e-9
@@ -403,21 +403,21 @@ simulates each sample's parameters again without thermal noise.
      - model
    * - total
      - 7.5e-9 (70.7 dB)
-     - 8.3e-9 to 14.9e-9 (69.9 to 71.6 dB peak)
+     - 8.0e-9 to 13.6e-9 (70.1 to 72.3 dB peak)
      - model, 3 samples
 
-The model figures are from the CI run of ba9ed40. The thermal estimate is 2.3
+The model figures are from the CI run of 12011b6. The thermal estimate is 2.2
 times the plan's, because the OTA's noise factor against its input pair alone
-is 3.3 to 3.9 (ota_ac) where the plan assumed 1.2. The model draws it as
-seeded samples a cycle, and the draw of sample 2 puts 1.25 to 1.32 times the
-estimate into the band at every corner (14.7e-9 V^2 at ff), against 0.64 to
-0.81 times for samples 1 and 3: the total above is the model as run, and
-sample 2 holds ff at 69.9 dB. A negative leakage is a sample whose loop
+is 3.4 to 3.9 (ota_ac) where the plan assumed 1.2. The model draws it as
+seeded samples a cycle, and the draw of sample 2 puts 1.26 to 1.39 times the
+estimate into the band at every corner (13.4e-9 V^2 at ff), against 0.65 to
+0.76 times for samples 1 and 3: the total above is the model as run, and
+sample 2 sets ff at 70.1 dB. A negative leakage is a sample whose loop
 without thermal noise reads less noise than the ideal loop at that amplitude.
-At ss the total is 5.3e-9 to 9.8e-9 V^2 and the peak 71.3 to 74.0 dB, at tt
-6.8e-9 to 11.0e-9 V^2 and 71.2 to 73.8 dB. The loop fit of each sample's
-transistor modulator reads NTF(1) of +1.7e-4 to +5.2e-4 at every corner and
-sample, and the compute residual at 0.95 V is at most 1.7e-4 (ss), so the
+At ss the total is 4.8e-9 to 9.7e-9 V^2 and the peak 70.5 to 73.4 dB, at tt
+5.8e-9 to 10.4e-9 V^2 and 71.2 to 73.8 dB. The loop fit of each sample's
+transistor modulator reads NTF(1) of -0.6e-4 to +4.8e-4 at every corner and
+sample, and the compute residual at 0.95 V is at most 1.7e-4, so the
 leakage of the loop's coefficients is small beside the thermal noise. Before
 the OTA was widened (CI run of 827aca5), ss sample 1 settled late (compute
 and hold residuals of 4.2e-3 and 5.1e-3 at 0.95 V) and read 68.2 dB.
@@ -426,14 +426,14 @@ What the kit forced
 -------------------
 
 At 70 C the OTA's linear swing, where its hold gain stays at 66 dB or more,
-is 0.99 V differential at ss and 0.92 V with fast devices at 1.62 V
+is 0.98 V differential at ss and 0.91 V with fast devices at 1.62 V
 (ota_swing, same CI run). The held error at a 0.7 FS sine reaches 0.88 V with
 k = 1/4, so k cannot be larger. Every error that the OTA adds to s[n] reaches
 the input divided by k, so its thermal noise counts 16 times, and only
-capacitance and transconductance bring it down: Cf is 3 pF (four 0.75 pF
+capacitance and transconductance bring it down: Cf is 3.2 pF (four 0.81 pF
 cap_mim_m3_1 units), and the OTA, which draws most of the modulator's
-276.1 uW at tt, leaves little of the 300 uW allowed. The OTA's measured noise
-factor of 3.3 to 3.9 against the pair alone (the plan assumed 1.2) is why the thermal estimate is
+298.5 uW at tt, leaves nothing of the 300 uW allowed. The OTA's measured noise
+factor of 3.4 to 3.9 against the pair alone (the plan assumed 1.2) is why the thermal estimate is
 2.3 times the plan's, and there is no power left to buy it back: capacitors
 a third larger, with a third more OTA current to settle them, read 375.9 uW
 at tt, and a bias that holds the slow corner's time constant at every corner
@@ -460,11 +460,12 @@ A cascode bias that puts the mirror outputs 0.30 V under the supply, against
 and took the swing at ss, 70 C from 0.83 to 0.62 V (settling and ota_swing
 folders of the drawn OTA rerun with the one edit, outside CI; design notes,
 slow settling among the slow corner's mismatch samples). What was built
-instead keeps the currents and widens every transistor of the OTA about 1.8
-times, with the bias core at four times its area: the lower densities give
-the outputs room and the larger areas less mismatch, so the compute settling
-with mismatch is within 155.5 ns and the swing at ss, 70 C is 0.99 V, at
-7692.5 um2 of OTA (design notes, wider OTA devices at the same current).
+instead widens every transistor of the OTA about 1.94 times at 1.08 times
+the current, with the bias core at four times its area: the lower densities
+give the outputs room and the larger areas less mismatch, so the compute
+settling with mismatch is within 158.2 ns and the swing at ss, 70 C is
+0.98 V, at 7952.1 um2 of OTA (design notes, wider OTA devices at the same
+current, and error-network units of 0.81 pF).
 
 Model
 -----
@@ -544,7 +545,7 @@ The agreement bench (``python3 -m ambef.blocks agreement``) runs the
 transistor modulator and the model at the same corner and DC input, with the
 same sinc3 weighting after 16 discarded bits, and prints the NTF(1) fitted on
 the held errors of each side (printed, not gated). Figures from the CI run of
-ba9ed40.
+12011b6.
 
 .. list-table::
    :header-rows: 1
@@ -558,36 +559,36 @@ ba9ed40.
      - Loop error, transistors and model
      - NTF(1), transistors and model
    * - tt, +0.7 FS
-     - 0.70091
-     - 0.70048
-     - 0.043% FS
-     - 62
-     - 0.085% and 0.056%
-     - 2.4e-4 and 4.7e-4
+     - 0.70050
+     - 0.70081
+     - 0.030% FS
+     - 29
+     - 0.097% and 0.048%
+     - 1.9e-4 and 2.2e-4
 
    * - tt, -0.3 FS
-     - -0.30034
-     - -0.30004
-     - 0.030% FS
+     - -0.30074
+     - -0.30016
+     - 0.058% FS
      - 3
-     - 0.046% and 0.027%
-     - 1.9e-4 and -0.3e-4
+     - 0.036% and 0.023%
+     - -0.2e-4 and 1.1e-4
 
    * - ss, +0.7 FS
+     - 0.70023
      - 0.70058
-     - 0.70058
-     - 0.00002% FS
+     - 0.035% FS
      - 50
-     - 0.010% and 0.041%
-     - 1.4e-4 and 3.8e-4
+     - 0.005% and 0.041%
+     - 2.1e-4 and 3.9e-4
 
    * - ss, -0.3 FS
-     - -0.30039
+     - -0.30001
      - -0.30011
-     - 0.028% FS
+     - 0.010% FS
      - 3
-     - 0.007% and 0.019%
-     - 0.8e-4 and 0.2e-4
+     - 0.004% and 0.019%
+     - 1.0e-4 and 0.3e-4
 
 The loop error is the sinc3-weighted mean of the held error's departure from
 the ideal recursion, in FS.
@@ -614,7 +615,7 @@ Integration
 
 The core expects the bench's conditions: inputs from no more than 1 kohm per
 side, references and vcm from 100 ohm or less, and clock phases with 1 ns
-edges. The drawn OTA and bias take 7692.5 and 5257.5 um2; the other blocks are
+edges. The drawn OTA and bias take 7952.1 and 4912.6 um2; the other blocks are
 not drawn yet. bit_out drives 20 fF. The 24-bit words of the decimator
 change on the phi1 edge that takes the last bit of each window, and the
 strobe follows one edge later.
@@ -623,7 +624,7 @@ Curves
 ------
 
 The plots are written by ``doc/plots.py`` (``make plots``) from the folders of
-the clean-clone CI run of ba9ed40: the model spectrum and SNDR against
+the clean-clone CI run of 12011b6: the model spectrum and SNDR against
 amplitude from the model bench, the OTA's gain from ota_swing and the settling
 waveform from the settling bench; the layout picture by ``make picture``.
 

@@ -59,26 +59,26 @@ the case is listed in ``signoff/pending``.
      - breaks model_sndr
      - the output short of R3; residual budgeted at 2e-4.
      - the model takes the compute residual against step size from the
-       settling deck (model_sndr, missed and pending: up to 3.8e-3 at ss
-       with mismatch, none resolved at tt and ff).
+       settling deck (model_sndr, met in the CI run of 12011b6: at most
+       1.7e-4 at 0.95 V over the nine runs).
    * - R5
      - Gain and settling errors of one sign were added in quadrature and
        the budget missed 7e-4 before mismatch.
      - risks model_sndr
      - NTF(1) budgeted linearly at 8e-4 with 1.5 sigma of Cb/Cf mismatch;
-       86 dB gain aim; Cf = 3 pF.
+       86 dB gain aim; Cf = 3 pF (now 3.2 pF).
      - ota_ac gain at every corner; the model takes the static curve,
        the residuals and the capacitor draws at each corner and sample
-       (model_sndr, missed and pending).
+       (model_sndr, met).
    * - R6
      - Thermal noise understated (alpha 8 against 8.5; ff not budgeted;
        the Cf charge returning under the chop and hold noise on Cb
        missing).
      - risks model_sndr
-     - each Cf reset in its idle phi1; alpha about 11; Cf = 3 pF;
-       budget closed at ff.
-     - the model's .noise estimate at every corner (thermal_inband and
-       model_sndr, missed and pending).
+     - each Cf reset in its idle phi1; alpha about 11; Cf = 3 pF (now
+       3.2 pF); budget closed at ff.
+     - the model's .noise estimate at every corner (thermal_inband missed
+       and pending; model_sndr met, ff sample 2 by 0.09 dB).
    * - R7
      - Power: a folded cascode slewing large steps needs 4 Id, and the
        total came to 355 to 406 uW.
@@ -107,9 +107,9 @@ the case is listed in ``signoff/pending``.
      - The OTA's noise factor is measured by ota_ac (``noise_factor``)
        and goes into the model's alpha; capacitance, gm and power are
        closed again with it before the model is signed off.
-     - still open: ota_ac measures a noise factor of 3.6 to 4.3, and
-       the model takes the .noise figures as they are; model_sndr misses
-       at ff, listed.
+     - ota_ac measures a noise factor of 3.4 to 3.9 (CI run of 12011b6),
+       and the model takes the .noise figures as they are; model_sndr is
+       met at 0.81 pF units and 298.5 uW (design notes).
    * - S2
      - Hold-phase settling onto the empty Cb (2.9 pC a side at
        ``|s|`` = 0.88 V) is in no budget or bench, and its residual enters
@@ -223,7 +223,8 @@ the case is listed in ``signoff/pending``.
        0.96 V, and compute settling at ss, 0 C took 177.5 ns at 8 uA more
        current; not taken.
      - ``ota_ac`` prints ``noise_factor`` at every corner and temperature
-       end; thermal_inband listed with four attempts.
+       end; thermal_inband listed with its attempts; model_sndr met after
+       the widening and the 0.81 pF units (design notes).
    * - D3
      - Slow OTAs among the slow corner's mismatch samples: compute residuals
        of 4.3e-3 at 0.95 V for sample 1 at ss, and the model's peak SNDR
@@ -236,9 +237,10 @@ the case is listed in ``signoff/pending``.
        at ss, 70 C); the sample's bias current, 25% low, sets most of the
        delay (design notes). Fixed by widening every OTA transistor about
        1.8 times at the same currents and drawing the bias core at four
-       times its area: 155.5 ns at worst, and the model's peak SNDR at ss
-       71.3 to 74.0 dB (CI run of ba9ed40; design notes, wider OTA devices
-       at the same current).
+       times its area (155.5 ns at worst in the CI run of ba9ed40), then
+       1.94 times at 1.08 times the current for 0.81 pF units: 158.2 ns at
+       worst, and the model's peak SNDR at ss 70.5 to 73.4 dB (CI run of
+       12011b6; design notes, wider OTA devices at the same current).
      - ``ota_settling_mismatch`` (own row, settling bench at ss with six
        mismatch samples at 0 and 70 C, at most 170 ns), met.
    * - D4
@@ -248,8 +250,8 @@ the case is listed in ``signoff/pending``.
      - the feedback switches' clock wiring moved off cmref and cmc in the
        layout (55.3 to 27.0 mV at tt, +0.5 FS); the circuit's own share, 2 to
        33 mV on the schematic, remains, and a replica bias was tried and not
-       taken (design notes). The widened OTA reads 24.7 to 53.7 mV (CI run
-       of ba9ed40), against 12.4 to 44.9 mV before.
+       taken (design notes). The widened OTA reads 24.8 to 52.5 mV (CI run
+       of 12011b6), against 12.4 to 44.9 mV before.
      - ``output_cm`` (own row, dc bench, at most 15 mV at +-0.5 FS at every
        corner).
    * - D5

@@ -1111,8 +1111,8 @@ current with a smaller one, plus the filter that its charge pulses need, a
 start-up that works before the clock runs, and an equivalent for the .op,
 .ac and .noise decks, where a switched capacitor carries no current. It
 leaves no power margin (299.3 against 300 uW) and still misses ss sample 1.
-model_sndr stays in the pending list with the CI run's figures and these
-four attempts.
+model_sndr stayed in the pending list with these four attempts until the
+OTA's widening and the 0.81 pF units below met it.
 
 The model's figure also moves with the seed of its thermal noise. Its 2^15
 samples leave 128 bins in the 10 kHz band, so one record's noise estimate
@@ -1132,8 +1132,10 @@ draws the same sequence at tt, ss and ff, scaled by each corner's estimate.
 In the CI run of ba9ed40 the draw of sample 2 put 1.25 to 1.32 times the
 .noise estimate into the band at 0.7 FS at all three corners, and samples 1
 and 3 0.64 to 0.81 times (doc/budget.py on that run's model folders); ff
-sample 2 read 69.94 dB there, the only one of the nine runs under 70 dB. A
-longer record or more samples would narrow that spread; neither was tried.
+sample 2 read 69.94 dB there, the only one of the nine runs under 70 dB. In
+the CI run of 12011b6 (0.81 pF units) the ratios were 1.26 to 1.39 and 0.65
+to 0.76, and ff sample 2 read 70.09 dB. A longer record or more samples
+would narrow that spread; neither was tried.
 
 Wider OTA devices at the same current
 -------------------------------------
@@ -1212,12 +1214,44 @@ raw vid runs smoothly (0.55 uV per 200 ns at ff, 0 C) and no step goes back
 from 1 us after the corner, at 1.8 times as well, so the deck reads from 1 us
 after the corner again.
 
-Second fix, the one built: the OTA at 1.8 times the first sizing (half units
+Second fix, built in ba9ed40: the OTA at 1.8 times the first sizing (half units
 2.25 um, diodes 0.76 um), the swing deck on gear. On the new extraction, run
 as signoff sets them up outside CI: hold gain 86.04 dB at ss, 70 C, swing
 0.99 V at ss, 70 C and 0.92 V at ff, 1.62 V, 70 C, compute settling with
 mismatch at most 155.5 ns at ss, 0 C, hold settling 141.1 ns at ss, 0 C
 (133.7 ns at 1.7 times, against the 150 ns row), power 276.1 uW at tt, and the model's peak SNDR 71.26 to 74.01 dB at
 ss and 69.94 to 71.57 dB at ff. The mirrors and the sinks keep 0.18 and
-0.16 V at ss, 0 C, the mirror diodes' vsg is 1.12 V. The figures of the
-clean-clone CI run are in the README and the datasheet.
+0.16 V at ss, 0 C, the mirror diodes' vsg is 1.12 V. Its clean-clone CI
+run (ba9ed40, 21 min 41 s, 111.6 CPU minutes) read model_sndr of 69.94 dB at
+ff sample 2, the only one of nine runs under 70 dB, power 276.1 uW at tt and
+an output common mode of 24.7 to 53.7 mV.
+
+Error-network units of 0.81 pF
+------------------------------
+
+The widening left ff sample 2 of model_sndr 0.06 dB short, set by the
+thermal estimate, and 23.9 uW of the power row unused. A fifth attempt at
+the row spends that power on capacitance at an unchanged time constant: every
+unit of the error network and of the OTA benches' loads from 19.2 to
+19.95 um a side (0.749 to 0.808 pF at tt, ratios kept), the bias resistor
+from 2/104 to 2/96.5 for about 1.08 times the current, and the OTA's
+transistors about 1.08 times wider again (1.94 times the first sizing), so
+that their densities stay. Widths were picked so that every contact column
+stays on the 5 nm grid (the lesson of the 2.125 um half units above).
+On the new extraction, run as signoff sets them up outside CI: power
+298.5 uW at tt, thermal_inband 6.71e-9 to 1.07e-8 V^2 (1.13e-8 before),
+hold gain 86.17 dB at ss, 70 C, swing 0.98 V at ss, 70 C and 0.91 V at ff,
+1.62 V, 70 C, compute settling with mismatch at most 158.2 ns and hold
+settling 140.4 ns at ss, 0 C, and the model's peak SNDR 71.18 to 73.75 dB at
+tt, 70.55 to 73.37 dB at ss and 70.09 to 72.29 dB at ff. Every run meets
+70 dB, ff sample 2 by 0.09 dB and the power row by 1.5 uW; the seed spread of
+one record (about 0.4 dB, above) is larger than the first margin, so the row
+is met on the bench's fixed seeds, not with room. The plan's unit was
+0.75 pF (listed as errnet_unit). The planted Cb-unit fault is now counted by
+the faults check.
+
+Its clean-clone CI run (12011b6, 21 min 20 s, 107.3 CPU minutes) read the
+same figures (every row above is a sign-off row run there), caught all four
+planted faults (the Cb-unit fault at 34.4 to 36.2 dB), and read an output
+common mode of 24.8 to 52.5 mV and a bias area of 4912.6 um2 (the shorter
+resistor).

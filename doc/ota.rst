@@ -10,11 +10,12 @@ figures of the drawn recycling OTA and of the folded cascode with a sink boost
 that was tried against it (design notes, fourth noise attempt). Unless a run
 is named, figures are from ``ota_ac``, ``ota_swing`` and ``settling`` decks
 on the schematic, run as signoff sets them up. The recycling OTA's figures
-are of its first sizing; the drawn OTA is now about 1.8 times as wide at the
-same currents (design notes, wider OTA devices at the same current), which
-reads a noise factor of 3.34 to 3.90, a hold gain of 86.04 to 89.06 dB and a
-swing of 0.92 V at ff, 1.62 V, 70 C to 1.25 V on its extraction (CI run of
-ba9ed40).
+are of its first sizing; the drawn OTA is now about 1.94 times as wide at
+1.08 times the current, and drives 0.81 pF units rather than 0.75 pF (design
+notes, wider OTA devices at the same current, and error-network units of
+0.81 pF), which reads a noise factor of 3.36 to 3.92, a hold gain of 86.17 to
+89.32 dB and a swing of 0.91 V at ff, 1.62 V, 70 C to 1.25 V on its
+extraction (CI run of 12011b6).
 
 Noise
 -----
