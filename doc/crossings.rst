@@ -31,10 +31,12 @@ All figures are from the schematic (junction areas and estimated wire loads;
 the crossings configuration has no layout keys). The bias, OTA and
 modulator rows (startup, ota_ac, ota_swing, settling, dc) are from one run of
 ``make -j4 crossings CROSSING_BENCHES="startup ota_ac ota_swing settling dc"``
-on commit ba9ed40, after the OTA was widened and the bias core drawn at four
-times its area (design notes, wider OTA devices at the same current). It took
-5 min 38 s of wall time and 18.4 CPU minutes, and none of its 30 runs failed.
-The other rows are from older runs and were not run again on ba9ed40:
+on commit 12011b6, the OTA widened about 1.94 times at 1.08 times the
+current, the bias core at four times its area and the error network in
+0.81 pF units (design notes, wider OTA devices at the same current, and
+error-network units of 0.81 pF). It took 6 min 10 s of wall time and 19.7
+CPU minutes, and none of its 30 runs failed. The other rows are from older
+runs and were not run again on 12011b6:
 
 - The comparator, comparator network and clock generator rows are from one run
   of ``make -j3 crossings`` on commit c2f8397. The comparator and its bench
@@ -55,37 +57,37 @@ datasheet, Noise budget).
 Block            Bench     Crossing         Figure                                              Verdict
 ================ ========= ================ =================================================== ==========================================
 bias             startup   every crossing   settle_us 0 (settled within the ramp)               met
-bias             startup   ss_cold          OTA 102.5 uA, bias 7.4 uA                           over plan (100 uA)
-bias             startup   ss_hot           OTA 127.6 uA, bias 8.6 uA                           OTA over plan
-bias             startup   ff_hot_low       OTA 170.2 uA, bias 11.6 uA                          over plan (100 and 10 uA)
-bias             startup   ff_cold_high     OTA 155.8 uA, bias 11.4 uA                          over plan (100 and 10 uA)
-bias             startup   ss_passives_low  OTA 175.0 uA, bias 11.6 uA                          over plan (100 and 10 uA)
-bias             startup   ff_passives_high OTA 99.4 uA, bias 7.5 uA                            within plan
-OTA              ota_ac    ss_cold          gain 88.3 dB, PM 71.8 deg, CM PM 93.2 deg           met
-OTA              ota_ac    ss_hot           gain 85.9 dB, PM 74.0 deg, CM PM 91.9 deg           met (gain aim 86 dB missed)
-OTA              ota_ac    ff_hot_low       gain 85.6 dB, PM 65.4 deg, CM PM 91.3 deg           met (gain aim missed)
-OTA              ota_ac    ff_cold_high     gain 89.2 dB, PM 59.4 deg, CM PM 90.4 deg           met
-OTA              ota_ac    ss_passives_low  gain 86.3 dB, PM 72.6 deg, CM PM 92.4 deg           met
-OTA              ota_ac    ff_passives_high gain 87.7 dB, PM 63.6 deg, CM PM 93.1 deg           met
-OTA              ota_ac    ss_cold          noise_factor 3.32, thermal_inband_v2 7.25e-9 V^2    over plan (1.2) and own row (5.0e-9)
-OTA              ota_ac    ss_hot           noise_factor 3.72, thermal_inband_v2 1.01e-8 V^2    over plan and own row
-OTA              ota_ac    ff_hot_low       noise_factor 3.81, thermal_inband_v2 1.17e-8 V^2    over plan and own row
-OTA              ota_ac    ff_cold_high     noise_factor 3.45, thermal_inband_v2 8.32e-9 V^2    over plan and own row
-OTA              ota_ac    ss_passives_low  noise_factor 4.05, thermal_inband_v2 1.31e-8 V^2    over plan and own row
-OTA              ota_ac    ff_passives_high noise_factor 3.09, thermal_inband_v2 6.48e-9 V^2    over plan and own row
+bias             startup   ss_cold          OTA 111.2 uA, bias 8.0 uA                           over plan (100 uA)
+bias             startup   ss_hot           OTA 138.2 uA, bias 9.2 uA                           OTA over plan
+bias             startup   ff_hot_low       OTA 185.1 uA, bias 12.6 uA                          over plan (100 and 10 uA)
+bias             startup   ff_cold_high     OTA 169.4 uA, bias 12.3 uA                          over plan (100 and 10 uA)
+bias             startup   ss_passives_low  OTA 189.9 uA, bias 12.5 uA                          over plan (100 and 10 uA)
+bias             startup   ff_passives_high OTA 108.1 uA, bias 8.1 uA                           OTA over plan
+OTA              ota_ac    ss_cold          gain 88.6 dB, PM 72.7 deg, CM PM 93.6 deg           met
+OTA              ota_ac    ss_hot           gain 86.1 dB, PM 75.0 deg, CM PM 92.4 deg           met
+OTA              ota_ac    ff_hot_low       gain 85.7 dB, PM 65.7 deg, CM PM 91.7 deg           met (gain aim 86 dB missed)
+OTA              ota_ac    ff_cold_high     gain 89.4 dB, PM 59.4 deg, CM PM 90.7 deg           met
+OTA              ota_ac    ss_passives_low  gain 86.5 dB, PM 73.5 deg, CM PM 92.9 deg           met
+OTA              ota_ac    ff_passives_high gain 88.0 dB, PM 63.9 deg, CM PM 93.3 deg           met
+OTA              ota_ac    ss_cold          noise_factor 3.37, thermal_inband_v2 7.03e-9 V^2    over plan (1.2) and own row (5.0e-9)
+OTA              ota_ac    ss_hot           noise_factor 3.75, thermal_inband_v2 9.74e-9 V^2    over plan and own row
+OTA              ota_ac    ff_hot_low       noise_factor 3.83, thermal_inband_v2 1.11e-8 V^2    over plan and own row
+OTA              ota_ac    ff_cold_high     noise_factor 3.47, thermal_inband_v2 7.88e-9 V^2    over plan and own row
+OTA              ota_ac    ss_passives_low  noise_factor 4.09, thermal_inband_v2 1.27e-8 V^2    over plan and own row
+OTA              ota_ac    ff_passives_high noise_factor 3.12, thermal_inband_v2 6.17e-9 V^2    over plan and own row
 OTA              ota_swing ss_cold          swing 1.12 V                                        within own row (1.0 V)
-OTA              ota_swing ss_hot           swing 0.99 V                                        under own row
-OTA              ota_swing ff_hot_low       swing 0.92 V                                        under own row
+OTA              ota_swing ss_hot           swing 0.98 V                                        under own row
+OTA              ota_swing ff_hot_low       swing 0.91 V                                        under own row
 OTA              ota_swing ff_cold_high     swing 1.25 V                                        within own row
-OTA              ota_swing ss_passives_low  swing 0.91 V                                        under own row
+OTA              ota_swing ss_passives_low  swing 0.90 V                                        under own row
 OTA              ota_swing ff_passives_high swing 1.13 V                                        within own row
-OTA              settling  ss_cold          t_settle 146.4 ns (hold 126.7 ns)                   met (170 ns); hold within own row (150 ns)
-OTA              settling  ss_hot           t_settle 129.4 ns (hold 108.2 ns)                   met; hold within own row
-OTA              settling  ff_hot_low       t_settle 63.0 ns (hold 66.9 ns)                     met; hold within own row
-OTA              settling  ff_cold_high     t_settle 67.3 ns (hold 65.9 ns)                     met; hold within own row
-OTA              settling  ss_passives_low  t_settle 82.0 ns (hold 65.6 ns)                     met; hold within own row
-OTA              settling  ff_passives_high t_settle 108.8 ns (hold 133.4 ns)                   met; hold within own row
-OTA              settling  ss_cold          residual_p0p95 1.78e-5, residual_n0p95 1.84e-5      no row
+OTA              settling  ss_cold          t_settle 147.2 ns (hold 122.1 ns)                   met (170 ns); hold within own row (150 ns)
+OTA              settling  ss_hot           t_settle 130.2 ns (hold 105.9 ns)                   met; hold within own row
+OTA              settling  ff_hot_low       t_settle 63.8 ns (hold 65.2 ns)                     met; hold within own row
+OTA              settling  ff_cold_high     t_settle 64.4 ns (hold 63.7 ns)                     met; hold within own row
+OTA              settling  ss_passives_low  t_settle 83.6 ns (hold 63.8 ns)                     met; hold within own row
+OTA              settling  ff_passives_high t_settle 105.7 ns (hold 129.3 ns)                   met; hold within own row
+OTA              settling  ss_cold          residual_p0p95 2.38e-5, residual_n0p95 2.34e-5      no row
 OTA              settling  ss_hot           residual_p0p95 0, residual_n0p95 0                  no row
 OTA              settling  ff_hot_low       residual_p0p95 0, residual_n0p95 0                  no row
 OTA              settling  ff_cold_high     residual_p0p95 0, residual_n0p95 0                  no row
@@ -115,18 +117,18 @@ switch           switch    ff_hot_low       output-side gate 166.4 ohm, leak dro
 switch           switch    ff_cold_high     output-side gate 100.2 ohm, leak droop 0.0003 uV    met
 switch           switch    ss_passives_low  output-side gate 282.7 ohm, leak droop 0.76 uV      met
 switch           switch    ff_passives_high output-side gate 169.0 ohm, leak droop 0.42 uV      met
-modulator        dc        ss_cold          error 0.017% FS, loop residual 132.5 uV             met (3% FS, 800 uV)
-modulator        dc        ss_hot           error 0.001% FS, loop residual 84.1 uV              met
-modulator        dc        ff_hot_low       error 0.047% FS, loop residual 121.3 uV             met
-modulator        dc        ff_cold_high     error 0.085% FS, loop residual 283.4 uV             met
-modulator        dc        ss_passives_low  error 0.019% FS, loop residual 116.7 uV             met
-modulator        dc        ff_passives_high error 0.009% FS, loop residual 123.3 uV             met
-modulator        dc        ss_cold          output_cm_mv 40.3 mV                                over own row (15 mV)
-modulator        dc        ss_hot           output_cm_mv 17.0 mV                                over own row
-modulator        dc        ff_hot_low       output_cm_mv 19.1 mV                                over own row
+modulator        dc        ss_cold          error 0.007% FS, loop residual 128.9 uV             met (3% FS, 800 uV)
+modulator        dc        ss_hot           error 0.011% FS, loop residual 82.6 uV              met
+modulator        dc        ff_hot_low       error 0.047% FS, loop residual 127.2 uV             met
+modulator        dc        ff_cold_high     error 0.092% FS, loop residual 285.7 uV             met
+modulator        dc        ss_passives_low  error 0.007% FS, loop residual 106.3 uV             met
+modulator        dc        ff_passives_high error 0.019% FS, loop residual 123.8 uV             met
+modulator        dc        ss_cold          output_cm_mv 39.3 mV                                over own row (15 mV)
+modulator        dc        ss_hot           output_cm_mv 16.9 mV                                over own row
+modulator        dc        ff_hot_low       output_cm_mv 19.4 mV                                over own row
 modulator        dc        ff_cold_high     output_cm_mv 26.4 mV                                over own row
-modulator        dc        ss_passives_low  output_cm_mv 16.4 mV                                over own row
-modulator        dc        ff_passives_high output_cm_mv 41.7 mV                                over own row
+modulator        dc        ss_passives_low  output_cm_mv 15.8 mV                                over own row
+modulator        dc        ff_passives_high output_cm_mv 41.3 mV                                over own row
 ================ ========= ================ =================================================== ==========================================
 
 The modulator converts at every crossing (dc at +0.5 FS, limit 3% FS), and
@@ -134,9 +136,9 @@ every row in the configuration is met. The clock bench counts no violation at
 any crossing and its strobe comes 1.9 to 5.9 ns after phi2 rises (run of
 c2f8397).
 
-The compute settles within 170 ns at every crossing, in 63.0 to 146.4 ns, and
-the hold in 65.6 to 133.4 ns, within the project's own row of 150 ns. The
-0.95 V computes leave residuals of 1.78e-5 and 1.84e-5 at ss_cold at the end
+The compute settles within 170 ns at every crossing, in 63.8 to 147.2 ns, and
+the hold in 63.7 to 129.3 ns, within the project's own row of 150 ns. The
+0.95 V computes leave residuals of 2.38e-5 and 2.34e-5 at ss_cold at the end
 of the compute; at the other crossings the tail there moves less than the
 read resolves, which prints 0. Before the widening (run of 36d4961) the
 compute took 66.9 to 162.6 ns and the hold 57.9 to 136.3 ns.
@@ -148,22 +150,22 @@ widening they read 0.73 to 1.25 V.
 Three cases miss the project's own rows or the plan, and none is mended here;
 each is listed in ``signoff/pending``:
 
-- The OTA's linear swing is under 1.0 V hot (0.91 to 0.99 V) and its thermal
-  noise estimate is over 5.0e-9 V^2 at every crossing (6.48e-9 to
-  1.31e-8 V^2), with a noise factor of 3.09 to 4.05 against the plan's 1.2.
+- The OTA's linear swing is under 1.0 V hot (0.90 to 0.98 V) and its thermal
+  noise estimate is over 5.0e-9 V^2 at every crossing (6.17e-9 to
+  1.27e-8 V^2), with a noise factor of 3.12 to 4.09 against the plan's 1.2.
   The constant-gm bias raises the OTA current with temperature and low
-  resistors (175 uA at ss_passives_low in the startup rows), and with it the
+  resistors (190 uA at ss_passives_low in the startup rows), and with it the
   saturation voltages of the output devices and the noise of the load
   devices. The swing is least and the noise factor and the thermal estimate
   are largest at ss_passives_low; the noise factor is least at
-  ff_passives_high, whose OTA current is the least in the startup rows. These
-  are the rows of the four recorded attempts in the design notes (OTA noise:
-  three attempts; OTA noise: fourth attempt), and of the widening. The hold
-  gain is under the project's 86 dB aim at ss_hot and ff_hot_low (85.9 and
-  85.6 dB), crossings that the sign-off corners do not hold.
+  ff_passives_high, whose OTA current is the least in the startup rows.
+  These are the rows of the recorded attempts in the design notes
+  (OTA noise: three attempts; OTA noise: fourth attempt; wider OTA devices at
+  the same current). The hold gain is under the project's 86 dB aim at
+  ff_hot_low (85.7 dB), a crossing that the sign-off corners do not hold.
 - The outputs' common mode at the end of the hold is over the project's own
-  row of 15 mV at every crossing: 40.3 mV at ss_cold, 26.4 mV at
-  ff_cold_high and 41.7 mV at ff_passives_high, and 16.4 to 19.1 mV at the
+  row of 15 mV at every crossing: 39.3 mV at ss_cold, 26.4 mV at
+  ff_cold_high and 41.3 mV at ff_passives_high, and 15.8 to 19.4 mV at the
   three crossings at 70 C (8.5 to 33.3 mV before the widening). The
   crossings run the dc bench at +0.5 FS only, where that row also takes
   -0.5 FS.
@@ -176,7 +178,7 @@ each is listed in ``signoff/pending``:
 The leak droop of the output-side gates at ff_hot_low (199 uV over one idle
 cycle, an estimate from the open gate's current at vcm + 0.55 V) comes from
 the lvt pmos in weak inversion at 1.62 V and 70 C; the loop residual at the
-same crossing is 121 uV rms, and it is left as it is.
+same crossing is 127 uV rms, and it is left as it is.
 
 At the run of c2f8397 the loop residual at ss_cold was 1831 uV rms a cycle and
 the weighted mean 0.56% FS off, as if the path that injects -2 s[n-1] through
@@ -185,5 +187,5 @@ the output-side gates at 0.9 to 1.1 V, and the outputs' common-mode drift at
 the end of the hold driving a current through those gates into Cb (design
 notes). On 1138ff3 the loop residual at ss_cold was 106 uV and the mean 0.007%
 FS off. The run on 36d4961 read the same error and loop residual as that
-run at all six crossings; on ba9ed40, with the widened OTA, the loop residual
-at ss_cold is 132 uV and the mean 0.017% FS off.
+run at all six crossings; on 12011b6, with the widened OTA and 0.81 pF
+units, the loop residual at ss_cold is 129 uV and the mean 0.007% FS off.
