@@ -1,8 +1,8 @@
 .subckt ambef_bias vdd vss ib
 
 * constant-gm core, lvt 1:4 in weak inversion to track the ota input pair
-* 20/2 and 4 x 20/2 for weak inversion at about 3 uA; four times the area of 10/1 halves the core's
-* mismatch, for the slowest of the slow corner's mismatch samples (design notes)
+* 20/2 and 4 x 20/2 for weak inversion at about 3 uA; four times the area of 10/1 halves the
+* core's mismatch, for the slowest of the slow corner's mismatch samples (design notes)
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 xmn2 vbp vbn vr vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=4 ad=17.4 as=17.4 pd=123.4 ps=123.4
 * about 16 kohm sets about 3.2 uA a branch at tt, enough gm for compute settling at ss, 0 C

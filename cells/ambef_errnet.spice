@@ -4,7 +4,8 @@
 + fb0 fb0_b fb1 fb1_b fb2 fb2_b fx0 fx0_b fx1 fx1_b fx2 fx2_b inj0 inj0_b inj1 inj1_b inj2 inj2_b
 + rs0 rs0_b rs1 rs1_b rs2 rs2_b yv0 yv0_b yv1 yv1_b yv2 yv2_b
 
-* capacitor units are cap_mim_m3_1 19.95 x 19.95 um (0.808 pF at tt), top plate (c0) on the summing side
+* capacitor units are cap_mim_m3_1 19.95 x 19.95 um (0.808 pF at tt), top plate (c0) on the
+* summing side
 * because the bottom plate carries the substrate parasitic
 
 * input cap cu, 1 unit, chopped at the input side
