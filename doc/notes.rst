@@ -1197,7 +1197,8 @@ First fix: the OTA drawn at 1.7 times (the half units at 2.12 um rather than
 5 nm grid and DRC found mcon sizes and spaces out of rule), and the bias core
 at four times the area. DRC, LVS and signoff/ota.toml passed, and the planted
 layout fault is the same slip on the new table. Its clean-clone CI run
-(1357d46, 27 min 56 s) met ota_settling_mismatch (160.8 ns at most), but read
+(1357d46, 27 min 56 s) met ota_settling_mismatch (160.8 ns at most), and so
+failed on that row's entry in the pending list, which was then removed; it read
 a hold gain of 85.98 dB at ss, 70 C, 0.02 dB under the 86 dB aim, a swing of
 0.97 V at ss, 70 C, model_sndr of 69.83 to 73.66 dB (ff sample 2 under 70)
 and an output common mode of 24.2 to 53.9 mV (44.9 mV at most before). The

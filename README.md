@@ -39,12 +39,15 @@ minutes at a load of 8.18 mid-run; the longest mismatch sample took 12.7
 minutes against the bench's 30 in the run of 827aca5. Earlier runs on another
 machine of this kind took 32 to 40 minutes and 205 to 252 CPU minutes (commits
 c79cbb0, 14c2282 and 34aa050, the model without its loop run); machines of this
-kind differ about threefold in speed. `signoff run signoff/ambef.toml` ended
-SIGNOFF OPEN and `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator
-benches and every OTA row simulate the drawn OTA and bias from their extraction
-(fingers joined, see the design notes), and every other block as its schematic;
-the command labels a row "on the schematic" when any block of its run is a
-schematic.
+kind differ about threefold in speed. The last clean-clone run, on e1c7719
+(comments and documents changed since 12011b6, no circuit or bench), read the
+same figures in 22 min 43 s and 118.0 CPU minutes, with a load average of 3.02
+at the start (the tests, run just before it outside CI), 8.12 ten minutes in
+and 1.27 at the end. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
+`signoff run signoff/ota.toml` SIGNOFF PASS. The modulator benches and every
+OTA row simulate the drawn OTA and bias from their extraction (fingers joined,
+see the design notes), and every other block as its schematic; the command
+labels a row "on the schematic" when any block of its run is a schematic.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
