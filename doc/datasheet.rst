@@ -296,8 +296,9 @@ Ports
        the block
    * - bit_out
      - output
-     - v[n], 1 for +FS; changes after phi1 rises; 20 fF of load in the
-       benches
+     - v[n], 1 for +FS; follows the comparator's latch as soon as phi1
+       rises, so a receiver times it from 0 ns after phi1; 20 fF of load in
+       the benches
 
 The decimator's ports (phi1, rst_n, bit_in, word[23:0], word_valid) are
 given in the decimator's own document (doc/decimator.rst).

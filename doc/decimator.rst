@@ -90,7 +90,8 @@ late paths and recovery and removal checks on, and takes the worst slack of
 the two. The route violations are those of the detailed router's report. The
 flow's own ``make lvs`` is not run, because it fails as installed.
 
-The SDC gives bit_in 1 to 40 ns of input delay after phi1 rises, the outputs
+The SDC gives bit_in 0 to 40 ns of input delay after phi1 rises (bit_out
+follows the comparator's latch as soon as phi1 rises), the outputs
 0 to 40 ns of output delay, 1 ns of setup uncertainty and 20 fF of load.
 rst_n is a false path, because it is synchronised inside.
 

@@ -18,7 +18,8 @@ current with a sink boost, was reviewed before it was built, with short
 ngspice runs of a test OTA sized to the plan (behavioural bias, common-mode
 feedback, boost and switches, no mismatch). That review gave six cases (E1 to
 E6), and a run of the fourth noise attempt (design notes) confirmed E1 and
-E2, so the folded cascode was not taken. The table keeps each case, its fix and
+E2, so the folded cascode was not taken. A reading of the built circuit gave one
+more (F1). The table keeps each case, its fix and
 what now covers it. "Pending" means that the part or run is not built yet and
 the case is listed in ``signoff/pending``.
 
@@ -317,16 +318,16 @@ the case is listed in ``signoff/pending``.
        analysis.
      - thermal_inband listed.
    * - E4
-     - Phase margin of the hold configuration with Cb detached (feedback
-       factor about 0.9, about 0.7 pF a side), a state the OTA passes through
-       in the gaps: 28.5 to 30.2 deg on the reviewed folded cascode. On the
-       drawn recycling OTA the hold fixture of ``ota_ac`` without Cb's
-       capacitors (schematic, run outside the repository) reads 25.0 deg at
-       tt, 0 C, 37.8 deg at ss, 0 C, 41.6 deg at ss, 70 C and 25.4 deg at
-       ff, 70 C, crossing at 47 to 91 MHz.
+     - Phase margin of the hold configuration with Cb detached, a state of
+       the gaps. Cb's output-side switches and the comparator network's
+       sampling switches (insp, insn) all join with p1, so in the gap after
+       phi2 Cf(n) alone is in feedback, with about 0.1 pF of wiring and off
+       switches on each output. The widened OTA fails 55 deg in that state at
+       every corner, with a margin near zero at ss, 0 C.
      - major
-     - not made; the comparator network samples the output in that state.
-     - listed (``ota_pm_light_load``); no row yet.
+     - not made; the outputs stay within a few mV until Cb joins, and the
+       settled hold with Cb and the comparator network keeps its 55 deg.
+     - listed (``ota_pm_light_load``); no bench yet.
    * - E5
      - A boost that gives the falling side the pair's current lowers the
        common mode (38 mV, and 147 mV at twice the boost, with the falling
@@ -342,3 +343,10 @@ the case is listed in ``signoff/pending``.
      - none needed, since no sizing used that figure.
      - the settling bench's hold case at 0.88 V (``t_hold_settle_ns``,
        ``hold_residual``).
+   * - F1
+     - The SDC gave bit_in 1 ns earliest arrival; bit_out follows phi1 by
+       0.31 ns at ff (run outside the repository). E4's figures were of the
+       first sizing with the comparator network's load.
+     - minor
+     - arrival 0 ns; E4 restated.
+     - flow_hold; ``ota_pm_light_load``.

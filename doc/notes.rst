@@ -1256,3 +1256,57 @@ same figures (every row above is a sign-off row run there), caught all four
 planted faults (the Cb-unit fault at 34.4 to 36.2 dB), and read an output
 common mode of 24.8 to 52.5 mV and a bias area of 4912.6 um2 (the shorter
 resistor).
+
+The decimator's earliest bit_in
+-------------------------------
+
+The decimator's SDC gave bit_in an earliest arrival of 1 ns after phi1,
+taken as "a few ns" and never measured on the modulator. In the transistor
+modulator bit_out follows d through the clock generator's output latch, which
+opens two inverters after the phi1 pin. A run outside the repository (the
+datasheet's source and load conditions, DC inputs of +0.5 and -0.5 FS, 0.1 ns
+steps) read 0.31 to 0.37 ns from phi1 to bit_out at ff, 1.98 V, 70 C, 0.43 to
+0.53 ns at tt and 0.62 to 0.92 ns at ss, 1.62 V, 0 C: under 1 ns at every
+corner. The flow's hold repair and flow_hold were thus computed against an
+arrival that does not happen. The routed decimator was not harmed, but in
+another floorplan or behind a deeper clock tree the check could pass while
+the new bit is taken at the edge that should take the old one. The clock
+generator's bench measures the strobe and DAC delays after phi2 and no delay
+of bit_out after phi1, so no bench of the project saw it.
+
+Fix: the earliest arrival of bit_in is 0 ns, since bit_out cannot change
+before phi1 rises at the pin. With it, ``signoff sim signoff/ambef.toml flow``
+(ORFS with this SDC) found no hold violation under the repair's 0.2 ns margin,
+so the routed design is unchanged, and the timing of the routed design with
+its parasitics and the 5% derate reads 0.1459 ns of hold slack at the fast
+corner, now on the path from bit_in to integrator1[2] (0.31 ns of clock
+latency, 0.43 ns of data path), in place of the synchroniser's removal check
+(0.2077 ns). The slow corner reads 0.4316 ns, and setup 327.04 ns.
+
+The gap after phi2 with Cf(n) alone in feedback
+-----------------------------------------------
+
+The light-load phase margin of the plan's review (design review E4) was first
+read on ``ota_ac``'s hold fixture with Cb's capacitors taken off and the
+comparator network's 0.6 pF and 0.4 pF of wiring kept on each output, on the
+OTA's first sizing: 25.0 to 41.6 deg. The circuit has no such state. Cb's
+output-side switches take p1, and the comparator network's sampling switches
+take insp and insn, which the clock generator forms from p1 (insp is p1 and
+not chop). In the gap after phi2 both are off the outputs, and Cf(n) alone is
+in feedback through its summing-side and output-side switches, with about
+0.1 pF of wiring and the off switches on each output.
+
+A loop-gain run outside the repository on the drawn, widened OTA (extraction
+with its own bias, loop broken at the OTA's gates with voltage and current
+injection) read 2.8 deg at ss, 1.62 V, 0 C (unity gain at 76 MHz), 9.7 deg at
+ss, 70 C and at most 13.5 deg at any corner; 0.6 deg at ss with low
+resistors and capacitors, and 1.4 to 10.2 deg with the kit's mismatch at ss.
+With 0.6 pF added on each output it read 14.9 deg at ss, 0 C, and with 0.9 pF
+19.7 deg, so the missing load and the widening both make the difference. In
+the modulator's transients the state lasts about 6 ns a cycle, the outputs
+stay within a few mV until Cb joins, and the held errors and the means are
+unaffected, which is why no conversion row fails.
+
+Fix: the pending row and E4 say what the state is and that the widened OTA
+fails 55 deg in it at every corner. No circuit was changed and no bench of
+the state is built; the row stays listed.
