@@ -32,12 +32,14 @@ Performance
 -----------
 
 Every figure in this table is from one clean-clone run of ``.ci/run`` on commit
-12011b6 (``signoff run signoff/ambef.toml``, SIGNOFF OPEN). Corners are tt (1.8 V,
-27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, low),
-with the temperature or supply named where a row runs at both ends. Rows
-marked missed are listed in ``signoff/pending`` with their cause. The modulator's
-transistor runs simulate the drawn OTA and bias from their extraction and every
-other block from its schematic.
+b35c735 (``signoff run signoff/ambef.toml``, SIGNOFF OPEN); the run of 12011b6,
+named below for the model, noise and curves, read the same figures but flow_hold
+(0.208 ns, before the SDC's earliest arrival of bit_in went to 0 ns). Corners
+are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff
+(1.98 V, 70 C, low), with the temperature or supply named where a row runs at
+both ends. Rows marked missed are listed in ``signoff/pending`` with their
+cause. The modulator's transistor runs simulate the drawn OTA and bias from
+their extraction and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +162,7 @@ other block from its schematic.
    * - flow_hold
      - routed decimator: worst hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.208 ns
+     - 0.146 ns
      - fast
      - routed
    * - thermal_inband
@@ -605,11 +607,11 @@ flow are described in doc/decimator.rst.
 
 .. image:: decimator_step.png
 
-In the same CI run the decimator bench compared 100 words with no failure,
-the reset test found no unknown output bit, and the routed decimator had no
-routing violation, 327.04 ns of setup slack (slow corner) and 0.208 ns of
-hold slack (fast corner, a removal check from the synchroniser), each with
-a 5% derate.
+In the CI run of b35c735 the decimator bench compared 100 words with no
+failure, the reset test found no unknown output bit, and the routed decimator
+had no routing violation, 327.04 ns of setup slack (slow corner) and 0.146 ns
+of hold slack (fast corner, from bit_in to the first integrator with bit_in
+taken at phi1 itself), each with a 5% derate.
 
 Integration
 -----------

@@ -118,15 +118,17 @@ Results
      - 327.04 ns (slow), 343.32 ns (fast)
      - routed design, 5% derate
    * - hold_slack_ns
-     - 0.4316 ns (slow), 0.2077 ns (fast)
-     - routed design, 5% derate, a removal check from the synchroniser
+     - 0.4316 ns (slow), 0.1459 ns (fast)
+     - routed design, 5% derate; slow: a removal check from the synchroniser;
+       fast: bit_in to integrator1[2] (0.31 ns of clock latency, 0.43 ns of
+       data path)
 
-The figures are those of the clean-clone CI run of c79cbb0, and equal those
-of two earlier runs through ``signoff sim``. The routed design has 1445 cells,
-178 of them flip-flops, with fill and taps. In those two runs the flow took
-275 and 294 s of wall time and 425 and 464 s of CPU time, and the two timing
-runs a few seconds more. Pin access takes about a minute of it in global
-routing and again in detailed routing.
+The figures are those of the clean-clone CI run of b35c735, in which the flow
+took 119 s of wall time and 167 s of CPU time, and the two timing runs a few
+seconds more. The repair found no hold violation under its 0.2 ns margin,
+after clock tree synthesis and after global routing. The routed design has
+1445 cells, 178 of them flip-flops and 378 taps, besides 2463 fill cells. Pin
+access took 26 s of it in global routing and 25 s in detailed routing.
 
 With the first comb's delay register loaded on every bit (the planted fault
 tests/faults/sinc3_comb_delay.patch), the decimator bench gives 100 failures

@@ -1281,7 +1281,8 @@ so the routed design is unchanged, and the timing of the routed design with
 its parasitics and the 5% derate reads 0.1459 ns of hold slack at the fast
 corner, now on the path from bit_in to integrator1[2] (0.31 ns of clock
 latency, 0.43 ns of data path), in place of the synchroniser's removal check
-(0.2077 ns). The slow corner reads 0.4316 ns, and setup 327.04 ns.
+(0.2077 ns). The slow corner reads 0.4316 ns, and setup 327.04 ns. The clean-clone
+CI run of b35c735 read the same.
 
 The gap after phi2 with Cf(n) alone in feedback
 -----------------------------------------------

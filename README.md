@@ -27,11 +27,14 @@ the rows in `signoff/pending` are not met yet. The datasheet
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on commit 12011b6
+Every figure below is from one clean-clone run of `.ci/run` on commit b35c735
 with the lock beside it and HOME unset, on this 8-core machine, with nothing
-else running: 21 min 20 s of wall time and 107.3 CPU minutes (real, and user
-plus sys time from `time`), with a load average of 3.13 at the start (the
-tests, run just before it outside CI), 8.37 ten minutes in and 1.23 at the end.
+else running: 21 min 17 s of wall time and 104.0 CPU minutes (real, and user
+plus sys time from `time`), with a load average of 3.19 at the start (the
+tests, run just before it outside CI), 8.24 ten minutes in and 1.17 at the end.
+The runs of 12011b6 (21 min 20 s, 107.3 CPU minutes) and e1c7719 (22 min 43 s,
+118.0 CPU minutes) read the same figures but flow_hold, which was 0.208 ns
+before the SDC's earliest arrival of bit_in went from 1 to 0 ns.
 On the same machine the run of ba9ed40 (the OTA widened, 0.75 pF units) took 21
 min 41 s and 111.6 CPU minutes, that of 1357d46 27 min 56 s and 152.0 CPU
 minutes, and that of 827aca5, before the widening, 27 min 27 s and 156.5 CPU
@@ -39,11 +42,7 @@ minutes at a load of 8.18 mid-run; the longest mismatch sample took 12.7
 minutes against the bench's 30 in the run of 827aca5. Earlier runs on another
 machine of this kind took 32 to 40 minutes and 205 to 252 CPU minutes (commits
 c79cbb0, 14c2282 and 34aa050, the model without its loop run); machines of this
-kind differ about threefold in speed. The last clean-clone run, on e1c7719
-(comments and documents changed since 12011b6, no circuit or bench), read the
-same figures in 22 min 43 s and 118.0 CPU minutes, with a load average of 3.02
-at the start (the tests, run just before it outside CI), 8.12 ten minutes in
-and 1.27 at the end. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
+kind differ about threefold in speed. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
 `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator benches and every
 OTA row simulate the drawn OTA and bias from their extraction (fingers joined,
 see the design notes), and every other block as its schematic; the command
@@ -74,7 +73,7 @@ labels a row "on the schematic" when any block of its run is a schematic.
 | decimator_reset | 0 unknown bits | 0 | | decimator_reset, Icarus |
 | flow_route | 0 violations | 0 | | flow, ORFS on sky130hd |
 | flow_setup | at least 0 ns | 327.04 ns | slow, 5% derate | flow |
-| flow_hold | at least 0 ns | 0.208 ns | fast, 5% derate | flow |
+| flow_hold | at least 0 ns | 0.146 ns | fast, 5% derate, bit_in to the first integrator | flow |
 | thermal_inband (own row, estimate from .noise) | at most 5.0e-9 V^2 | 1.07e-8 V^2 | ff, 70 C | ota_ac; missed, pending |
 | ota_swing (own row) | at least 1.0 V | 0.98 V | ss, 70 C | ota_swing; missed, pending |
 | ota_swing_low_supply (own row) | at least 1.0 V | 0.91 V | ff, 1.62 V, 70 C | ota_swing; missed, pending |
@@ -84,7 +83,7 @@ model_sndr reads 71.18 to 73.75 dB at tt, 70.55 to 73.37 dB at ss and
 70.09 to 72.29 dB at ff, so every run meets 70 dB, ff sample 2 by 0.09 dB;
 the model's thermal noise is a seeded draw, and sample 2's puts 1.26 to 1.39
 times the .noise estimate into the band at every corner (doc/budget.py on the
-same run), so that margin is smaller than the spread of one record (design
+run of 12011b6, whose model figures are the same), so that margin is smaller than the spread of one record (design
 notes, the model's peak SNDR at the fast and slow corners, and error-network
 units of 0.81 pF). The power row is met by 1.5 uW. All four planted faults
 are caught: the transmission gate with a standard nmos (ota_settling,
@@ -150,8 +149,8 @@ took a third off a dc run (design notes); the mismatch deck keeps only the
 latter, and runs 14 us longer, with its clocks parked, to ramp its own OTA
 for the swing. Each model run now also runs the transistor modulator for 48 cycles
 (the loop deck, about 1.5 CPU minutes), in the nine model runs and the nine of
-the planted model fault alike. In the CI run above the spec check took 768 s
-and the faults 506 s (1122 s and 517 s in the run of 827aca5; the faults 275 s in the run of 34aa050, before the loop deck, on the other machine). `make test` runs the tests,
+the planted model fault alike. In the CI run above the spec check took 723 s
+and the faults 548 s (768 s and 506 s in the run of 12011b6, 1122 s and 517 s in the run of 827aca5; the faults 275 s in the run of 34aa050, before the loop deck, on the other machine). `make test` runs the tests,
 the OTA's configuration (on two jobs) and the modulator's (on every core) at
 once, and the modulator's longest runs start first.
 
