@@ -1260,17 +1260,18 @@ resistor).
 The decimator's earliest bit_in
 -------------------------------
 
-The decimator's SDC gave bit_in an earliest arrival of 1 ns after phi1,
-taken as "a few ns" and never measured on the modulator. In the transistor
-modulator bit_out follows d through the clock generator's output latch, which
-opens two inverters after the phi1 pin. A run outside the repository (the
-datasheet's source and load conditions, DC inputs of +0.5 and -0.5 FS, 0.1 ns
-steps) read 0.31 to 0.37 ns from phi1 to bit_out at ff, 1.98 V, 70 C, 0.43 to
-0.53 ns at tt and 0.62 to 0.92 ns at ss, 1.62 V, 0 C: under 1 ns at every
-corner. The flow's hold repair and flow_hold were thus computed against an
-arrival that does not happen. The routed decimator was not harmed, but in
-another floorplan or behind a deeper clock tree the check could pass while
-the new bit is taken at the edge that should take the old one. The clock
+The decimator's SDC gave bit_in an earliest arrival of 1 ns after phi1, taken
+as "a few ns" and never measured on the modulator. In the transistor modulator
+bit_out follows d through the clock generator's output latch, which opens two
+inverters after the phi1 pin. A run outside the repository (the datasheet's
+source and load conditions, DC inputs of +0.5 and -0.5 FS, 0.1 ns steps) read
+0.31 to 0.37 ns from phi1 to bit_out at ff, 1.98 V, 70 C, 0.43 to 0.53 ns at
+tt and 0.62 to 0.92 ns at ss, 1.62 V, 0 C: under 1 ns at every corner. The
+clock generator, which sets this delay, is simulated from its schematic, since
+it is not drawn. The flow's hold repair and flow_hold were thus computed
+against an arrival that does not happen. The routed decimator was not harmed,
+but in another floorplan or behind a deeper clock tree the check could pass
+while the new bit is taken at the edge that should take the old one. The clock
 generator's bench measures the strobe and DAC delays after phi2 and no delay
 of bit_out after phi1, so no bench of the project saw it.
 
@@ -1281,8 +1282,8 @@ so the routed design is unchanged, and the timing of the routed design with
 its parasitics and the 5% derate reads 0.1459 ns of hold slack at the fast
 corner, now on the path from bit_in to integrator1[2] (0.31 ns of clock
 latency, 0.43 ns of data path), in place of the synchroniser's removal check
-(0.2077 ns). The slow corner reads 0.4316 ns, and setup 327.04 ns. The clean-clone
-CI run of b35c735 read the same.
+(0.2077 ns). The slow corner reads 0.4316 ns, and setup 327.04 ns. The
+clean-clone CI run of b35c735 read the same.
 
 The gap after phi2 with Cf(n) alone in feedback
 -----------------------------------------------
@@ -1290,12 +1291,12 @@ The gap after phi2 with Cf(n) alone in feedback
 The light-load phase margin of the plan's review (design review E4) was first
 read on ``ota_ac``'s hold fixture with Cb's capacitors taken off and the
 comparator network's 0.6 pF and 0.4 pF of wiring kept on each output, on the
-OTA's first sizing: 25.0 to 41.6 deg. The circuit has no such state. Cb's
-output-side switches take p1, and the comparator network's sampling switches
-take insp and insn, which the clock generator forms from p1 (insp is p1 and
-not chop). In the gap after phi2 both are off the outputs, and Cf(n) alone is
-in feedback through its summing-side and output-side switches, with about
-0.1 pF of wiring and the off switches on each output.
+schematic of the OTA's first sizing: 25.0 to 41.6 deg. The circuit has no such
+state. Cb's output-side switches take p1, and the comparator network's
+sampling switches take insp and insn, which the clock generator forms from p1
+(insp is p1 and not chop). In the gap after phi2 both are off the outputs, and
+Cf(n) alone is in feedback through its summing-side and output-side switches,
+with about 0.1 pF of wiring and the off switches on each output.
 
 A loop-gain run outside the repository on the drawn, widened OTA (extraction
 with its own bias, loop broken at the OTA's gates with voltage and current
