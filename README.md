@@ -42,7 +42,11 @@ minutes at a load of 8.18 mid-run; the longest mismatch sample took 12.7
 minutes against the bench's 30 in the run of 827aca5. Earlier runs on another
 machine of this kind took 32 to 40 minutes and 205 to 252 CPU minutes (commits
 c79cbb0, 14c2282 and 34aa050, the model without its loop run); machines of this
-kind differ about threefold in speed. `signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
+kind differ about threefold in speed. The last clean-clone run, on ef39a2b
+(documents changed since b35c735), read the same figures in 20 min 56 s and
+103.1 CPU minutes, with a load average of 2.55 at the start (the tests, run
+just before it), 7.08 ten minutes in and 1.19 at the end.
+`signoff run signoff/ambef.toml` ended SIGNOFF OPEN and
 `signoff run signoff/ota.toml` SIGNOFF PASS. The modulator benches and every
 OTA row simulate the drawn OTA and bias from their extraction (fingers joined,
 see the design notes), and every other block as its schematic; the command
